@@ -1,0 +1,26 @@
+ORASIS cold start from zero
+.include cells/orasis.spice
+
+* supply ramp through the supercapacitor's series resistance
+vsrc src 0 pwl(0 0 1m {vdd})
+rsrc src vin 10
+
+* output: 1 uF with ESR, 10 uA at 1.2 V, sense tied at the capacitor
+xdut vin vout vout 0 orasis
+cout vout cesr 1u
+resr cesr 0 0.1
+rload vout 0 120k
+
+.tran 10u 6m
+.control
+save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.ready_n) v(xdut.uvlo_ok) v(xdut.ea_ok)
+run
+meas tran vout_v find v(vout) at=6m
+meas tran vsw_v find v(xdut.vsw) at=6m
+let vsw_offset_mv = abs(vsw_v - vout_v) * 1000
+echo "vsw_offset_mv = $&vsw_offset_mv"
+meas tran handoff when v(xdut.ready_n)=0.6 fall=last
+let handoff_ms = handoff * 1000
+echo "handoff_ms = $&handoff_ms"
+.endc
+.end

@@ -1,0 +1,15 @@
+* ORASIS in its handed-off state: the regulator, its output network and the steering nodesets
+* The deck defines vin (the supply node), load (the load node) and the parameter vin_dc.
+
+* macro pins through ammeters, so the deck can compare delivered and drawn current
+xdut vin vout_pin vsense_pin 0 orasis
+vpin_out vout_pin vout 0
+vpin_sense vout vsense_pin 0
+
+* 1 uF with ESR at the load
+cout vout cesr 1u
+resr cesr 0 {esr}
+
+* steer the operating point onto the handed-off branch
+.nodeset v(vout)=1.2 v(xdut.vsw)=1.2 v(xdut.vref)=0.6 v(xdut.ready_n)=0
+.nodeset v(xdut.ea_ok)={vin_dc} v(xdut.uvlo_ok)={vin_dc} v(xdut.ea_flag)={vin_dc}

@@ -1,0 +1,34 @@
+ORASIS load step 1 to 200 uA with a 1 us edge
+.include cells/orasis.spice
+.param vin_dc = {vdd}
+.param esr = 0.1
+
+vsrc src 0 {vin_dc}
+rsrc src vin 10
+.include benches/handed_off.inc
+
+* load: 1 uA, stepping to 200 uA at 0.3 ms
+iload vout 0 pwl(0 1u 0.3m 1u 0.301m 200u)
+
+.tran 2u 1.3m
+.control
+save v(vout) v(xdut.vsw) v(xdut.xibias.rs) i(vpin_out) i(vpin_sense)
+run
+
+* void the run unless it starts in the handed-off state
+let delivered = i(vpin_out)
+let drawn = i(vpin_sense) + 1u
+meas tran chk_vout avg v(vout) from=0.2m to=0.3m
+meas tran chk_vsw avg v(xdut.vsw) from=0.2m to=0.3m
+meas tran chk_rs avg v(xdut.xibias.rs) from=0.2m to=0.3m
+meas tran chk_delivered avg delivered from=0.2m to=0.3m
+meas tran chk_drawn avg drawn from=0.2m to=0.3m
+let state_ok = abs(chk_vsw - chk_vout) lt 0.01 and chk_rs gt 5m and abs(chk_delivered - chk_drawn) lt 0.1 * abs(chk_drawn)
+echo "state_ok = $&state_ok"
+if state_ok
+  meas tran vmin min v(vout) from=0.3m to=1.3m
+  let undershoot_mv = (chk_vout - vmin) * 1000
+  echo "undershoot_mv = $&undershoot_mv"
+end
+.endc
+.end

@@ -1,0 +1,48 @@
+ORASIS loop gain by Tian's method between VOUT and VSENSE
+.include cells/orasis.spice
+.param vin_dc = {vdd}
+
+* The loop is broken between the VOUT pin (driver side) and the capacitor node,
+* which carries VSENSE and the load. The internal 100 kOhm tie bypasses the break.
+vsrc vin 0 {vin_dc}
+xdut vin vout_pin vsense 0 orasis
+vprobe vsense vout_pin dc 0 ac 1
+iprobe 0 vsense dc 0 ac 0
+cout vsense cesr 1u
+resr cesr 0 {esr}
+iload vsense 0 {iload}
+
+.nodeset v(vsense)=1.2 v(vout_pin)=1.2 v(xdut.vsw)=1.2 v(xdut.vref)=0.6 v(xdut.ready_n)=0
+.nodeset v(xdut.ea_ok)={vin_dc} v(xdut.uvlo_ok)={vin_dc} v(xdut.ea_flag)={vin_dc}
+
+.control
+op
+
+* void the run unless the operating point is handed off
+let state_ok = abs(v(xdut.vsw) - v(vsense)) lt 0.01 and v(xdut.xibias.rs) gt 5m and v(vsense) gt 1.1
+echo "state_ok = $&state_ok"
+if state_ok
+
+* voltage injection, then current injection
+  ac dec 20 0.01 10meg
+  let tv = -v(vout_pin) / v(vsense)
+  let tie = abs((1 / 100k) / i(vprobe))
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 20 0.01 10meg
+  let ti = i(vprobe) / (1 - i(vprobe))
+  let loopgain = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+  let gain_db = db(loopgain)
+  let phase_deg = cph(loopgain) * 180 / pi
+  meas ac f_cross when gain_db=0 fall=1
+  meas ac phase_cross find phase_deg at=f_cross
+  let pm_deg = 180 + phase_cross
+  let tie_share = ac1.tie
+  meas ac tie_cross find tie_share at=f_cross
+  let tie_pct = tie_cross * 100
+  echo "pm_deg = $&pm_deg"
+  echo "crossover_hz = $&f_cross"
+  echo "tie_share_pct = $&tie_pct"
+end
+.endc
+.end

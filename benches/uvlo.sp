@@ -1,0 +1,26 @@
+ORASIS UVLO thresholds from a slow supply ramp
+.include cells/orasis.spice
+
+* Before the hand-off the reference runs from VIN, so vsw is VIN here
+vsrc src 0 pwl(0 0 2m 1.2 12m 1.7 22m 1.2)
+rsrc src vin 10
+xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
+xref vin 0 ib_vref vref vref
+xuvlo vin 0 vin vref ib_uvlo uvlo_ok ovp_tap uvlo
+
+* the other bias outputs into diode loads
+xload_ldo ib_ldo ib_ldo vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+xload_ovp ib_ovp ib_ovp vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+
+.tran 20u 22m
+.control
+save v(vin) v(uvlo_ok)
+run
+let half = v(vin) / 2
+let above = v(uvlo_ok) - half
+meas tran t_rise when above=0 rise=1
+meas tran t_fall when above=0 fall=1
+meas tran rise_v find v(vin) at=t_rise
+meas tran fall_v find v(vin) at=t_fall
+.endc
+.end

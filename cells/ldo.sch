@@ -1,0 +1,312 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -400 -260 0 0 {name=p2 lab=VOUT}
+C {iopin.sym} -400 -220 0 0 {name=p3 lab=VSENSE}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=VSS}
+C {iopin.sym} -400 -140 0 0 {name=p5 lab=vref}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=ib_ldo}
+C {iopin.sym} -400 -60 0 0 {name=p7 lab=ea_ok}
+C {iopin.sym} -400 -20 0 0 {name=p8 lab=ea_flag}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MB1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -270 0 1 {name=l1 lab=ib_ldo}
+C {lab_pin.sym} 180 -300 0 0 {name=l2 lab=ib_ldo}
+C {lab_pin.sym} 220 -330 0 1 {name=l3 lab=VIN}
+C {lab_pin.sym} 220 -300 0 1 {name=l4 lab=VIN}
+T {W/L 1u/2u: unit diode, 10 nA from the reference} 260 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -140 0 0 {name=MB2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -110 0 1 {name=l5 lab=vcas}
+C {lab_pin.sym} 180 -140 0 0 {name=l6 lab=ib_ldo}
+C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=VIN}
+C {lab_pin.sym} 220 -140 0 1 {name=l8 lab=VIN}
+T {W/L 1u/2u: 10 nA into the cascode stack} 260 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 20 0 0 {name=MB3 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -10 0 1 {name=l9 lab=vcas}
+C {lab_pin.sym} 180 20 0 0 {name=l10 lab=vcas}
+C {lab_pin.sym} 220 50 0 1 {name=l11 lab=nbias}
+C {lab_pin.sym} 220 20 0 1 {name=l12 lab=VSS}
+T {W/L 10u/0.5u: wide, low Vgs keeps fold low} 260 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 180 0 0 {name=MB4 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 150 0 1 {name=l13 lab=nbias}
+C {lab_pin.sym} 180 180 0 0 {name=l14 lab=nbias}
+C {lab_pin.sym} 220 210 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 220 180 0 1 {name=l16 lab=VSS}
+T {W/L 1u/4u: unit sink diode, 10 nA} 260 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=CK1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -330 0 0 {name=l17 lab=VIN}
+C {lab_pin.sym} 800 -270 0 0 {name=l18 lab=nob}
+T {7u x 7u: lifts nob with VIN before bias} 860 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -140 0 0 {name=MK1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -110 0 1 {name=l19 lab=nob}
+C {lab_pin.sym} 780 -140 0 0 {name=l20 lab=VIN}
+C {lab_pin.sym} 820 -170 0 1 {name=l21 lab=VIN}
+C {lab_pin.sym} 820 -140 0 1 {name=l22 lab=VIN}
+T {W/L 2u/0.45u: off, leakage keeps nob high without bias} 860 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 20 0 0 {name=MK2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -10 0 1 {name=l23 lab=nob}
+C {lab_pin.sym} 780 20 0 0 {name=l24 lab=nbias}
+C {lab_pin.sym} 820 50 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 820 20 0 1 {name=l26 lab=VSS}
+T {W/L 1u/4u: 10 nA sink clears nob once biased} 860 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 180 0 0 {name=MK3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 210 0 1 {name=l27 lab=bon}
+C {lab_pin.sym} 780 180 0 0 {name=l28 lab=nob}
+C {lab_pin.sym} 820 150 0 1 {name=l29 lab=VIN}
+C {lab_pin.sym} 820 180 0 1 {name=l30 lab=VIN}
+T {W/L 0.5u/2u: inverter, bon high when biased} 860 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 340 0 0 {name=MK4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 310 0 1 {name=l31 lab=bon}
+C {lab_pin.sym} 780 340 0 0 {name=l32 lab=nob}
+C {lab_pin.sym} 820 370 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 820 340 0 1 {name=l34 lab=VSS}
+T {W/L 0.5u/2u: inverter pull-down} 860 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -300 0 0 {name=MA1 l=6u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -330 0 1 {name=l35 lab=ea_m}
+C {lab_pin.sym} 1380 -300 0 0 {name=l36 lab=vref}
+C {lab_pin.sym} 1420 -270 0 1 {name=l37 lab=ea_s1}
+C {lab_pin.sym} 1420 -300 0 1 {name=l38 lab=VSS}
+T {W/L 40u/6u: wide pair, low Vgs, long against DIBL} 1460 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -140 0 0 {name=MA2 l=6u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -170 0 1 {name=l39 lab=ea_out}
+C {lab_pin.sym} 1380 -140 0 0 {name=l40 lab=fb}
+C {lab_pin.sym} 1420 -110 0 1 {name=l41 lab=ea_s2}
+C {lab_pin.sym} 1420 -140 0 1 {name=l42 lab=VSS}
+T {W/L 40u/6u: matches MA1} 1460 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 20 0 0 {name=RA1 w=0.5e-6 l=139.7e-6 model=rhigh body=VSS spiceprefix=X b=39 m=1}
+C {lab_pin.sym} 1400 -10 0 0 {name=l43 lab=ea_s1}
+C {lab_pin.sym} 1400 50 0 0 {name=l44 lab=ea_s2}
+T {16.6 MOhm: degeneration, gm R about 5 per side} 1460 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 180 0 0 {name=MA3 l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 150 0 1 {name=l45 lab=ea_s1}
+C {lab_pin.sym} 1380 180 0 0 {name=l46 lab=nbias}
+C {lab_pin.sym} 1420 210 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1420 180 0 1 {name=l48 lab=VSS}
+T {W/L 2u/4u: 20 nA tail half} 1460 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 340 0 0 {name=MA4 l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 310 0 1 {name=l49 lab=ea_s2}
+C {lab_pin.sym} 1380 340 0 0 {name=l50 lab=nbias}
+C {lab_pin.sym} 1420 370 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1420 340 0 1 {name=l52 lab=VSS}
+T {W/L 2u/4u: 20 nA tail half} 1460 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=MA5 l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 530 0 1 {name=l53 lab=ea_m}
+C {lab_pin.sym} 1380 500 0 0 {name=l54 lab=ea_m}
+C {lab_pin.sym} 1420 470 0 1 {name=l55 lab=VIN}
+C {lab_pin.sym} 1420 500 0 1 {name=l56 lab=VIN}
+T {W/L 4u/12u: mirror diode, long against DIBL} 1460 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 660 0 0 {name=MA6 l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 690 0 1 {name=l57 lab=ea_out}
+C {lab_pin.sym} 1380 660 0 0 {name=l58 lab=ea_m}
+C {lab_pin.sym} 1420 630 0 1 {name=l59 lab=VIN}
+C {lab_pin.sym} 1420 660 0 1 {name=l60 lab=VIN}
+T {W/L 4u/12u: mirror output, matches MA5} 1460 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 820 0 0 {name=CA1 model=cap_cmim w=71e-6 l=71e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1400 790 0 0 {name=l61 lab=ea_out}
+C {lab_pin.sym} 1400 850 0 0 {name=l62 lab=VSS}
+T {4 x 71u x 71u: 30 pF, slow integrator} 1460 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 980 0 0 {name=MA7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 950 0 1 {name=l63 lab=ea_out}
+C {lab_pin.sym} 1380 980 0 0 {name=l64 lab=nob}
+C {lab_pin.sym} 1420 1010 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 1420 980 0 1 {name=l66 lab=VSS}
+T {W/L 1u/1u: holds ea_out at VSS without bias} 1460 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1140 0 0 {name=MA8 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1110 0 1 {name=l67 lab=VSENSE}
+C {lab_pin.sym} 1380 1140 0 0 {name=l68 lab=fold}
+C {lab_pin.sym} 1420 1170 0 1 {name=l69 lab=ea_out}
+C {lab_pin.sym} 1420 1140 0 1 {name=l70 lab=VSS}
+T {W/L 1u/20u: clamp, on only when the follower is cut off} 1460 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1300 0 0 {name=MA9 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1270 0 1 {name=l71 lab=ea_out}
+C {lab_pin.sym} 1380 1300 0 0 {name=l72 lab=nbias}
+C {lab_pin.sym} 1420 1330 0 1 {name=l73 lab=fold}
+C {lab_pin.sym} 1420 1300 0 1 {name=l74 lab=VSS}
+T {W/L 4u/4u: holds ea_out while pg is bottomed, about 40 nA} 1460 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MF1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -270 0 1 {name=l75 lab=fold}
+C {lab_pin.sym} 1980 -300 0 0 {name=l76 lab=ea_out}
+C {lab_pin.sym} 2020 -330 0 1 {name=l77 lab=VSENSE}
+C {lab_pin.sym} 2020 -300 0 1 {name=l78 lab=VSENSE}
+T {W/L 1u/4u: follower, low gm, about 80 nA at balance} 2060 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -140 0 0 {name=MF2 l=4u w=11u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -170 0 1 {name=l79 lab=fold}
+C {lab_pin.sym} 1980 -140 0 0 {name=l80 lab=nbias}
+C {lab_pin.sym} 2020 -110 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 2020 -140 0 1 {name=l82 lab=VSS}
+T {W/L 11u/4u: 110 nA sink, eleven units} 2060 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 20 0 0 {name=MF3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -10 0 1 {name=l83 lab=pg}
+C {lab_pin.sym} 1980 20 0 0 {name=l84 lab=vcas}
+C {lab_pin.sym} 2020 50 0 1 {name=l85 lab=fold}
+C {lab_pin.sym} 2020 20 0 1 {name=l86 lab=VSS}
+T {W/L 2u/1u: common gate, dense for low fold} 2060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 180 0 0 {name=MF4 l=2u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 210 0 1 {name=l87 lab=pg}
+C {lab_pin.sym} 1980 180 0 0 {name=l88 lab=ib_ldo}
+C {lab_pin.sym} 2020 150 0 1 {name=l89 lab=VIN}
+C {lab_pin.sym} 2020 180 0 1 {name=l90 lab=VIN}
+T {W/L 3u/2u: 30 nA pull-up, slews pg} 2060 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 340 0 0 {name=MF5 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 1 {name=l91 lab=pg}
+C {lab_pin.sym} 1980 340 0 0 {name=l92 lab=pg}
+C {lab_pin.sym} 2020 310 0 1 {name=l93 lab=md_s}
+C {lab_pin.sym} 2020 340 0 1 {name=l94 lab=md_s}
+T {W/L 0.5u/20u: diode, pg impedance tracks pass gm} 2060 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 500 0 0 {name=MF7 l=2u w=5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 530 0 1 {name=l95 lab=md_s}
+C {lab_pin.sym} 1980 500 0 0 {name=l96 lab=ib_ldo}
+C {lab_pin.sym} 2020 470 0 1 {name=l97 lab=VIN}
+C {lab_pin.sym} 2020 500 0 1 {name=l98 lab=VIN}
+T {W/L 5u/2u: caps MF5 at 50 nA so pg can fall for inrush} 2060 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 660 0 0 {name=MF6 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 690 0 1 {name=l99 lab=pg}
+C {lab_pin.sym} 1980 660 0 0 {name=l100 lab=bon}
+C {lab_pin.sym} 2020 630 0 1 {name=l101 lab=VIN}
+C {lab_pin.sym} 2020 660 0 1 {name=l102 lab=VIN}
+T {W/L 1u/1u: keeps the pass device off without bias} 2060 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 820 0 0 {name=MP1 l=0.45u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 850 0 1 {name=l103 lab=VOUT}
+C {lab_pin.sym} 1980 820 0 0 {name=l104 lab=pg}
+C {lab_pin.sym} 2020 790 0 1 {name=l105 lab=VIN}
+C {lab_pin.sym} 2020 820 0 1 {name=l106 lab=VIN}
+T {W/L 60u/0.45u: 200 uA at ss, 0 C, 1.6 V, 0.3 V dropout} 2060 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2000 980 0 0 {name=RS1 w=0.5e-6 l=25.26e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 950 0 0 {name=l107 lab=VOUT}
+C {lab_pin.sym} 2000 1010 0 0 {name=l108 lab=VSENSE}
+T {75 kOhm: about 14 mV high with VSENSE open} 2060 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2600 -300 0 0 {name=RD1 w=0.5e-6 l=89.55e-6 model=rhigh body=VSS spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 2600 -330 0 0 {name=l109 lab=VSENSE}
+C {lab_pin.sym} 2600 -270 0 0 {name=l110 lab=tap_lo}
+T {5.33 MOhm: top, tap_lo at 1.08 V out} 2660 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2600 -140 0 0 {name=RD2 w=0.5e-6 l=91.64e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 2600 -170 0 0 {name=l111 lab=tap_lo}
+C {lab_pin.sym} 2600 -110 0 0 {name=l112 lab=tap_hi}
+T {544 kOhm: tap_hi at 1.176 V out} 2660 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2600 20 0 0 {name=RD3 w=0.5e-6 l=41.29e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -10 0 0 {name=l113 lab=tap_hi}
+C {lab_pin.sym} 2600 50 0 0 {name=l114 lab=fb}
+T {122 kOhm: fb at 1.2 V out} 2660 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2600 180 0 0 {name=RD4 w=0.5e-6 l=100.82e-6 model=rhigh body=VSS spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 2600 150 0 0 {name=l115 lab=fb}
+C {lab_pin.sym} 2600 210 0 0 {name=l116 lab=VSS}
+T {6 MOhm: bottom, 100 nA at 1.2 V} 2660 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -300 0 0 {name=MS1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -270 0 1 {name=l117 lab=ea_okb}
+C {lab_pin.sym} 3180 -300 0 0 {name=l118 lab=ea_ok}
+C {lab_pin.sym} 3220 -330 0 1 {name=l119 lab=VIN}
+C {lab_pin.sym} 3220 -300 0 1 {name=l120 lab=VIN}
+T {W/L 0.5u/1u: select inverter} 3260 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -140 0 0 {name=MS2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -170 0 1 {name=l121 lab=ea_okb}
+C {lab_pin.sym} 3180 -140 0 0 {name=l122 lab=ea_ok}
+C {lab_pin.sym} 3220 -110 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 3220 -140 0 1 {name=l124 lab=VSS}
+T {W/L 0.5u/1u: select inverter} 3260 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 20 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -10 0 1 {name=l125 lab=tap_lo}
+C {lab_pin.sym} 3180 20 0 0 {name=l126 lab=ea_ok}
+C {lab_pin.sym} 3220 50 0 1 {name=l127 lab=cmp_in}
+C {lab_pin.sym} 3220 20 0 1 {name=l128 lab=VSS}
+T {W/L 1u/1u: switch, drives a gate only} 3260 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 180 0 0 {name=MS4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 150 0 1 {name=l129 lab=tap_hi}
+C {lab_pin.sym} 3180 180 0 0 {name=l130 lab=ea_okb}
+C {lab_pin.sym} 3220 210 0 1 {name=l131 lab=cmp_in}
+C {lab_pin.sym} 3220 180 0 1 {name=l132 lab=VSS}
+T {W/L 1u/1u: switch, drives a gate only} 3260 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 340 0 0 {name=MC1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 310 0 1 {name=l133 lab=cmp_m}
+C {lab_pin.sym} 3180 340 0 0 {name=l134 lab=cmp_in}
+C {lab_pin.sym} 3220 370 0 1 {name=l135 lab=cmp_s}
+C {lab_pin.sym} 3220 340 0 1 {name=l136 lab=VSS}
+T {W/L 4u/2u: comparator pair} 3260 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 500 0 0 {name=MC2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 470 0 1 {name=l137 lab=cmp_out}
+C {lab_pin.sym} 3180 500 0 0 {name=l138 lab=vref}
+C {lab_pin.sym} 3220 530 0 1 {name=l139 lab=cmp_s}
+C {lab_pin.sym} 3220 500 0 1 {name=l140 lab=VSS}
+T {W/L 4u/2u: matches MC1} 3260 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 660 0 0 {name=MC3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 630 0 1 {name=l141 lab=cmp_s}
+C {lab_pin.sym} 3180 660 0 0 {name=l142 lab=nbias}
+C {lab_pin.sym} 3220 690 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 3220 660 0 1 {name=l144 lab=VSS}
+T {W/L 1u/4u: 10 nA tail} 3260 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 820 0 0 {name=MC4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 850 0 1 {name=l145 lab=cmp_m}
+C {lab_pin.sym} 3180 820 0 0 {name=l146 lab=cmp_m}
+C {lab_pin.sym} 3220 790 0 1 {name=l147 lab=VIN}
+C {lab_pin.sym} 3220 820 0 1 {name=l148 lab=VIN}
+T {W/L 2u/4u: mirror diode} 3260 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 980 0 0 {name=MC5 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1010 0 1 {name=l149 lab=cmp_out}
+C {lab_pin.sym} 3180 980 0 0 {name=l150 lab=cmp_m}
+C {lab_pin.sym} 3220 950 0 1 {name=l151 lab=VIN}
+C {lab_pin.sym} 3220 980 0 1 {name=l152 lab=VIN}
+T {W/L 2u/4u: mirror output, near full rail} 3260 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1140 0 0 {name=MC6 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1110 0 1 {name=l153 lab=cmp_out}
+C {lab_pin.sym} 3180 1140 0 0 {name=l154 lab=nob}
+C {lab_pin.sym} 3220 1170 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 3220 1140 0 1 {name=l156 lab=VSS}
+T {W/L 1u/1u: holds the flag low without bias} 3260 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1300 0 0 {name=MC7 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1330 0 1 {name=l157 lab=cmp_n}
+C {lab_pin.sym} 3180 1300 0 0 {name=l158 lab=cmp_out}
+C {lab_pin.sym} 3220 1270 0 1 {name=l159 lab=VIN}
+C {lab_pin.sym} 3220 1300 0 1 {name=l160 lab=VIN}
+T {W/L 0.5u/4u: long, limits crossing current} 3260 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1460 0 0 {name=MC8 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1430 0 1 {name=l161 lab=cmp_n}
+C {lab_pin.sym} 3180 1460 0 0 {name=l162 lab=cmp_out}
+C {lab_pin.sym} 3220 1490 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 3220 1460 0 1 {name=l164 lab=VSS}
+T {W/L 0.5u/8u: long, limits crossing current} 3260 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1620 0 0 {name=MC9 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1650 0 1 {name=l165 lab=ea_flag}
+C {lab_pin.sym} 3180 1620 0 0 {name=l166 lab=cmp_n}
+C {lab_pin.sym} 3220 1590 0 1 {name=l167 lab=VIN}
+C {lab_pin.sym} 3220 1620 0 1 {name=l168 lab=VIN}
+T {W/L 1u/1u: output inverter, full rail} 3260 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1780 0 0 {name=MC10 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1750 0 1 {name=l169 lab=ea_flag}
+C {lab_pin.sym} 3180 1780 0 0 {name=l170 lab=cmp_n}
+C {lab_pin.sym} 3220 1810 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 3220 1780 0 1 {name=l172 lab=VSS}
+T {W/L 1u/1u: output inverter} 3260 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 -300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3800 -330 0 0 {name=l173 lab=VSENSE}
+C {lab_pin.sym} 3800 -270 0 0 {name=l174 lab=VSS}
+T {20 fF: sense run} 3860 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 -140 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3800 -170 0 0 {name=l175 lab=ea_out}
+C {lab_pin.sym} 3800 -110 0 0 {name=l176 lab=VSS}
+T {10 fF} 3860 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 20 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3800 -10 0 0 {name=l177 lab=pg}
+C {lab_pin.sym} 3800 50 0 0 {name=l178 lab=VSS}
+T {10 fF: pass gate run} 3860 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 180 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3800 150 0 0 {name=l179 lab=fold}
+C {lab_pin.sym} 3800 210 0 0 {name=l180 lab=VSS}
+T {5 fF} 3860 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 340 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3800 310 0 0 {name=l181 lab=md_s}
+C {lab_pin.sym} 3800 370 0 0 {name=l182 lab=VSS}
+T {5 fF} 3860 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 500 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3800 470 0 0 {name=l183 lab=fb}
+C {lab_pin.sym} 3800 530 0 0 {name=l184 lab=VSS}
+T {5 fF} 3860 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 660 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3800 630 0 0 {name=l185 lab=cmp_out}
+C {lab_pin.sym} 3800 690 0 0 {name=l186 lab=VSS}
+T {5 fF} 3860 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 820 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3800 790 0 0 {name=l187 lab=VOUT}
+C {lab_pin.sym} 3800 850 0 0 {name=l188 lab=VSS}
+T {20 fF: output run} 3860 810 0 0 0.2 0.2 {}

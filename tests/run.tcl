@@ -1,0 +1,128 @@
+#!/usr/bin/env tclsh
+# ORASIS bench measurement tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests]
+file delete -force $work
+file mkdir $work
+
+# Read a listed miss as case name and reason
+set misses [dict create]
+set missfile [file join $root tests misses]
+if {[file exists $missfile]} {
+    set handle [open $missfile]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*(\w+)\s+(.*)$} $line -> name reason] && ![string match #* $name]} {
+            dict set misses $name $reason
+        }
+    }
+    close $handle
+}
+
+# Make a deck from a bench, with the stand-in renamed to orasis
+proc build_deck {root work name bench stand_in params} {
+    set handle [open [file join $root tests cases stand_ins.spice]]
+    set models [read $handle]
+    close $handle
+    if {![regsub -line "^\\.subckt $stand_in " $models ".subckt orasis " models]} {
+        error "no stand-in $stand_in"
+    }
+    regsub -line "^\\.ends $stand_in\$" $models ".ends orasis" models
+    set modelfile [file join $work $name.models.spice]
+    set handle [open $modelfile w]
+    puts $handle $models
+    close $handle
+
+    set handle [open [file join $root benches $bench.sp]]
+    set deck [read $handle]
+    close $handle
+    if {![regsub -line {^\.include cells/orasis\.spice$} $deck ".include $modelfile" deck]} {
+        error "bench $bench does not include the top level"
+    }
+    regsub -all -line {^\.include benches/} $deck ".include $root/benches/" deck
+
+    # Put parameters last, as the sign-off runner does
+    set lines {}
+    dict for {key value} $params {
+        lappend lines ".param $key=$value"
+    }
+    regsub -line {^\.end\s*$} $deck "[join $lines \n]\n.end" deck
+    set deckfile [file join $work $name.sp]
+    set handle [open $deckfile w]
+    puts $handle $deck
+    close $handle
+    return $deckfile
+}
+
+# Run one case and compare each figure with its known answer
+proc run_case {root work name bench stand_in params expect} {
+    set deckfile [build_deck $root $work $name $bench $stand_in $params]
+    if {[catch {exec ngspice -b $deckfile 2>@1} output]} {
+        return [list 0 "ngspice failed: [lindex [split $output \n] end]"]
+    }
+    set handle [open [file join $work $name.log] w]
+    puts $handle $output
+    close $handle
+    if {[regexp -line {^.*(Error|error:).*$} $output line]} {
+        return [list 0 "ngspice reported: $line"]
+    }
+    set figures [dict create]
+    foreach {- key value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
+        dict set figures $key $value
+    }
+    set problems {}
+    dict for {key wanted} $expect {
+        if {$wanted eq "absent"} {
+            if {[dict exists $figures $key]} {
+                lappend problems "$key = [dict get $figures $key] printed where the run must be voided"
+            }
+            continue
+        }
+        if {![dict exists $figures $key]} {
+            lappend problems "$key missing"
+            continue
+        }
+        set got [dict get $figures $key]
+        if {![string is double -strict $got]} {
+            lappend problems "$key = $got is no number"
+            continue
+        }
+        set tolerance [expr {$key eq "pm_deg" ? 1.0 : 0.02 * abs($wanted)}]
+        if {abs($got - $wanted) > $tolerance} {
+            lappend problems "$key = $got, expected $wanted"
+        }
+    }
+    if {[llength $problems]} {
+        return [list 0 [join $problems {; }]]
+    }
+    return [list 1 ""]
+}
+
+set cases {}
+proc case {name bench stand_in params expect} {
+    lappend ::cases [list $name $bench $stand_in $params $expect]
+}
+source [file join $root tests cases measure_cases.tcl]
+
+set passed 0
+set failed 0
+set listed 0
+foreach entry $cases {
+    lassign $entry name bench stand_in params expect
+    puts -nonewline "case $name ($bench on $stand_in): "
+    flush stdout
+    lassign [run_case $root $work $name $bench $stand_in $params $expect] ok message
+    if {$ok} {
+        puts "pass"
+        incr passed
+    } elseif {[dict exists $misses $name]} {
+        puts "listed miss: $message ([dict get $misses $name])"
+        incr listed
+    } else {
+        puts "FAIL: $message"
+        incr failed
+    }
+}
+puts "$listed listed misses"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
