@@ -11,5 +11,5 @@ cout vout cesr 1u
 resr cesr 0 {esr}
 
 * steer the operating point onto the handed-off branch
-.nodeset v(vout)=1.2 v(xdut.vsw)=1.2 v(xdut.vref)=0.6 v(xdut.ready_n)=0
-.nodeset v(xdut.ea_ok)={vin_dc} v(xdut.uvlo_ok)={vin_dc} v(xdut.ea_flag)={vin_dc}
+.nodeset v(vout)=1.2
+.include benches/nodeset.inc

@@ -9,13 +9,42 @@ iload vout 0 10u
 
 .control
 save v(vout) v(xdut.vsw) v(xdut.xibias.rs)
-dc vsrc 1.6 3.3 0.05
+let start = @vsrc[dc]
+set low = 1e3
+set high = -1e3
+set vsw_error = 0
+set rs_low = 1e3
+
+* sweep from the steered point down to 1.6 V and up to 3.3 V
+foreach stop 1.6 3.3
+  let step = 0.05
+  if $stop lt start
+    let step = -0.05
+  end
+  dc vsrc $&start $stop $&step
+  let value = vecmin(v(vout))
+  if value lt $low
+    set low = $&value
+  end
+  let value = vecmax(v(vout))
+  if value gt $high
+    set high = $&value
+  end
+  let value = vecmax(abs(v(xdut.vsw) - v(vout)))
+  if value gt $vsw_error
+    set vsw_error = $&value
+  end
+  let value = vecmin(v(xdut.xibias.rs))
+  if value lt $rs_low
+    set rs_low = $&value
+  end
+end
 
 * void the sweep unless every point stayed handed off
-let state_ok = vecmax(abs(v(xdut.vsw) - v(vout))) lt 0.01 and vecmin(v(xdut.xibias.rs)) gt 5m
+let state_ok = $vsw_error lt 0.01 and $rs_low gt 5m
 echo "state_ok = $&state_ok"
 if state_ok
-  let line_mv = (vecmax(v(vout)) - vecmin(v(vout))) * 1000
+  let line_mv = ($high - $low) * 1000
   echo "line_mv = $&line_mv"
 end
 .endc

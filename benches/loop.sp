@@ -3,7 +3,7 @@ ORASIS loop gain by Tian's method between VOUT and VSENSE
 .param vin_dc = {vdd}
 
 * The loop is broken between the VOUT pin (driver side) and the capacitor node,
-* which carries VSENSE and the load. The internal 100 kOhm tie bypasses the break.
+* which carries VSENSE and the load. The internal 75 kOhm tie bypasses the break.
 vsrc vin 0 {vin_dc}
 xdut vin vout_pin vsense 0 orasis
 vprobe vsense vout_pin dc 0 ac 1
@@ -12,8 +12,9 @@ cout vsense cesr 1u
 resr cesr 0 {esr}
 iload vsense 0 {iload}
 
-.nodeset v(vsense)=1.2 v(vout_pin)=1.2 v(xdut.vsw)=1.2 v(xdut.vref)=0.6 v(xdut.ready_n)=0
-.nodeset v(xdut.ea_ok)={vin_dc} v(xdut.uvlo_ok)={vin_dc} v(xdut.ea_flag)={vin_dc}
+* steer the operating point onto the handed-off branch
+.nodeset v(vsense)=1.2 v(vout_pin)=1.2
+.include benches/nodeset.inc
 
 .control
 op
@@ -26,7 +27,7 @@ if state_ok
 * voltage injection, then current injection
   ac dec 20 0.01 10meg
   let tv = -v(vout_pin) / v(vsense)
-  let tie = abs((1 / 100k) / i(vprobe))
+  let tie = abs((1 / 75k) / i(vprobe))
   alter vprobe acmag=0
   alter iprobe acmag=1
   ac dec 20 0.01 10meg
@@ -36,12 +37,19 @@ if state_ok
   let phase_deg = cph(loopgain) * 180 / pi
   meas ac f_cross when gain_db=0 fall=1
   meas ac phase_cross find phase_deg at=f_cross
-  let pm_deg = 180 + phase_cross
+
+* Take the margin as the angle between the unity-gain crossing and -1, which holds whatever the
+* phase at DC. At 1 uA the broken loop starts at 180 degrees (one open-loop pole in the right half
+* plane, one encirclement), while the closed loop settles without ringing.
+  let phase_wrapped = phase_cross - 360 * floor((phase_cross + 180) / 360)
+  let pm_deg = 180 - abs(phase_wrapped)
+  let dc_phase_deg = phase_deg[0]
   let tie_share = ac1.tie
   meas ac tie_cross find tie_share at=f_cross
   let tie_pct = tie_cross * 100
   echo "pm_deg = $&pm_deg"
   echo "crossover_hz = $&f_cross"
+  echo "dc_phase_deg = $&dc_phase_deg"
   echo "tie_share_pct = $&tie_pct"
 end
 .endc

@@ -10,8 +10,7 @@ iload vout 0 10u
 
 * 1 Ohm short from 0.3 ms to 0.8 ms
 vshort gate 0 pwl(0 0 0.3m 0 0.301m 1 0.8m 1 0.801m 0)
-sshort vout 0 gate 0 short_switch
-.model short_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+bshort vout 0 i=v(vout) * v(gate)
 
 .tran 10u 4.8m
 .control
@@ -23,12 +22,16 @@ let state_ok = abs(chk_vsw - chk_vout) lt 0.01
 echo "state_ok = $&state_ok"
 if state_ok
 
-* time from the release until VOUT stays within 2% of its level before the short
+* time from the release until VOUT stays within 2% of its level before the short;
+* a VOUT still outside the band at the end counts as the whole 4 ms window
   let deviation = abs(v(vout) - chk_vout) / chk_vout
-  meas tran settle when deviation=0.02 cross=last
-  let recover_ms = (settle - 0.801m) * 1000
-  echo "recover_ms = $&recover_ms"
   meas tran vout_end_v find v(vout) at=4.8m
+  let recover_ms = 4
+  if abs(vout_end_v - chk_vout) lt 0.02 * chk_vout
+    meas tran settle when deviation=0.02 cross=last
+    let recover_ms = (settle - 0.801m) * 1000
+  end
+  echo "recover_ms = $&recover_ms"
 end
 .endc
 .end

@@ -18,9 +18,18 @@ save v(vin) v(uvlo_ok)
 run
 let half = v(vin) / 2
 let above = v(uvlo_ok) - half
-meas tran t_rise when above=0 rise=1
-meas tran t_fall when above=0 fall=1
+
+* thresholds: the last rise before the top of the ramp and the first fall after it
+meas tran t_rise when above=0 rise=last from=2m to=12m
+meas tran t_fall when above=0 fall=1 from=12m to=22m
 meas tran rise_v find v(vin) at=t_rise
 meas tran fall_v find v(vin) at=t_fall
+
+* count every rise of uvlo_ok over the whole run, start-up glitches included
+let high = above gt 0
+let n = length(high)
+let step = high[1,n-1] - high[0,n-2]
+let uvlo_rises = mean(step gt 0) * length(step)
+echo "uvlo_rises = $&uvlo_rises"
 .endc
 .end

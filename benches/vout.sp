@@ -9,35 +9,46 @@ iload vout 0 0
 
 .control
 save v(vout) v(xdut.vsw) v(xdut.xibias.rs)
+let start = @vsrc[dc]
+set low = 1e3
+set high = -1e3
+set vsw_error = 0
+set rs_low = 1e3
 
-* sweep the supply with no load, then with 200 uA
-dc vsrc 1.6 3.3 0.1
-let vsw_error = vecmax(abs(v(xdut.vsw) - v(vout)))
-let rs_low = vecmin(v(xdut.xibias.rs))
-let low = vecmin(v(vout))
-let high = vecmax(v(vout))
-set first = ( $&vsw_error $&rs_low $&low $&high )
-alter iload dc=200u
-dc vsrc 1.6 3.3 0.1
-let vsw_error = vecmax(abs(v(xdut.vsw) - v(vout)))
-let rs_low = vecmin(v(xdut.xibias.rs))
-let low = vecmin(v(vout))
-let high = vecmax(v(vout))
+* sweep from the steered point down to 1.6 V and up to 3.3 V, with no load and with 200 uA
+foreach load 0 200u
+  alter iload dc=$load
+  foreach stop 1.6 3.3
+    let step = 0.05
+    if $stop lt start
+      let step = -0.05
+    end
+    dc vsrc $&start $stop $&step
+    let value = vecmin(v(vout))
+    if value lt $low
+      set low = $&value
+    end
+    let value = vecmax(v(vout))
+    if value gt $high
+      set high = $&value
+    end
+    let value = vecmax(abs(v(xdut.vsw) - v(vout)))
+    if value gt $vsw_error
+      set vsw_error = $&value
+    end
+    let value = vecmin(v(xdut.xibias.rs))
+    if value lt $rs_low
+      set rs_low = $&value
+    end
+  end
+end
 
 * void the sweeps unless every point stayed handed off
-let state_ok = vsw_error lt 0.01 and $first[1] lt 0.01 and rs_low gt 5m and $first[2] gt 5m
+let state_ok = $vsw_error lt 0.01 and $rs_low gt 5m
 echo "state_ok = $&state_ok"
 if state_ok
-  let vout_min_v = low
-  if $first[3] lt low
-    let vout_min_v = $first[3]
-  end
-  let vout_max_v = high
-  if $first[4] gt high
-    let vout_max_v = $first[4]
-  end
-  echo "vout_min_v = $&vout_min_v"
-  echo "vout_max_v = $&vout_max_v"
+  echo "vout_min_v = $low"
+  echo "vout_max_v = $high"
 end
 .endc
 .end

@@ -120,12 +120,12 @@ C {lab_pin.sym} 1380 1140 0 0 {name=l68 lab=fold}
 C {lab_pin.sym} 1420 1170 0 1 {name=l69 lab=ea_out}
 C {lab_pin.sym} 1420 1140 0 1 {name=l70 lab=VSS}
 T {W/L 1u/20u: clamp, on only when the follower is cut off} 1460 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1300 0 0 {name=MA9 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1300 0 0 {name=MA9 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1270 0 1 {name=l71 lab=ea_out}
 C {lab_pin.sym} 1380 1300 0 0 {name=l72 lab=nbias}
 C {lab_pin.sym} 1420 1330 0 1 {name=l73 lab=fold}
 C {lab_pin.sym} 1420 1300 0 1 {name=l74 lab=VSS}
-T {W/L 4u/4u: holds ea_out while pg is bottomed, about 40 nA} 1460 1290 0 0 0.2 0.2 {}
+T {W/L 40u/4u: with fold near VSS it sinks about twice the EA output, so ea_out falls whenever the follower is cut off; off with fold at its working level} 1460 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MF1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -270 0 1 {name=l75 lab=fold}
 C {lab_pin.sym} 1980 -300 0 0 {name=l76 lab=ea_out}

@@ -2,8 +2,10 @@
 
 .subckt orasis VIN VOUT VSENSE VSS
 
-* reference side, supplied from vsw
-xibias vsw VSS ib_vref ib_ldo ib_uvlo ib_ovp ibias
+* Bias from VIN, so the regulator and its logic stay biased while a short holds VOUT and vsw at zero
+xibias VIN VSS ib_vref ib_ldo ib_uvlo ib_ovp ibias
+
+* reference, supplied from vsw
 xvref vsw VSS ib_vref vref vref
 xmux VIN VOUT ready_n vsw VSS supply_mux
 

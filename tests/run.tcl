@@ -19,6 +19,23 @@ if {[file exists $missfile]} {
     close $handle
 }
 
+# Inline the bench includes. Stand-ins have no blocks, so nodesets on block nets are dropped.
+proc inline_benches {root text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include (benches/\S+)$} $line -> path]} {
+            set handle [open [file join $root $path]]
+            lappend out [inline_benches $root [read $handle]]
+            close $handle
+        } elseif {[regexp {^\.nodeset .*xdut\.x} $line]} {
+            continue
+        } else {
+            lappend out $line
+        }
+    }
+    return [join $out \n]
+}
+
 # Make a deck from a bench, with the stand-in renamed to orasis
 proc build_deck {root work name bench stand_in params} {
     set handle [open [file join $root tests cases stand_ins.spice]]
@@ -39,7 +56,7 @@ proc build_deck {root work name bench stand_in params} {
     if {![regsub -line {^\.include cells/orasis\.spice$} $deck ".include $modelfile" deck]} {
         error "bench $bench does not include the top level"
     }
-    regsub -all -line {^\.include benches/} $deck ".include $root/benches/" deck
+    set deck [inline_benches $root $deck]
 
     # Put parameters last, as the sign-off runner does
     set lines {}

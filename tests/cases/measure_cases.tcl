@@ -32,3 +32,5 @@ case edges_load overload edges_load {vdd 1.6} {ready_edges 3}
 # recovery through 200 Ohm after a 1 Ohm short: tau ln(0.995 / 0.02)
 case short_200 short stiff_200 {vdd 2.5} {recover_ms 0.781}
 case short_on_vin short stuck_on_vin {vdd 2.5} {recover_ms absent}
+# a VOUT that comes back 200 mV high never recovers: the whole 4 ms window
+case short_overshoot short short_overshoot {vdd 2.5} {recover_ms 4}

@@ -149,3 +149,13 @@ vtie vsw VOUT 0
 bready ready_n VSS v='V(VIN) * (V(VIN) > 1.55 && ((time > 1m && time < 1.2m) || (time > 1.5m && time < 1.7m) || (time > 3m && time < 3.2m)) ? 1 : 0)'
 xibias VSS probe_ibias
 .ends edges_load
+
+* ideal 1.2 V behind 200 Ohm that comes back at 1.4 V once a short has pulled VOUT down
+.subckt short_overshoot VIN VOUT VSENSE VSS
+xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
+rdiv VSENSE VSS 12meg
+bset drive VSS v='time > 0.35m ? 1.4 : 1.2'
+rout drive VOUT 200
+vtie vsw VOUT 0
+xibias VSS probe_ibias
+.ends short_overshoot
