@@ -1,4 +1,4 @@
-* ORASIS in its handed-off state: the regulator, its output network and the steering nodesets
+* ORASIS with its output network, for benches that start in the handed-off state
 * The deck defines vin (the supply node), load (the load node) and the parameter vin_dc.
 
 * macro pins through ammeters, so the deck can compare delivered and drawn current
@@ -10,6 +10,5 @@ vpin_sense vout vsense_pin 0
 cout vout cesr 1u
 resr cesr 0 {esr}
 
-* steer the operating point onto the handed-off branch
+* regulated output
 .nodeset v(vout)=1.2
-.include benches/nodeset.inc

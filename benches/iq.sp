@@ -7,6 +7,10 @@ ORASIS quiescent current at 3.3 V with no load
 vsrc vin 0 {vin_dc}
 .include benches/handed_off.inc
 
+* start from the handed-off state: logic held for the operating point, analog nets steered
+.include benches/analog_nodeset.inc
+.include benches/logic_ic.inc
+
 .tran 10u 2m
 .control
 save v(vout) v(xdut.vsw) v(xdut.xibias.rs) i(vsrc) i(vpin_out) i(vpin_sense)

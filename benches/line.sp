@@ -5,6 +5,10 @@ ORASIS line regulation at 10 uA
 
 vsrc vin 0 {vin_dc}
 .include benches/handed_off.inc
+
+* steer the operating point onto the handed-off branch
+.include benches/analog_nodeset.inc
+.include benches/logic_nodeset.inc
 iload vout 0 10u
 
 .control

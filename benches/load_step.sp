@@ -7,6 +7,10 @@ vsrc src 0 {vin_dc}
 rsrc src vin 10
 .include benches/handed_off.inc
 
+* start from the handed-off state: logic held for the operating point, analog nets steered
+.include benches/analog_nodeset.inc
+.include benches/logic_ic.inc
+
 * load: 1 uA, stepping to 200 uA at 0.3 ms
 iload vout 0 pwl(0 1u 0.3m 1u 0.301m 200u)
 

@@ -14,7 +14,8 @@ iload vsense 0 {iload}
 
 * steer the operating point onto the handed-off branch
 .nodeset v(vsense)=1.2 v(vout_pin)=1.2
-.include benches/nodeset.inc
+.include benches/analog_nodeset.inc
+.include benches/logic_nodeset.inc
 
 .control
 op

@@ -8,6 +8,10 @@ ORASIS overload and supply sag: ready_n edges
 vsrc src 0 pwl(0 {vin_dc} 0.5m {vin_dc} 10.5m {vin_dc - sag * (vin_dc - 1.3)})
 rsrc src vin 10
 .include benches/handed_off.inc
+
+* start from the handed-off state: logic held for the operating point, analog nets steered
+.include benches/analog_nodeset.inc
+.include benches/logic_ic.inc
 iload vout 0 pwl(0 200u 0.5m 200u 10.5m {200u + (1 - sag) * 800u})
 
 .tran 10u 11m

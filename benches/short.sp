@@ -6,6 +6,10 @@ ORASIS recovery from a short on VOUT
 vsrc src 0 {vin_dc}
 rsrc src vin 10
 .include benches/handed_off.inc
+
+* start from the handed-off state: logic held for the operating point, analog nets steered
+.include benches/analog_nodeset.inc
+.include benches/logic_ic.inc
 iload vout 0 10u
 
 * 1 Ohm short from 0.3 ms to 0.8 ms
