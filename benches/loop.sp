@@ -12,16 +12,16 @@ cout vsense cesr 1u
 resr cesr 0 {esr}
 iload vsense 0 {iload}
 
-* steer the operating point onto the handed-off branch
+* steer the operating point onto the handed-off branch and hold its logic
 .nodeset v(vsense)=1.2 v(vout_pin)=1.2
 .include benches/analog_nodeset.inc
-.include benches/logic_nodeset.inc
+.include benches/logic_hold.inc
 
 .control
 op
 
 * void the run unless the operating point is handed off
-let state_ok = abs(v(xdut.vsw) - v(vsense)) lt 0.01 and v(xdut.xibias.rs) gt 5m and v(vsense) gt 1.1
+let state_ok = abs(v(xdut.vsw) - v(vsense)) lt 0.01 and v(xdut.xibias.rs) gt 5m and v(vsense) gt 1.1 and abs(i(vhold_high)) + abs(i(vhold_low)) lt 1u
 echo "state_ok = $&state_ok"
 if state_ok
 

@@ -6,18 +6,19 @@ ORASIS output voltage over supply and load
 vsrc vin 0 {vin_dc}
 .include benches/handed_off.inc
 
-* steer the operating point onto the handed-off branch
+* steer the operating point onto the handed-off branch and hold its logic
 .include benches/analog_nodeset.inc
-.include benches/logic_nodeset.inc
+.include benches/logic_hold.inc
 iload vout 0 0
 
 .control
-save v(vout) v(xdut.vsw) v(xdut.xibias.rs)
+save v(vout) v(xdut.vsw) v(xdut.xibias.rs) i(vhold_high) i(vhold_low)
 let start = @vsrc[dc]
 set low = 1e3
 set high = -1e3
 set vsw_error = 0
 set rs_low = 1e3
+set hold_current = 0
 
 * sweep from the steered point down to 1.6 V and up to 3.3 V, with no load and with 200 uA
 foreach load 0 200u
@@ -44,11 +45,15 @@ foreach load 0 200u
     if value lt $rs_low
       set rs_low = $&value
     end
+    let value = vecmax(abs(i(vhold_high)) + abs(i(vhold_low)))
+    if value gt $hold_current
+      set hold_current = $&value
+    end
   end
 end
 
 * void the sweeps unless every point stayed handed off
-let state_ok = $vsw_error lt 0.01 and $rs_low gt 5m
+let state_ok = $vsw_error lt 0.01 and $rs_low gt 5m and $hold_current lt 1u
 echo "state_ok = $&state_ok"
 if state_ok
   echo "vout_min_v = $low"

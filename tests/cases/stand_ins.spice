@@ -6,13 +6,13 @@
 vrs rs VSS 50m
 .ends probe_ibias
 
-* the hand-off nets that the benches steer, each held by 1 GOhm
+* the hand-off nets that the benches steer, each held by 1 TOhm
 .subckt state_nets ea_ok uvlo_ok ea_flag vref ready_n VSS
-r1 ea_ok VSS 1g
-r2 uvlo_ok VSS 1g
-r3 ea_flag VSS 1g
-r4 vref VSS 1g
-r5 ready_n VSS 1g
+r1 ea_ok VSS 1t
+r2 uvlo_ok VSS 1t
+r3 ea_flag VSS 1t
+r4 vref VSS 1t
+r5 ready_n VSS 1t
 .ends state_nets
 
 * first-order rise: 1.2 V through 100 Ohm from 0.5 ms
@@ -159,3 +159,14 @@ rout drive VOUT 200
 vtie vsw VOUT 0
 xibias VSS probe_ibias
 .ends short_overshoot
+
+* line_droop whose ready_n is driven high through 100 kOhm, as a handed-back macro would drive it
+.subckt ready_high VIN VOUT VSENSE VSS
+xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
+rdiv VSENSE VSS 12meg
+eset drive VSS vol='1.2 + 0.005 * (V(VIN) - 2.5)'
+rout drive VOUT 100
+vtie vsw VOUT 0
+rready ready_n VIN 100k
+xibias VSS probe_ibias
+.ends ready_high
