@@ -80,30 +80,30 @@ C {sg13g2_pr/rhigh.sym} 1400 20 0 0 {name=RA1 w=0.5e-6 l=139.7e-6 model=rhigh bo
 C {lab_pin.sym} 1400 -10 0 0 {name=l43 lab=ea_s1}
 C {lab_pin.sym} 1400 50 0 0 {name=l44 lab=ea_s2}
 T {16.6 MOhm: degeneration, gm R about 5 per side} 1460 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 180 0 0 {name=MA3 l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 180 0 0 {name=MA3 l=64u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 150 0 1 {name=l45 lab=ea_s1}
 C {lab_pin.sym} 1380 180 0 0 {name=l46 lab=nbias}
 C {lab_pin.sym} 1420 210 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1420 180 0 1 {name=l48 lab=VSS}
-T {W/L 2u/4u: 20 nA tail half} 1460 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 340 0 0 {name=MA4 l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 32u/64u: 20 nA tail half, large so the halves match (their mismatch turns into offset across the degeneration)} 1460 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 340 0 0 {name=MA4 l=64u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 310 0 1 {name=l49 lab=ea_s2}
 C {lab_pin.sym} 1380 340 0 0 {name=l50 lab=nbias}
 C {lab_pin.sym} 1420 370 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1420 340 0 1 {name=l52 lab=VSS}
-T {W/L 2u/4u: 20 nA tail half} 1460 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=MA5 l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 32u/64u: 20 nA tail half, large so the halves match (their mismatch turns into offset across the degeneration)} 1460 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=MA5 l=100u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 530 0 1 {name=l53 lab=ea_m}
 C {lab_pin.sym} 1380 500 0 0 {name=l54 lab=ea_m}
 C {lab_pin.sym} 1420 470 0 1 {name=l55 lab=VIN}
 C {lab_pin.sym} 1420 500 0 1 {name=l56 lab=VIN}
-T {W/L 4u/12u: mirror diode, long against DIBL} 1460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 660 0 0 {name=MA6 l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 1u/100u: mirror diode in strong inversion, so its mismatch adds little offset} 1460 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 660 0 0 {name=MA6 l=100u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 690 0 1 {name=l57 lab=ea_out}
 C {lab_pin.sym} 1380 660 0 0 {name=l58 lab=ea_m}
 C {lab_pin.sym} 1420 630 0 1 {name=l59 lab=VIN}
 C {lab_pin.sym} 1420 660 0 1 {name=l60 lab=VIN}
-T {W/L 4u/12u: mirror output, matches MA5} 1460 650 0 0 0.2 0.2 {}
+T {W/L 1u/100u: mirror output, matches MA5} 1460 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 820 0 0 {name=CA1 model=cap_cmim w=71e-6 l=71e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1400 790 0 0 {name=l61 lab=ea_out}
 C {lab_pin.sym} 1400 850 0 0 {name=l62 lab=VSS}
