@@ -19,8 +19,5 @@ meas tran vout_v find v(vout) at=6m
 meas tran vsw_v find v(xdut.vsw) at=6m
 let vsw_offset_mv = abs(vsw_v - vout_v) * 1000
 echo "vsw_offset_mv = $&vsw_offset_mv"
-meas tran handoff when v(xdut.ready_n)=0.6 fall=last
-let handoff_ms = handoff * 1000
-echo "handoff_ms = $&handoff_ms"
 .endc
 .end

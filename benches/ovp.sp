@@ -1,22 +1,31 @@
 ORASIS over-voltage clamp with 1 mA forced into VIN
 .include cells/orasis.spice
+.param vin_dc = {vdd}
+.param esr = 0.1
 
-* 1 mA into the supercapacitor node from zero
-iforce 0 vin pwl(0 0 10u 1m)
+* The supercapacitor sits at vdd with the regulator handed off when 1 mA of excess
+* harvester current arrives at 0.1 ms.
+iforce 0 vin pwl(0 0 0.1m 0 0.11m 1m)
 cin vin 0 1u
-
-* output: 1 uF with ESR, 10 uA at 1.2 V
-xdut vin vout vout 0 orasis
-cout vout cesr 1u
-resr cesr 0 0.1
+.include benches/handed_off.inc
 rload vout 0 120k
 
-.ic v(vin)=0 v(vout)=0
-.tran 10u 7m uic
+* start from the handed-off state: VIN and the logic held for the operating point, analog nets steered
+.ic v(vin)={vin_dc}
+.include benches/analog_nodeset.inc
+.include benches/logic_ic.inc
+
+.tran 10u 4m
 .control
-save v(vin) v(vout)
+save v(vin) v(vout) v(xdut.vsw)
 run
-meas tran vin_max_v max v(vin)
-meas tran vin_end_v find v(vin) at=7m
+meas tran chk_vout avg v(vout) from=50u to=0.1m
+meas tran chk_vsw avg v(xdut.vsw) from=50u to=0.1m
+let state_ok = abs(chk_vsw - chk_vout) lt 0.01
+echo "state_ok = $&state_ok"
+if state_ok
+  meas tran vin_max_v max v(vin)
+  meas tran vin_end_v find v(vin) at=4m
+end
 .endc
 .end

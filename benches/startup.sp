@@ -1,8 +1,8 @@
-ORASIS start-up time from a 1 ms ramp to 3.3 V
+ORASIS start-up time from a 1 ms supply ramp
 .include cells/orasis.spice
 
-* supply ramp to 3.3 V whatever the corner
-vsrc src 0 pwl(0 0 1m {3.3 + 0})
+* supply ramp from zero to vdd in 1 ms
+vsrc src 0 pwl(0 0 1m {vdd})
 rsrc src vin 10
 
 * output: 1 uF with ESR, 10 uA at 1.2 V, sense tied at the capacitor

@@ -120,12 +120,33 @@ C {lab_pin.sym} 1380 1140 0 0 {name=l68 lab=fold}
 C {lab_pin.sym} 1420 1170 0 1 {name=l69 lab=ea_out}
 C {lab_pin.sym} 1420 1140 0 1 {name=l70 lab=VSS}
 T {W/L 1u/20u: clamp, on only when the follower is cut off} 1460 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1300 0 0 {name=MA9 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1300 0 0 {name=MA9 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1270 0 1 {name=l71 lab=ea_out}
-C {lab_pin.sym} 1380 1300 0 0 {name=l72 lab=nbias}
-C {lab_pin.sym} 1420 1330 0 1 {name=l73 lab=fold}
+C {lab_pin.sym} 1380 1300 0 0 {name=l72 lab=sat}
+C {lab_pin.sym} 1420 1330 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1420 1300 0 1 {name=l74 lab=VSS}
-T {W/L 40u/4u: with fold near VSS it sinks about twice the EA output, so ea_out falls whenever the follower is cut off; off with fold at its working level} 1460 1290 0 0 0.2 0.2 {}
+T {W/L 1u/1u: resets ea_out while sat is high, far above the EA's 40 nA} 1460 1290 0 0 0.2 0.2 {}
+T {Saturation detector: sat rises when fold falls below about 0.2 V, that is when the pass gate is bottomed
+and the follower cut off (a short, an overload or the start of a ramp). The EA output is then held at VSS, so
+it cannot wind up and VOUT comes back from below.} 2000 1900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2000 0 0 {name=MD1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2030 0 1 {name=l200 lab=sat}
+C {lab_pin.sym} 1980 2000 0 0 {name=l201 lab=ib_ldo}
+C {lab_pin.sym} 2020 1970 0 1 {name=l202 lab=VIN}
+C {lab_pin.sym} 2020 2000 0 1 {name=l203 lab=VIN}
+T {W/L 1u/2u: 10 nA pull-up of sat} 2060 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2150 0 0 {name=MD3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2120 0 1 {name=l204 lab=sat}
+C {lab_pin.sym} 1980 2150 0 0 {name=l205 lab=vcas}
+C {lab_pin.sym} 2020 2180 0 1 {name=l206 lab=sat_c}
+C {lab_pin.sym} 2020 2150 0 1 {name=l207 lab=VSS}
+T {W/L 1u/1u: cascode, keeps sat_c below vcas so MD2 can be thin oxide} 2060 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2300 0 0 {name=MD2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2270 0 1 {name=l208 lab=sat_c}
+C {lab_pin.sym} 1980 2300 0 0 {name=l209 lab=fold}
+C {lab_pin.sym} 2020 2330 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 2020 2300 0 1 {name=l211 lab=VSS}
+T {W/L 0.3u/10u: thin oxide for its low threshold, sinks 10 nA at about 0.2 V of fold} 2060 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MF1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -270 0 1 {name=l75 lab=fold}
 C {lab_pin.sym} 1980 -300 0 0 {name=l76 lab=ea_out}
