@@ -51,3 +51,8 @@ Three benches first measured the wrong thing, and each is now covered by a known
 * The loop bench took the phase margin from 180 degrees plus the unwrapped phase, which read 419 degrees at 1 uA because the broken loop starts at 180 degrees there. The margin is now the angle between the unity-gain crossing and -1.
 * The UVLO bench took the first rise of uvlo_ok, a 6 us glitch at VIN 0.57 V while the bias starts. It now takes the last rise before the top of the ramp and counts every rise.
 * The short bench took the last crossing of the 2% band, which was VOUT rising through it on its way to 1.40 V. A VOUT still outside the band at the end now counts as the whole 4 ms window.
+
+Reference redrawn for matching did not start at slow
+----------------------------------------------------
+
+A reference redrawn for matching (larger units, every follower on its own mirror finger) reached 1.45 mV sigma on its own, but in the whole regulator at the slow corner it stayed at 0.16 V. The flag and the UVLO both accepted that level, so vsw was handed to a VOUT of 0.9 V. The cell was withdrawn and the previous reference restored, so the Vout rows with mismatch stay open. The guard's blind spot, which sees only the headroom on vsw, is kept as an open finding in the design review.
