@@ -114,11 +114,14 @@ C {lab_pin.sym} 120 600 0 1 {name=l64 lab=VSS}
 T {1u/0.5u: series pair} 130 550 0 0 0.2 0.2 {}
 T {estimated wire loads} 700 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
+T {3f on flag_n: local net, a few gates} 820 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 370 0 0 {name=l65 lab=flag_n}
 C {lab_pin.sym} 800 430 0 0 {name=l66 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+T {3f on uvlo_n: local net, a few gates} 920 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 370 0 0 {name=l67 lab=uvlo_n}
 C {lab_pin.sym} 900 430 0 0 {name=l68 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+T {5f on ea_ok: local net, a few gates} 1020 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 370 0 0 {name=l69 lab=ea_ok}
 C {lab_pin.sym} 1000 430 0 0 {name=l70 lab=VSS}

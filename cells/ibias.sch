@@ -101,5 +101,6 @@ C {lab_pin.sym} 500 670 0 0 {name=l53 lab=rs}
 C {lab_pin.sym} 500 730 0 0 {name=l54 lab=VSS}
 T {long rhigh serpentine} 520 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 700 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+T {2f on st: local net, a few gates} 720 690 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 670 0 0 {name=l55 lab=st}
 C {lab_pin.sym} 700 730 0 0 {name=l56 lab=VSS}

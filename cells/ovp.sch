@@ -96,5 +96,6 @@ C {lab_pin.sym} 300 370 0 0 {name=l51 lab=drive}
 C {lab_pin.sym} 300 430 0 0 {name=l52 lab=VSS}
 T {drive spans the shunt fingers} 320 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 500 400 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+T {5f on tail: local net, a few gates} 520 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 370 0 0 {name=l53 lab=tail}
 C {lab_pin.sym} 500 430 0 0 {name=l54 lab=VSS}

@@ -63,5 +63,6 @@ C {lab_pin.sym} 300 330 0 0 {name=l21 lab=vsw}
 C {lab_pin.sym} 300 390 0 0 {name=l22 lab=VSS}
 T {vsw spans the reference core} 320 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 500 360 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+T {10f on ready_n: longer run across the cell} 520 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 330 0 0 {name=l23 lab=ready_n}
 C {lab_pin.sym} 500 390 0 0 {name=l24 lab=VSS}

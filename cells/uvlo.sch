@@ -231,45 +231,59 @@ C {lab_pin.sym} 720 1530 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} 720 1500 0 1 {name=l142 lab=VSS}
 T {0.5u/1u: NOR pull-down} 740 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 2300 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+T {5f on tail: local net, a few gates} 120 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 2270 0 0 {name=l143 lab=tail}
 C {lab_pin.sym} 100 2330 0 0 {name=l144 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 250 2300 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+T {5f on o1: local net, a few gates} 270 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 250 2270 0 0 {name=l145 lab=o1}
 C {lab_pin.sym} 250 2330 0 0 {name=l146 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 2300 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+T {5f on d1: local net, a few gates} 420 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 2270 0 0 {name=l147 lab=d1}
 C {lab_pin.sym} 400 2330 0 0 {name=l148 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 550 2300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+T {5f on cmp: local net, a few gates} 570 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 550 2270 0 0 {name=l149 lab=cmp}
 C {lab_pin.sym} 550 2330 0 0 {name=l150 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 700 2300 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+T {10f on tsel: longer run across the cell} 720 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 2270 0 0 {name=l151 lab=tsel}
 C {lab_pin.sym} 700 2330 0 0 {name=l152 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 850 2300 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+T {10f on tap_lo: longer run across the cell} 870 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 850 2270 0 0 {name=l153 lab=tap_lo}
 C {lab_pin.sym} 850 2330 0 0 {name=l154 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1000 2300 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+T {10f on tap_hi: longer run across the cell} 1020 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 2270 0 0 {name=l155 lab=tap_hi}
 C {lab_pin.sym} 1000 2330 0 0 {name=l156 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1150 2300 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
+T {20f on ovp_tap: longer run across the cell} 1170 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1150 2270 0 0 {name=l157 lab=ovp_tap}
 C {lab_pin.sym} 1150 2330 0 0 {name=l158 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 2300 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+T {5f on gd: local net, a few gates} 1320 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 2270 0 0 {name=l159 lab=gd}
 C {lab_pin.sym} 1300 2330 0 0 {name=l160 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1450 2300 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+T {5f on rb: local net, a few gates} 1470 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1450 2270 0 0 {name=l161 lab=rb}
 C {lab_pin.sym} 1450 2330 0 0 {name=l162 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 2300 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+T {5f on ra: local net, a few gates} 1620 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 2270 0 0 {name=l163 lab=ra}
 C {lab_pin.sym} 1600 2330 0 0 {name=l164 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1750 2300 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
+T {5f on pg: local net, a few gates} 1770 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1750 2270 0 0 {name=l165 lab=pg}
 C {lab_pin.sym} 1750 2330 0 0 {name=l166 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1900 2300 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
+T {10f on ib_uvlo: longer run across the cell} 1920 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1900 2270 0 0 {name=l167 lab=ib_uvlo}
 C {lab_pin.sym} 1900 2330 0 0 {name=l168 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2050 2300 0 0 {name=C14 model=cparasitic C=10f spiceprefix=X}
+T {10f on uvlo_ok: longer run across the cell} 2070 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2050 2270 0 0 {name=l169 lab=uvlo_ok}
 C {lab_pin.sym} 2050 2330 0 0 {name=l170 lab=VSS}
 T {wire loads, estimated from expected route length} 100 2200 0 0 0.2 0.2 {}

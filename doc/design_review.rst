@@ -41,7 +41,7 @@ This table keeps the faults found in the plan before design work and in the firs
      - rows quiescent, load_step
    * - OVP at fast: a divider of 0.170 and a single-stage comparator overshoot to about 3.61 V.
      - serious
-     - Tap of 0.174 on the UVLO's divider, a large PMOS input pair and a second stage driving an sg13_hv NMOS shunt. The mismatch run of the OVP has not been made.
+     - Tap of 0.174 on the UVLO's divider, a large PMOS input pair and a second stage driving an sg13_hv NMOS shunt. The bench starts at the corner's VIN with the regulator handed off and forces 1 mA into the 1 uF at 0.1 ms. The mismatch run of the OVP has not been made.
      - row ovp (3.52 to 3.58 V)
    * - Vout stack-up of corners and mismatch exceeds the 40 mV target.
      - moderate
