@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 LEAVES := ibias vref supply_mux ldo uvlo ovp ctrl
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists coldstart signoff clean
+.PHONY: all netlists coldstart signoff robustness clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -26,6 +26,10 @@ coldstart: netlists
 # Whole sign-off run (minutes)
 signoff: netlists
 	signoff run signoff/orasis.toml
+
+# Transient figures rerun with half the step limit and a wider save list (minutes)
+robustness: netlists
+	tclsh scripts/robustness.tcl
 
 clean:
 	rm -rf build

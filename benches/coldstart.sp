@@ -11,9 +11,18 @@ cout vout cesr 1u
 resr cesr 0 0.1
 rload vout 0 120k
 
-.tran 10u 6m
+* robustness reruns halve the step limit and save every node of the cold-start plot
+.param step_scale = 1
+.param plot_save = 0
+.csparam plot_save = {plot_save}
+
+.tran {10u * step_scale} 6m
 .control
-save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.ready_n) v(xdut.uvlo_ok) v(xdut.ea_ok)
+if plot_save
+  save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.ready_n) v(xdut.uvlo_ok) v(xdut.ea_ok) v(xdut.ea_flag) v(xdut.xldo.ea_out) v(xdut.xldo.pg) v(xdut.xibias.rs)
+else
+  save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.ready_n) v(xdut.uvlo_ok) v(xdut.ea_ok)
+end
 run
 meas tran vout_v find v(vout) at=6m
 meas tran vsw_v find v(xdut.vsw) at=6m

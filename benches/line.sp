@@ -12,13 +12,13 @@ vsrc vin 0 {vin_dc}
 iload vout 0 10u
 
 .control
-save v(vout) v(xdut.vsw) v(xdut.xibias.rs) i(vhold_high) i(vhold_low)
+save v(vout) v(xdut.vsw) v(xdut.xibias.rs) v(disagree)
 let start = @vsrc[dc]
+
 set low = 1e3
 set high = -1e3
 set vsw_error = 0
 set rs_low = 1e3
-set hold_current = 0
 
 * sweep from the steered point down to 1.6 V and up to 3.3 V
 foreach stop 1.6 3.3
@@ -43,14 +43,20 @@ foreach stop 1.6 3.3
   if value lt $rs_low
     set rs_low = $&value
   end
-  let value = vecmax(abs(i(vhold_high)) + abs(i(vhold_low)))
-  if value gt $hold_current
-    set hold_current = $&value
-  end
 end
 
-* void the sweep unless every point stayed handed off
-let state_ok = $vsw_error lt 0.01 and $rs_low gt 5m and $hold_current lt 1u
+* release the holds at the steered point, after the sweeps: every held net must stay at its level by itself
+alter vsrc dc = $&start
+tran 1u 100u
+meas tran held_wrong find v(disagree) at=100u
+meas tran release_vsw find v(xdut.vsw) at=100u
+meas tran release_vout find v(vout) at=100u
+let release_ok = held_wrong lt 0.5 and abs(release_vsw - release_vout) lt 0.01
+echo "release_ok = $&release_ok"
+set release_state = $&release_ok
+
+* void the sweep unless every point stayed handed off and the release held
+let state_ok = $vsw_error lt 0.01 and $rs_low gt 5m and $release_state
 echo "state_ok = $&state_ok"
 if state_ok
   let line_mv = ($high - $low) * 1000

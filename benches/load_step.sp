@@ -14,9 +14,18 @@ rsrc src vin 10
 * load: 1 uA, stepping to 200 uA at 0.3 ms
 iload vout 0 pwl(0 1u 0.3m 1u 0.301m 200u)
 
-.tran 2u 1.3m
+* robustness reruns halve the step limit and save every node of the cold-start plot
+.param step_scale = 1
+.param plot_save = 0
+.csparam plot_save = {plot_save}
+
+.tran {2u * step_scale} 1.3m
 .control
-save v(vout) v(xdut.vsw) v(xdut.xibias.rs) i(vpin_out) i(vpin_sense)
+if plot_save
+  save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.ready_n) v(xdut.uvlo_ok) v(xdut.ea_ok) v(xdut.ea_flag) v(xdut.xldo.ea_out) v(xdut.xldo.pg) v(xdut.xibias.rs) i(vpin_out) i(vpin_sense)
+else
+  save v(vout) v(xdut.vsw) v(xdut.xibias.rs) i(vpin_out) i(vpin_sense)
+end
 run
 
 * void the run unless it starts in the handed-off state

@@ -16,9 +16,18 @@ iload vout 0 10u
 vshort gate 0 pwl(0 0 0.3m 0 0.301m 1 0.8m 1 0.801m 0)
 bshort vout 0 i=v(vout) * v(gate)
 
-.tran 10u 4.8m
+* robustness reruns halve the step limit and save every node of the cold-start plot
+.param step_scale = 1
+.param plot_save = 0
+.csparam plot_save = {plot_save}
+
+.tran {10u * step_scale} 4.8m
 .control
-save v(vout) v(xdut.vsw) v(xdut.ready_n)
+if plot_save
+  save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.ready_n) v(xdut.uvlo_ok) v(xdut.ea_ok) v(xdut.ea_flag) v(xdut.xldo.ea_out) v(xdut.xldo.pg) v(xdut.xibias.rs)
+else
+  save v(vout) v(xdut.vsw) v(xdut.ready_n)
+end
 run
 meas tran chk_vout avg v(vout) from=0.2m to=0.3m
 meas tran chk_vsw avg v(xdut.vsw) from=0.2m to=0.3m

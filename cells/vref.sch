@@ -98,25 +98,25 @@ C {lab_pin.sym} 580 900 0 0 {name=l58 lab=tap}
 C {lab_pin.sym} 620 870 0 1 {name=l59 lab=rail}
 C {lab_pin.sym} 620 900 0 1 {name=l60 lab=rail}
 T {W/L 0.5u/20u: off in normal operation, bounds the lv nodes at start-up} 640 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 -600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 -600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1220 -630 0 1 {name=l61 lab=vbe}
 C {lab_pin.sym} 1180 -600 0 0 {name=l62 lab=vbe}
 C {lab_pin.sym} 1220 -570 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1220 -600 0 1 {name=l64 lab=VSS}
-T {Nx=1, one of four in parallel} 1240 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 -400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+T {Nx=1, one of four in parallel; selft=0: at tens of nA the self-heating is under 1 mK, and its thermal node gives ngspice NaN steps} 1240 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 -400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1220 -430 0 1 {name=l65 lab=vbe}
 C {lab_pin.sym} 1180 -400 0 0 {name=l66 lab=vbe}
 C {lab_pin.sym} 1220 -370 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1220 -400 0 1 {name=l68 lab=VSS}
 T {Nx=1, one of four in parallel} 1240 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 -200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 -200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1220 -230 0 1 {name=l69 lab=vbe}
 C {lab_pin.sym} 1180 -200 0 0 {name=l70 lab=vbe}
 C {lab_pin.sym} 1220 -170 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1220 -200 0 1 {name=l72 lab=VSS}
 T {Nx=1, one of four in parallel} 1240 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1220 -30 0 1 {name=l73 lab=vbe}
 C {lab_pin.sym} 1180 0 0 0 {name=l74 lab=vbe}
 C {lab_pin.sym} 1220 30 0 1 {name=l75 lab=VSS}

@@ -19,8 +19,11 @@ case vout_droop vout line_droop {vdd 2.5} {vout_min_v 1.17549 vout_max_v 1.20399
 case vout_rise vout line_rise {vdd 2.5} {vout_min_v 1.19551 vout_max_v 1.22401}
 case vout_on_vin vout stuck_on_vin {vdd 2.5} {vout_min_v absent vout_max_v absent}
 case line_droop line line_droop {vdd 2.5} {line_mv 8.5}
-# a ready_n that its driver pulls high shows as hold current and voids the sweep
+# a ready_n that its driver pulls high leaves its level once the holds are released, and voids the sweep
 case line_ready_high line ready_high {vdd 2.5} {line_mv absent}
+# a 20 nA driver against the hold sends only 20 nA into it, and shows once the holds are released
+case line_weak_driver line weak_ready_high {vdd 2.5} {line_mv absent}
+case vout_weak_driver vout weak_ready_high {vdd 2.5} {vout_min_v absent vout_max_v absent}
 
 # gm / (s C (1 + s / wp)): 51.83 deg at wp = 1000 rad/s, 72.37 deg at 3000 rad/s
 case loop_1000 loop loop_1000 {vdd 2.5 iload 1u esr 10m} {pm_deg 51.83}

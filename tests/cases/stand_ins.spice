@@ -170,3 +170,15 @@ vtie vsw VOUT 0
 rready ready_n VIN 100k
 xibias VSS probe_ibias
 .ends ready_high
+
+* line_droop whose ready_n a 20 nA driver pulls towards VIN, which its hold current alone would hide
+.subckt weak_ready_high VIN VOUT VSENSE VSS
+xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
+rdiv VSENSE VSS 12meg
+eset drive VSS vol='1.2 + 0.005 * (V(VIN) - 2.5)'
+rout drive VOUT 100
+vtie vsw VOUT 0
+bready VIN ready_n i=20n * min(max((v(VIN) - v(ready_n)) * 10, 0), 1)
+cready ready_n VSS 10f
+xibias VSS probe_ibias
+.ends weak_ready_high
