@@ -7,13 +7,18 @@ set runs {
 }
 file mkdir build
 
-# Run both sets at every corner and keep each run's summary line
+# Run both sets at every corner (unless --compare) and keep each run's summary line
 foreach {name extra} $runs {
     puts "robustness: $name run of [dict keys $figures]"
     set out build/signoff/robustness_$name
-    catch {exec signoff sim signoff/orasis.toml {*}[dict keys $figures] --corner tt,slow,fast -j 2 {*}$extra --out $out 2>@1} output
-    set handle [open build/robustness_$name.log w]
-    puts $handle $output
+    if {"--compare" ni $argv} {
+        catch {exec signoff sim signoff/orasis.toml {*}[dict keys $figures] --corner tt,slow,fast -j 2 {*}$extra --out $out 2>@1} output
+        set handle [open build/robustness_$name.log w]
+        puts $handle $output
+        close $handle
+    }
+    set handle [open build/robustness_$name.log]
+    set output [read $handle]
     close $handle
 
     # A summary line reads "BENCH PLACE: name=value, ..." or "BENCH PLACE: ngspice: error"
@@ -36,21 +41,22 @@ set keys [lsort [dict keys [dict merge $result(base) $result(halved)]]]
 set table [open build/robustness.txt w]
 puts $table [format "%-26s %-12s %12s %12s" figure place base halved]
 foreach key $keys {
-    lassign $key figure place
+    set figure [lindex $key 0]
+    set place [lrange $key 1 end]
     foreach name {base halved} {
-        set value($name) [expr {[dict exists $result($name) $key] ? [dict get $result($name) $key] : "none"}]
+        set found($name) [expr {[dict exists $result($name) $key] ? [dict get $result($name) $key] : "none"}]
     }
     set verdict same
-    if {![string is double -strict $value(base)] || ![string is double -strict $value(halved)]} {
+    if {![string is double -strict $found(base)] || ![string is double -strict $found(halved)]} {
         set verdict missing
         incr failures
-    } elseif {abs($value(base) - $value(halved)) > 0.02 * max(abs($value(base)), abs($value(halved))) + 0.05} {
+    } elseif {abs($found(base) - $found(halved)) > 0.02 * max(abs($found(base)), abs($found(halved))) + 0.05} {
         set verdict moved
         incr failures
     }
-    puts $table [format "%-26s %-12s %12s %12s  %s" $figure $place $value(base) $value(halved) $verdict]
+    puts $table [format "%-26s %-12s %12s %12s  %s" $figure $place $found(base) $found(halved) $verdict]
 }
 close $table
 puts [exec cat build/robustness.txt]
 puts "robustness: [llength $keys] figures compared, $failures missing or moved"
-exit [expr {$failures > 0 || [llength $keys] < 15}]
+exit [expr {$failures > 0 || [llength $keys] < 21}]
