@@ -5,10 +5,10 @@ export PDK := ihp-sg13g2
 HOME ?= $(CURDIR)/build/home
 
 LEAVES := ibias vref supply_mux ldo uvlo ovp ctrl
-NETLISTS := $(LEAVES:%=build/%.spice)
+NETLISTS := $(LEAVES:%=build/%.spice) build/ldo_tian.spice build/orasis_tian.spice
 
-.PHONY: all netlists coldstart signoff robustness clean
-all: netlists
+.PHONY: all netlists layout pictures coldstart signoff robustness clean
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,43 @@ build/%.spice: cells/%.sch cells/xschemrc
 	@echo "netlisting $*"
 	@xschem -n -s -q -x --rcfile cells/xschemrc -o build $< >build/$*.xschem.log 2>&1 || { cat build/$*.xschem.log; exit 1; }
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# Break the pass gate and the follower gate out for the loop bench
+# Each drive side reaches its port through a 0 V source, so the nets pg and ea_out and the nodesets on them stay.
+build/ldo_tian.spice: build/ldo.spice Makefile
+	@echo "deriving ldo_tian"
+	@sed -e 's/^\.subckt ldo \(.*\)$$/.subckt ldo_tian \1 gate_drive pass_gate ea_drive follower_gate/' \
+	    -e 's/^\(XMP1 [^ ]*\) pg /\1 pass_gate /' \
+	    -e 's/^\(XMF1 [^ ]*\) ea_out /\1 follower_gate /' \
+	    -e '/^\.ends/i Vgate_drive pg gate_drive 0' \
+	    -e '/^\.ends/i Vea_drive ea_out ea_drive 0' $< >$@.tmp
+	@test "$$(grep -c '^\.subckt ldo_tian ' $@.tmp) $$(grep -c '^XMP1 [^ ]* pass_gate ' $@.tmp) $$(grep -c '^XMF1 [^ ]* follower_gate ' $@.tmp)" = "1 1 1" \
+	    || { echo "no single pass device on pg and follower on ea_out in $<"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# The top level with ldo_tian in place of ldo, its breaks brought out as ports
+build/orasis_tian.spice: cells/orasis.spice Makefile
+	@echo "deriving orasis_tian"
+	@sed -e 's/^\.subckt orasis \(.*\)$$/.subckt orasis_tian \1 gate_drive pass_gate ea_drive follower_gate/' \
+	    -e 's/^\(xldo .*\) ldo$$/\1 gate_drive pass_gate ea_drive follower_gate ldo_tian/' \
+	    -e 's/^\.ends orasis$$/.ends orasis_tian/' $< >$@.tmp
+	@test "$$(grep -c '^\.subckt orasis_tian ' $@.tmp) $$(grep -c ' ldo_tian$$' $@.tmp)" = "1 1" \
+	    || { echo "no single ldo instance in $<"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# Drawn core: one KLayout script a cell, placing the kit's PCells
+DRAWN := supply_mux
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	@$(KLAYOUT) -r $< >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@cat build/gds/$*.log
+
+# Small pictures of the drawn cells for the documents (committed)
+pictures: layout
+	@for cell in $(DRAWN); do GDS=build/gds/$$cell.gds PNG=doc/layout_$$cell.png $(KLAYOUT) -r layout/picture.py || exit 1; done
 
 # Cold start of the whole regulator at the typical corner
 coldstart: netlists

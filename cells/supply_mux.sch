@@ -54,15 +54,3 @@ C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m
 C {lab_pin.sym} 500 70 0 0 {name=l17 lab=vsw}
 C {lab_pin.sym} 500 130 0 0 {name=l18 lab=VSS}
 T {36u x 36u, about 2 pF: holds vsw through the switch-over} 520 90 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 280 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 100 360 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 330 0 0 {name=l19 lab=sel}
-C {lab_pin.sym} 100 390 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 360 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 330 0 0 {name=l21 lab=vsw}
-C {lab_pin.sym} 300 390 0 0 {name=l22 lab=VSS}
-T {vsw spans the reference core} 320 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 360 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-T {10f on ready_n: longer run across the cell} 520 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 330 0 0 {name=l23 lab=ready_n}
-C {lab_pin.sym} 500 390 0 0 {name=l24 lab=VSS}

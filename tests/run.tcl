@@ -36,26 +36,33 @@ proc inline_benches {root text} {
     return [join $out \n]
 }
 
-# Make a deck from a bench, with the stand-in renamed to orasis
+# Make a deck from a bench, with the stand-in renamed to the top level the bench instantiates.
+# A bench with a derived top level (build/orasis_tian.spice) gets the stand-in in its place.
 proc build_deck {root work name bench stand_in params} {
+    set handle [open [file join $root benches $bench.sp]]
+    set deck [read $handle]
+    close $handle
+    set target orasis
+    if {[regexp -line {^\.include build/orasis_tian\.spice$} $deck]} {
+        set target orasis_tian
+    }
+
     set handle [open [file join $root tests cases stand_ins.spice]]
     set models [read $handle]
     close $handle
-    if {![regsub -line "^\\.subckt $stand_in " $models ".subckt orasis " models]} {
+    if {![regsub -line "^\\.subckt $stand_in " $models ".subckt $target " models]} {
         error "no stand-in $stand_in"
     }
-    regsub -line "^\\.ends $stand_in\$" $models ".ends orasis" models
+    regsub -line "^\\.ends $stand_in\$" $models ".ends $target" models
     set modelfile [file join $work $name.models.spice]
     set handle [open $modelfile w]
     puts $handle $models
     close $handle
 
-    set handle [open [file join $root benches $bench.sp]]
-    set deck [read $handle]
-    close $handle
     if {![regsub -line {^\.include cells/orasis\.spice$} $deck ".include $modelfile" deck]} {
         error "bench $bench does not include the top level"
     }
+    regsub -all -line {^\.include build/\S+\.spice$} $deck "" deck
     set deck [inline_benches $root $deck]
 
     # Put parameters last, as the sign-off runner does

@@ -26,9 +26,11 @@ case line_weak_driver line weak_ready_high {vdd 2.5} {line_mv absent}
 case vout_weak_driver vout weak_ready_high {vdd 2.5} {vout_min_v absent vout_max_v absent}
 
 # gm / (s C (1 + s / wp)): 51.83 deg at wp = 1000 rad/s, 72.37 deg at 3000 rad/s
-case loop_1000 loop loop_1000 {vdd 2.5 iload 1u esr 10m} {pm_deg 51.83}
-case loop_3000 loop loop_3000 {vdd 2.5 iload 1u esr 0.5} {pm_deg 72.37}
-case loop_dead_bias loop dead_bias {vdd 2.5 iload 1u esr 10m} {pm_deg absent}
+case loop_1000 loop loop_1000_gate {vdd 2.5 iload 1u esr 10m} {pm_deg 51.83}
+case loop_3000 loop loop_3000_gate {vdd 2.5 iload 1u esr 0.5} {pm_deg 72.37}
+case loop_dead_bias loop dead_bias_gate {vdd 2.5 iload 1u esr 10m} {pm_deg absent}
+# an opened circuit that is itself unstable gives no margin at the pass gate
+case loop_unstable_opened loop unstable_follower_gate {vdd 2.5 iload 1u esr 10m} {pm_deg absent}
 
 # ready_n edges: the worst run is the sag in one case and the load ramp in the other
 case edges_sag overload edges_sag {vdd 1.6} {ready_edges 3}

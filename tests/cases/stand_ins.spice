@@ -102,32 +102,6 @@ vtie vsw VOUT 0
 xibias VSS probe_ibias
 .ends line_rise
 
-* current-output loop: 1 mS behind a pole at 1000 rad/s, 10 MOhm at the output
-.subckt loop_1000 VIN VOUT VSENSE VSS
-xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
-rdiv VSENSE VSS 12meg
-eerr err VSS vol='1.2 - V(VSENSE)'
-rpole err pole 1meg
-cpole pole VSS 1n
-gout VSS VOUT pole VSS 1m
-rpass VOUT VSS 10meg
-vtie vsw VSENSE 0
-xibias VSS probe_ibias
-.ends loop_1000
-
-* the same with the pole at 3000 rad/s
-.subckt loop_3000 VIN VOUT VSENSE VSS
-xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
-rdiv VSENSE VSS 12meg
-eerr err VSS vol='1.2 - V(VSENSE)'
-rpole err pole 1meg
-cpole pole VSS 333.333p
-gout VSS VOUT pole VSS 1m
-rpass VOUT VSS 10meg
-vtie vsw VSENSE 0
-xibias VSS probe_ibias
-.ends loop_3000
-
 * ready_n: three pulses once VIN has sagged below 1.55 V, none at 1.6 V
 .subckt edges_sag VIN VOUT VSENSE VSS
 xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
@@ -182,3 +156,82 @@ bready VIN ready_n i=20n * min(max((v(VIN) - v(ready_n)) * 10, 0), 1)
 cready ready_n VSS 10f
 xibias VSS probe_ibias
 .ends weak_ready_high
+
+* Loop stand-ins for the bench that breaks the loop at the pass gate. The error path drives the
+* pass gate through 100 kOhm into a 100 kOhm gate load, and 2 mS from the gate gives 1 mS overall
+* behind a pole at 1000 rad/s. The follower break carries a loop gain of 0.01, which never
+* crosses unity.
+.subckt loop_1000_gate VIN VOUT VSENSE VSS gate_drive pass_gate ea_drive follower_gate
+xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
+rdiv VSENSE VSS 12meg
+eerr err VSS vol='1.2 - V(VSENSE)'
+rpole err pole 1meg
+cpole pole VSS 1n
+edrive drive VSS pole VSS 1
+rdrive drive gate_drive 100k
+rgate pass_gate VSS 100k
+gout VSS VOUT pass_gate VSS 2m
+rpass VOUT VSS 10meg
+vtie vsw VSENSE 0
+efollow ea_source VSS follower_gate VSS 0.01
+rfollow ea_source ea_drive 1k
+rgatef follower_gate VSS 1meg
+xibias VSS probe_ibias
+.ends loop_1000_gate
+
+* the same with the pole at 3000 rad/s
+.subckt loop_3000_gate VIN VOUT VSENSE VSS gate_drive pass_gate ea_drive follower_gate
+xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
+rdiv VSENSE VSS 12meg
+eerr err VSS vol='1.2 - V(VSENSE)'
+rpole err pole 1meg
+cpole pole VSS 333.333p
+edrive drive VSS pole VSS 1
+rdrive drive gate_drive 100k
+rgate pass_gate VSS 100k
+gout VSS VOUT pass_gate VSS 2m
+rpass VOUT VSS 10meg
+vtie vsw VSENSE 0
+efollow ea_source VSS follower_gate VSS 0.01
+rfollow ea_source ea_drive 1k
+rgatef follower_gate VSS 1meg
+xibias VSS probe_ibias
+.ends loop_3000_gate
+
+* loop_1000_gate whose opened circuit is unstable: a positive-feedback gain of 2 at the follower break
+.subckt unstable_follower_gate VIN VOUT VSENSE VSS gate_drive pass_gate ea_drive follower_gate
+xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
+rdiv VSENSE VSS 12meg
+eerr err VSS vol='1.2 - V(VSENSE)'
+rpole err pole 1meg
+cpole pole VSS 1n
+edrive drive VSS pole VSS 1
+rdrive drive gate_drive 100k
+rgate pass_gate VSS 100k
+gout VSS VOUT pass_gate VSS 2m
+rpass VOUT VSS 10meg
+vtie vsw VSENSE 0
+efollow ea_source VSS follower_gate VSS 2
+rfollow ea_source ea_drive 1k
+rgatef follower_gate VSS 1meg
+xibias VSS probe_ibias
+.ends unstable_follower_gate
+
+* loop_1000_gate with a dead bias reference
+.subckt dead_bias_gate VIN VOUT VSENSE VSS gate_drive pass_gate ea_drive follower_gate
+xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
+rdiv VSENSE VSS 12meg
+eerr err VSS vol='1.2 - V(VSENSE)'
+rpole err pole 1meg
+cpole pole VSS 1n
+edrive drive VSS pole VSS 1
+rdrive drive gate_drive 100k
+rgate pass_gate VSS 100k
+gout VSS VOUT pass_gate VSS 2m
+rpass VOUT VSS 10meg
+vtie vsw VSENSE 0
+efollow ea_source VSS follower_gate VSS 0.01
+rfollow ea_source ea_drive 1k
+rgatef follower_gate VSS 1meg
+xibias VSS dead_probe
+.ends dead_bias_gate
