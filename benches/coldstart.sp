@@ -16,6 +16,7 @@ rload vout 0 120k
 .param plot_save = 0
 .csparam plot_save = {plot_save}
 
+.csparam ramp_top = {vdd}
 .tran {10u * step_scale} 6m
 .control
 if plot_save
@@ -28,5 +29,15 @@ meas tran vout_v find v(vout) at=6m
 meas tran vsw_v find v(xdut.vsw) at=6m
 let vsw_offset_mv = abs(vsw_v - vout_v) * 1000
 echo "vsw_offset_mv = $&vsw_offset_mv"
+
+* lowest VIN on the rising ramp at which uvlo_ok is above half of VIN; below 0.2 V of VIN no gate
+* switches, and a ramp with no early rise reads the corner's VIN
+let early = v(xdut.uvlo_ok) gt (v(vin) / 2) and v(vin) gt 0.2 and time lt 1m
+let early_vin = v(vin) + 100 * (1 - early)
+let uvlo_early_v = vecmin(early_vin)
+if uvlo_early_v gt 50
+  let uvlo_early_v = ramp_top
+end
+echo "uvlo_early_v = $&uvlo_early_v"
 .endc
 .end
