@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 LEAVES := ibias vref supply_mux ldo uvlo ovp ctrl
 NETLISTS := $(LEAVES:%=build/%.spice) build/ldo_tian.spice build/orasis_tian.spice
 
-.PHONY: all netlists layout pictures coldstart signoff robustness clean
+.PHONY: all netlists layout pictures coldstart signoff robustness crossings clean
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -63,6 +63,12 @@ coldstart: netlists
 # Whole sign-off run (minutes)
 signoff: netlists
 	signoff run signoff/orasis.toml
+
+# Shortest bench of each block at the crossing corners, outside CI (about 2 minutes)
+CROSSING_BENCHES := iref_start ref_tc mux_drop line uvlo ovp coldstart
+CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives
+crossings: netlists layout
+	signoff sim signoff/crossings/orasis.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/signoff/crossings
 
 # Transient figures rerun with half the step limit and a wider save list (minutes)
 robustness: netlists

@@ -1,0 +1,201 @@
+Crossing corners
+================
+
+The sign-off corners move process, supply and temperature together: tt at 2.5 V and 27 C, slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). A block that is sensitive to one of these alone can be worst where they cross, for example a slow process when hot, or fast transistors with slow passives. The crossing runs take the shortest bench of each block to five such corners and keep a record of the figures. They are not part of the sign-off, and CI does not run them.
+
+Corners
+-------
+
+The first three corners keep the passives and HBT of the sign-off corner with the same MOS process, so each of them differs from slow or fast in temperature or VIN only. The last two swap the passives against the transistors at the typical supply and temperature. The benches feed vreg to the reference and the multiplexer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, HBT
+     - Temperature
+     - VIN
+     - vreg
+   * - slow_hot
+     - ss
+     - wcs
+     - 70 C
+     - 1.6 V
+     - 1.14 V
+   * - fast_cold
+     - ff
+     - bcs
+     - 0 C
+     - 3.3 V
+     - 1.26 V
+   * - fast_hot_low
+     - ff
+     - bcs
+     - 70 C
+     - 1.6 V
+     - 1.14 V
+   * - ss_bcs_passives
+     - ss
+     - bcs
+     - 27 C
+     - 2.5 V
+     - 1.2 V
+   * - ff_wcs_passives
+     - ff
+     - wcs
+     - 27 C
+     - 2.5 V
+     - 1.2 V
+
+Benches and rows
+----------------
+
+Each bench is judged by the project's rows that it feeds, with the same limits as in the sign-off. The configuration is ``signoff/crossings/orasis.toml``. It simulates the same netlists as ``signoff/orasis.toml``, the extracted multiplexer included, and it does not include the locked limits file, because the corners there would clash with its own. Rows that the sign-off runs at tt alone (ref_drift) run here at every crossing corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Row
+     - Limit
+   * - ibias
+     - iref_start
+     - iref_startup
+     - at least 1 nA
+   * - vref
+     - ref_tc
+     - ref_drift (stretch)
+     - at most 50 ppm/C
+   * - supply_mux
+     - mux_drop
+     - mux_drop, at VIN 1.6 and 3.3 V
+     - at most 3 mV
+   * - ldo
+     - line
+     - line
+     - at most 12 mV
+   * - uvlo
+     - uvlo
+     - uvlo_rise (stretch)
+     - 1.35 to 1.55 V
+   * - ovp
+     - ovp
+     - ovp
+     - at most 3.6 V
+   * - ctrl and the whole regulator
+     - coldstart
+     - function, handoff
+     - 1.14 to 1.26 V, at most 10 mV
+
+Note that ref_tc sweeps the temperature from 0 to 70 C itself and line sweeps VIN from 1.6 to 3.3 V itself, so for these benches a corner sets the process, the passives and the other of the two.
+
+Running the crossings
+---------------------
+
+From a clean build, run:
+
+.. code-block:: sh
+
+   make netlists layout
+   make crossings
+
+The target depends on both, so ``make crossings`` alone works too. It runs every bench at every crossing corner on two cores in about 85 s, prints each run's figures and then each row's verdict, and leaves ``table.md``, ``values.csv`` and every run's deck and log in ``build/signoff/crossings/spec``. It fails when a simulation gives no value. A missed row is reported in the summary at the end.
+
+First run
+---------
+
+The figures below are from ``make crossings`` on a clean build of commit 946365c, run on 2026-12-23 with ngspice 45. The leaves are schematics with estimated wire loads, and the multiplexer is its drawn layout with extracted capacitance. The reference, the UVLO and the OVP are being redesigned, so the run will be repeated on the final design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - slow_hot
+     - fast_cold
+     - fast_hot_low
+     - ss_bcs_passives
+     - ff_wcs_passives
+   * - Bias current after a 10 ms ramp (nA)
+     - at least 1
+     - 9.30
+     - 10.64
+     - 15.74
+     - 12.34
+     - 7.40
+   * - Reference drift (ppm/C)
+     - at most 50
+     - 17.5
+     - 77.2 (missed)
+     - 83.3 (missed)
+     - 10.7
+     - 155.7 (missed)
+   * - Multiplexer drop at VIN 1.6 and 3.3 V (mV)
+     - at most 3
+     - 1.058
+     - 0.577
+     - 0.754
+     - 0.919
+     - 0.654
+   * - Line regulation (mV)
+     - at most 12
+     - 2.63
+     - 2.88
+     - 2.58
+     - 2.54
+     - 2.76
+   * - UVLO rising threshold (V)
+     - 1.35 to 1.55
+     - 1.465
+     - 1.456
+     - 1.463
+     - 1.467
+     - 1.458
+   * - UVLO falling threshold (V)
+     - none
+     - 1.345
+     - 1.341
+     - 1.350
+     - 1.352
+     - 1.337
+   * - Highest VIN with 1 mA forced (V)
+     - at most 3.6
+     - 3.559
+     - 3.517
+     - 3.524
+     - 3.541
+     - 3.549
+   * - Vout after a cold start (V)
+     - 1.14 to 1.26
+     - 1.2029
+     - no value
+     - 1.2044
+     - 1.2086
+     - 1.1969
+   * - vsw minus Vout after the cold start (mV)
+     - at most 10
+     - 0.529
+     - no value
+     - 0.652
+     - 0.678
+     - 0.298
+
+The multiplexer drop is the same at both VIN values to within 0.1 uV, because the VIN switch is off. Every bench that checks its own state (line and ovp) reported the handed-off state at every corner.
+
+Failures
+--------
+
+Reference drift at fast MOS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ref_drift is missed at every corner with ff transistors: 77.2 and 83.3 ppm/C with bcs passives and 155.7 ppm/C with wcs passives, against 10.7 and 17.5 ppm/C at the ss corners. From 0 to 70 C the divider tap falls by 67.5 mV at both ff_wcs_passives and ss_bcs_passives, but the three PTAT cells above it add 74.0 mV at ff against 67.4 mV at ss, and their gain grows with temperature at ff. vref rises by 1.2 mV from 0 to 40 C and by 5.3 mV from 40 to 70 C there. The PTAT gain of the cells therefore depends on the MOS corner, and the balance holds only near tt and ss. The sign-off's own fast corner gives the same 77.2 ppm/C as fast_cold, because ref_tc sweeps its own temperature. The sign-off does not show it, because the row runs at tt alone. The row is a stretch goal, and the reference is being redesigned.
+
+Cold start stops at fast_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_cold, ngspice stops the coldstart transient with "timestep too small" in the npn13G2 (VBIC) of the reference at 0.451 ms. At that point VIN is 1.49 V, ready_n is still high and vref is rising through 0.64 V. The rows function and handoff get no value at this corner, so ``make crossings`` fails. With half the step limit (``--at step_scale=0.5``, the knob of the robustness reruns) the same corner completes with Vout at 1.2006 V and vsw 0.418 mV above it. This is a convergence failure of the kind that already leaves one_handoff and short_recovery open, not a failed start.
+
+The same run shows uvlo_ok high from VIN 0.99 V, while vref was still at 0.15 V and the reference had not started. This is not a crossing effect. At tt and at slow_hot, uvlo_ok also rises near VIN 1.0 V before the reference starts, falls again when vref arrives (at VIN 1.36 V and 1.05 V), and rises again later in the 1 ms ramp (at VIN 1.69 V and 1.59 V). ready_n stays high until the hand-off at 2.1 ms (tt) and 3.2 ms (slow_hot), long after this pulse, so the multiplexer is not handed off early.
