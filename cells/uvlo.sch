@@ -143,7 +143,7 @@ T {0.3u/150u: about 0.7 V at 2.5 nA, stands in for vref} 1640 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1000 0 0 {name=MG5 l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 970 0 1 {name=l83 lab=gd}
 C {lab_pin.sym} 80 1000 0 0 {name=l84 lab=rb}
-C {lab_pin.sym} 120 1030 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 120 1030 0 1 {name=l85 lab=guard_s}
 C {lab_pin.sym} 120 1000 0 1 {name=l86 lab=VSS}
 T {0.3u/150u: matches MG4, twice the MG6 pull-up when saturated} 140 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MG6 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -286,4 +286,18 @@ C {sg13g2_pr/cap_cpara.sym} 2050 2300 0 0 {name=C14 model=cparasitic C=10f spice
 T {10f on uvlo_ok: longer run across the cell} 2070 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2050 2270 0 0 {name=l169 lab=uvlo_ok}
 C {lab_pin.sym} 2050 2330 0 0 {name=l170 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1000 0 0 {name=MGV l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 970 0 1 {name=l171 lab=guard_s}
+C {lab_pin.sym} 1880 1000 0 0 {name=l172 lab=vref}
+C {lab_pin.sym} 1920 1030 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 1920 1000 0 1 {name=l174 lab=VSS}
+T {2u/2u in series with MG5: its threshold, not vref, sets the level vref must pass before the guard can clear} 1940 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 1000 0 0 {name=CG model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 970 0 0 {name=l177 lab=VIN}
+C {lab_pin.sym} 2200 1030 0 0 {name=l178 lab=gd}
+T {8u x 8u, about 100 fF: the supply ramp holds gd high before the bias is up, several times the gate load on gd} 2220 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 2300 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
+T {5f on guard_s: local net between MG5 and MGV} 2220 2290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2200 2270 0 0 {name=l175 lab=guard_s}
+C {lab_pin.sym} 2200 2330 0 0 {name=l176 lab=VSS}
 T {wire loads, estimated from expected route length} 100 2200 0 0 0.2 0.2 {}

@@ -26,7 +26,11 @@ An intermediate reference drove vref to 2.2 V on a 1 ms ramp to 2.5 V, because i
 Whole-circuit transient stopped at the npn13G2
 ----------------------------------------------
 
-The cold start stopped with "timestep too small" on the npn13G2 of the reference, at different times from 0.24 ms to 2.5 ms depending on the save list and the step limit. Setting the HBT self-heating off (selft=0) made it stop earlier, and a slower turn-on of the VOUT switch did not help. Gear integration with reltol=1e-4, abstol=1e-14, vntol=1e-8 and trtol=1 carries every transient through at the three corners, with the kit's default self-heating. The slower switch turn-on (about 5 us) was kept, because it lets the mirror gates on vsw follow the hand-off step.
+Transients stopped with "timestep too small" on an npn13G2 of the reference, at times that moved with the save list and the step limit. Two causes were found, and each was tested by changing one option at a time on the stopped runs.
+
+The first is the self-heating network of the npn13G2. Every stopped run printed ngspice's notice that its temperature limiter received NaN, and no completed run did (16 runs of the cold start, the short and the slow ramp). The limiter repairs only the first NaN of a process, so the next one enters the solution and the step collapses. At 8 to 100 nA each device heats by less than 0.1 mK, so the four npn13G2 now carry ``selft=0``.
+
+The second is the convergence tolerance. With ``selft=0``, three ramps still stopped at one time point each, while the reference was nearly unbiased (vbe about 13 mV). Raising the Newton limit to 100 iterations stopped at the same point, so the npn13G2's own convergence test could not be met there at abstol 1e-14 A and vntol 1e-8 V. abstol 1e-13 A alone, or vntol 1e-7 V alone, moved the stop to other runs; abstol 1e-13 A with ngspice's default vntol of 1 uV carries all of them through with the same figures. ``make robustness`` reruns the transient benches with half the step limit and a wider save list and compares the figures (doc/robustness.rst).
 
 Regulator came back high after a short on VOUT
 ----------------------------------------------
@@ -56,3 +60,26 @@ Reference redrawn for matching did not start at slow
 ----------------------------------------------------
 
 A reference redrawn for matching (larger units, every follower on its own mirror finger) reached 1.45 mV sigma on its own, but in the whole regulator at the slow corner it stayed at 0.16 V. The flag and the UVLO both accepted that level, so vsw was handed to a VOUT of 0.9 V. The cell was withdrawn and the previous reference restored, so the Vout rows with mismatch stay open. The guard's blind spot, which sees only the headroom on vsw, is kept as an open finding in the design review.
+
+Steered operating point at slow, 1.6 V
+--------------------------------------
+
+Once the self-heating was off, the operating point of the short bench at slow, 1.6 V no longer converged from its nodesets, and gmin and source stepping both failed. ngspice then started the transient from a state with VOUT at zero, which the state check voided. The nodesets come from tt, 3.3 V, and Newton needed more than its default 100 iterations from there. The DC iteration limit is now 1000 (itl1), and the run starts handed off and recovers in 1.72 ms.
+
+Hold check blind to a starved driver
+------------------------------------
+
+The DC and AC benches accepted a held logic net as long as its hold current stayed below 1 uA, but a comparator biased at tens of nA that disagrees with its hold sends only its bias current. The holds are now B-sources whose conductance falls from 100 uS to 0.1 nS after 20 us of a transient. Each bench ends with a 100 us release from its steered point and counts the nets that have left their hold level. A known-answer stand-in with a 20 nA driver against its hold now voids the run.
+
+Two details were found on the way. A hold conductance taken from a node voltage is zero at the first Newton iterate, which left the stand-ins' floating nets singular, so the conductance is a function of time. A DC sweep run after the release transient started from the transient's last state and read VOUT 18 mV low at its first point, so the release runs after the sweeps.
+
+Loop broken where a second path bypasses it
+-------------------------------------------
+
+The loop bench first broke the loop between VOUT and VSENSE, where the internal 75 kOhm tie carried 24 to 55% of the injected current, and at slow with 200 uA no operating point was found. It now breaks the loop at the pass device's gate, on a netlist that make derives from the schematic. One loop remains closed there: the EA drives the follower's gate, and the follower's source current loads VSENSE. With the pass gate held it has 5.4 to 80.8 degrees of margin, so the opened circuit is stable and the margin at the pass gate is a stability margin. The bench measures that loop too, and gives no margin unless it is stable. The slow, 200 uA case needed a nodeset on the device side of the break that follows the load current.
+
+Over-voltage clamp relaxes
+--------------------------
+
+With 1 mA forced into 1 uF, the OVP clamp sawed VIN between 2.67 and 3.54 V at about 1 kHz (ripple 650 to 1026 mV over the corners). Both amplifier stages have high-impedance outputs whose poles lie far below the loop's crossover, so the loop relaxes. A first redesign with a tail boost relaxed at 50 to 250 kHz instead, because the boost kicked the input pair's tail by 0.6 V, and the pair's gate capacitance pushed the high-impedance tap and the shared vref up by 80 to 200 mV. The UVLO's divider lags VIN by about 50 us, a pole near 3 kHz, and VIN also reaches vref through the regulator (about 1.1e-4 V/V), so a break at the comparator's input leaves a positive-feedback path through vref closed.
+
