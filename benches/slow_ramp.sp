@@ -11,7 +11,7 @@ cout vout cesr 1u
 resr cesr 0 0.1
 rload vout 0 120k
 
-.tran 100u 130m
+.tran 20u 130m
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.uvlo_ok) v(xdut.ready_n)
 run
