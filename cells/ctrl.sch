@@ -125,3 +125,19 @@ C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=C3 model=cparasitic C=5f spicepre
 T {5f on ea_ok: local net, a few gates} 1020 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 370 0 0 {name=l69 lab=ea_ok}
 C {lab_pin.sym} 1000 430 0 0 {name=l70 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 400 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+T {2f on sp: the Schmitt's upper stack node; without it ngspice cannot pass the switching point} 1120 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 370 0 0 {name=l200 lab=sp}
+C {lab_pin.sym} 1100 430 0 0 {name=l201 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+T {2f on sn: the Schmitt's lower stack node, as sp} 1220 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 370 0 0 {name=l202 lab=sn}
+C {lab_pin.sym} 1200 430 0 0 {name=l203 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+T {2f on nor_p: between the NOR's series PMOS} 1320 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 370 0 0 {name=l204 lab=nor_p}
+C {lab_pin.sym} 1300 430 0 0 {name=l205 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+T {2f on nand_n: between the NAND's series NMOS} 1420 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 370 0 0 {name=l206 lab=nand_n}
+C {lab_pin.sym} 1400 430 0 0 {name=l207 lab=VSS}

@@ -331,3 +331,7 @@ C {sg13g2_pr/cap_cpara.sym} 3800 820 0 0 {name=CW7 model=cparasitic C=20f spicep
 C {lab_pin.sym} 3800 790 0 0 {name=l187 lab=VOUT}
 C {lab_pin.sym} 3800 850 0 0 {name=l188 lab=VSS}
 T {20 fF: output run} 3860 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 980 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3800 950 0 0 {name=l9001 lab=ea_flag}
+C {lab_pin.sym} 3800 1010 0 0 {name=l9002 lab=VSS}
+T {5 fF on ea_flag: the run to the control block} 3860 970 0 0 0.2 0.2 {}
