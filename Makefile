@@ -43,7 +43,7 @@ build/orasis_tian.spice: cells/orasis.spice Makefile
 	@mv $@.tmp $@
 
 # Drawn core: one KLayout script a cell, placing the kit's PCells
-DRAWN := supply_mux
+DRAWN := supply_mux vref
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 layout: $(DRAWN:%=build/gds/%.gds)
 
