@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 HOME ?= $(CURDIR)/build/home
 
 LEAVES := ibias vref supply_mux ldo uvlo ovp ctrl
-NETLISTS := $(LEAVES:%=build/%.spice) build/ldo_tian.spice build/orasis_tian.spice
+NETLISTS := $(LEAVES:%=build/%.spice) build/ldo_tian.spice build/orasis_tian.spice build/ovp_tian.spice build/orasis_ovp_loop.spice
 
 .PHONY: all netlists layout pictures coldstart signoff robustness crossings clean
 all: netlists layout
@@ -40,6 +40,29 @@ build/orasis_tian.spice: cells/orasis.spice Makefile
 	    -e 's/^\.ends orasis$$/.ends orasis_tian/' $< >$@.tmp
 	@test "$$(grep -c '^\.subckt orasis_tian ' $@.tmp) $$(grep -c ' ldo_tian$$' $@.tmp)" = "1 1" \
 	    || { echo "no single ldo instance in $<"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# Break the shunt gate out for the clamp's loop bench
+# The amplifier side reaches its port through a 0 V source, so the net drive and its nodeset stay.
+build/ovp_tian.spice: build/ovp.spice Makefile
+	@echo "deriving ovp_tian"
+	@sed -e 's/^\.subckt ovp \(.*\)$$/.subckt ovp_tian \1 gate_drive shunt_gate/' \
+	    -e 's/^\(XM10 [^ ]*\) drive /\1 shunt_gate /' \
+	    -e '/^\.ends/i Vgate_drive drive gate_drive 0' $< >$@.tmp
+	@test "$$(grep -c '^\.subckt ovp_tian ' $@.tmp) $$(grep -c '^XM10 [^ ]* shunt_gate ' $@.tmp)" = "1 1" \
+	    || { echo "no single shunt device on drive in $<"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# The top level with ovp_tian, the shunt gate broken out and ovp_tap split into the UVLO's tap and
+# the amplifier's input
+build/orasis_ovp_loop.spice: cells/orasis.spice Makefile
+	@echo "deriving orasis_ovp_loop"
+	@sed -e 's/^\.subckt orasis \(.*\)$$/.subckt orasis_ovp_loop \1 gate_drive shunt_gate tap_uvlo tap_ovp/' \
+	    -e 's/^\(xuvlo .*\) ovp_tap uvlo$$/\1 tap_uvlo uvlo/' \
+	    -e 's/^\(xovp .*\) ovp_tap ovp$$/\1 tap_ovp gate_drive shunt_gate ovp_tian/' \
+	    -e 's/^\.ends orasis$$/.ends orasis_ovp_loop/' $< >$@.tmp
+	@test "$$(grep -c ' tap_uvlo uvlo$$' $@.tmp) $$(grep -c ' shunt_gate ovp_tian$$' $@.tmp)" = "1 1" \
+	    || { echo "no single uvlo and ovp instance in $<"; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
 # Drawn core: one KLayout script a cell, placing the kit's PCells

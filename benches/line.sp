@@ -46,7 +46,8 @@ foreach stop 1.6 3.3
 end
 
 * release the holds at the steered point, after the sweeps: every held net must stay at its level by itself
-alter vsrc dc = $&start
+* (reset restores the steered supply and starts the operating point afresh, not from the sweep's end)
+reset
 tran 1u 100u
 meas tran held_wrong find v(disagree) at=100u
 meas tran release_vsw find v(xdut.vsw) at=100u

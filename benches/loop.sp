@@ -109,10 +109,12 @@ if $op_state
   end
 
 * Release the holds from the steered point once the AC runs are done: every held net must stay at
-* its level by itself. The release comes last because the holds follow the transient's time.
+* its level by itself. The release comes last because the holds follow the transient's time, and
+* reset takes the 1 F hold off the pass gate and starts the operating point afresh.
   let opened_stable = follower_margin gt 0
   let pass_ok = opened_stable and pass_crossings gt 0 and pass_dc_gain_db gt 0 and abs(pass_dc_phase_deg) lt 90
   set loop_plot = $curplot
+  reset
   tran 1u 100u
   meas tran held_wrong find v(disagree) at=100u
   meas tran release_vsw find v(xdut.vsw) at=100u

@@ -17,7 +17,7 @@ rload vout 0 120k
 
 .tran 10u 4m
 .control
-save v(vin) v(vout) v(xdut.vsw)
+save v(vin) v(vout) v(xdut.vsw) v(xdut.ovp_tap) v(xdut.vref)
 run
 meas tran chk_vout avg v(vout) from=50u to=0.1m
 meas tran chk_vsw avg v(xdut.vsw) from=50u to=0.1m
@@ -26,6 +26,18 @@ echo "state_ok = $&state_ok"
 if state_ok
   meas tran vin_max_v max v(vin)
   meas tran vin_end_v find v(vin) at=4m
+
+* A clamp that settles holds VIN flat by the last millisecond; a relaxing one saws there.
+  meas tran vin_top max v(vin) from=3m to=4m
+  meas tran vin_bottom min v(vin) from=3m to=4m
+  let ripple_mv = (vin_top - vin_bottom) * 1000
+  echo "ripple_mv = $&ripple_mv"
+
+* Tap minus vref over the same millisecond, the comparator's offset once the clamp has settled
+  let tap_error = v(xdut.ovp_tap) - v(xdut.vref)
+  meas tran tap_error_avg avg tap_error from=3m to=4m
+  let offset_mv = tap_error_avg * 1000
+  echo "offset_mv = $&offset_mv"
 end
 .endc
 .end
