@@ -7,8 +7,8 @@ HOME ?= $(CURDIR)/build/home
 LEAVES := ibias vref supply_mux ldo uvlo ovp ctrl
 NETLISTS := $(LEAVES:%=build/%.spice) build/ldo_tian.spice build/orasis_tian.spice build/ovp_tian.spice build/orasis_ovp_loop.spice
 
-.PHONY: all netlists layout pictures coldstart signoff robustness crossings clean
-all: netlists layout
+.PHONY: all netlists layout extracted pictures coldstart signoff robustness crossings clean
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
@@ -74,6 +74,18 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	@$(KLAYOUT) -r $< >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@cat build/gds/$*.log
+
+# The reference's extracted netlist with the npn13G2 self-heating off, as in its schematic
+# Magic's extraction keeps no instance parameter beyond the device's size, so selft=0 is put back on
+# the four npn13G2; the sign-off checks this netlist against the schematic and Magic's capacitance.
+extracted: build/extracted/vref_selft0.spice
+
+build/extracted/vref_selft0.spice: build/gds/vref.gds build/vref.spice signoff/vref.toml
+	@signoff extract signoff/vref.toml vref >build/extracted.log 2>&1 || { cat build/extracted.log; exit 1; }
+	@sed 's/^\(X[0-9]* vbe vbe VSS VSS npn13g2 nx=1\)$$/\1 selft=0/' build/extracted/vref.spice >$@.tmp
+	@test "$$(grep -c 'npn13g2 nx=1 selft=0$$' $@.tmp)" = "4" || { echo "expected four npn13g2 in build/extracted/vref.spice"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@echo "extracted vref with selft=0 on its npn13G2"
 
 # Small pictures of the drawn cells for the documents (committed)
 pictures: layout
