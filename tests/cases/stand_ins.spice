@@ -92,12 +92,17 @@ vtie vsw VOUT 0
 xibias VSS probe_ibias
 .ends line_droop
 
-* Vout rises with load: 1.2 V + 5 mV/V x (VIN - 2.5 V) + 100 Ohm x Iout
+* Vout rises with load: 1.2 V + 5 mV/V x (VIN - 2.5 V) + 100 Ohm x Iout. The rise follows the
+* delivered current through a 0.2 ms filter, because a bare negative output resistance with the
+* output capacitor is unstable in a transient.
 .subckt line_rise VIN VOUT VSENSE VSS
 xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
 rdiv VSENSE VSS 12meg
-eset drive VSS vol='1.2 + 0.005 * (V(VIN) - 2.5)'
-rout drive VOUT -100
+bdrop rise_raw VSS v='100 * i(vout_meter)'
+rrise rise_raw rise 1k
+crise rise VSS 200n
+bset drive VSS v='1.2 + 0.005 * (V(VIN) - 2.5) + V(rise)'
+vout_meter drive VOUT 0
 vtie vsw VOUT 0
 xibias VSS probe_ibias
 .ends line_rise
