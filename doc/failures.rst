@@ -83,3 +83,29 @@ Over-voltage clamp relaxes
 
 With 1 mA forced into 1 uF, the OVP clamp sawed VIN between 2.67 and 3.54 V at about 1 kHz (ripple 650 to 1026 mV over the corners). Both amplifier stages have high-impedance outputs whose poles lie far below the loop's crossover, so the loop relaxes. A first redesign with a tail boost relaxed at 50 to 250 kHz instead, because the boost kicked the input pair's tail by 0.6 V, and the pair's gate capacitance pushed the high-impedance tap and the shared vref up by 80 to 200 mV. The UVLO's divider lags VIN by about 50 us, a pole near 3 kHz, and VIN also reaches vref through the regulator (about 1.1e-4 V/V), so a break at the comparator's input leaves a positive-feedback path through vref closed.
 
+The clamp is kept as it was, and the rows ovp_ripple, ovp_margin and ovp_mismatch stay open. A linear PI clamp settled with 52 degrees of margin at tt, but its 10 nA input stage could not slew the shunt gate in time, and VIN overshot the 1 mA edge to 4.18 to 5.02 V. A separate catch comparator beside it held the edge below 3.6 V at tt, but the two loops oscillated together (152 to 427 mV).
+
+Reference spread set by its sinks
+---------------------------------
+
+The reference spread about 15 mV sigma, and a group-by-group mismatch split put 10.4 mV of it in the current sinks. Each follower current was the difference between a sink of five units and a diode feed of four, so a 1% sink error became a 5% follower error. The currents are now diode 1, follower 3, sink 4 for each cell, built from identical 4u/10u sink and 1u/40u mirror units. Ten samples give 1.73 mV sigma at each corner.
+
+Starved reference rail
+----------------------
+
+When MPT supplied less than the followers drew, rail, mid1, mid2 and vref settled in a stable low state at 0.03 to 0.23 V, with followers and sinks in triode. MPT is sized for the followers' current plus about 5 nA of margin.
+
+UVLO accepted a reference that was not up
+-----------------------------------------
+
+The guard node sat mid-rail before the bias started, and with vref low the comparator's trip point fell too, so uvlo_ok pulsed high at VIN 0.52 to 0.72 V. MGV, gated by vref and in series with the guard's pull-down, lets the guard clear only once vref passes its threshold, and 100 fF from VIN holds the guard node high while the bias starts. uvlo_early is now 1.60 to 1.68 V.
+
+Extraction dropped the npn13G2's selft=0
+----------------------------------------
+
+Magic's netlist keeps no instance parameter beyond the device size, so the extracted reference ran with self-heating on and the NaN stops came back in the whole sign-off run. ``make extracted`` puts ``selft=0`` back on the four npn13G2, and the sign-off simulates that netlist through ``extracted =``.
+
+Vout sweep crawled at slow
+--------------------------
+
+With the matched reference, every point of the Vout DC sweep at slow failed Newton, gmin and source stepping and fell back to a transient operating point, minutes a point, so the whole sign-off run took 40 minutes. The bench now sweeps VIN slowly in a transient that starts handed off, and leaves out the load ramp and the 1.4 ms after it, which the load_step row judges. Its mismatch runs on the extracted core have not been made yet.
