@@ -103,7 +103,7 @@ signoff: netlists
 CROSSING_BENCHES := iref_start ref_tc mux_drop line uvlo ovp coldstart
 CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives
 crossings: netlists layout
-	signoff sim signoff/crossings/orasis.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/signoff/crossings
+	signoff sim signoff/crossings/orasis.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 6 --out build/signoff/crossings
 
 # Transient figures rerun with half the step limit and a wider save list (minutes)
 robustness: netlists

@@ -101,10 +101,10 @@ From a clean build, run:
    make netlists layout
    make crossings
 
-The target depends on both, so ``make crossings`` alone works too. It runs every bench at every crossing corner on two cores in about 85 s, prints each run's figures and then each row's verdict, and leaves ``table.md``, ``values.csv`` and every run's deck and log in ``build/signoff/crossings/spec``. It fails when a simulation gives no value. A missed row is reported in the summary at the end.
+The target depends on both, so ``make crossings`` alone works too. It runs every bench at every crossing corner on six cores in about 160 s, prints each run's figures and then each row's verdict, and leaves ``table.md``, ``values.csv`` and every run's deck and log in ``build/signoff/crossings/spec``. It fails when a simulation gives no value. A missed row is reported in the summary at the end.
 
-First run
----------
+First run (before the matched reference)
+----------------------------------------
 
 The figures below are from ``make crossings`` on a clean build of commit 946365c, run on 2026-12-23 with ngspice 45. The leaves are schematics with estimated wire loads, and the multiplexer is its drawn layout with extracted capacitance. The reference, the UVLO and the OVP are being redesigned, so the run will be repeated on the final design.
 
@@ -185,17 +185,118 @@ The figures below are from ``make crossings`` on a clean build of commit 946365c
 
 The multiplexer drop is the same at both VIN values to within 0.1 uV, because the VIN switch is off. Every bench that checks its own state (line and ovp) reported the handed-off state at every corner.
 
+Run with the drawn core
+-----------------------
+
+The figures below are from ``make crossings`` run on 2026-12-23 with ngspice 45 on the sources of the release that added this section. The leaves are schematics with estimated wire loads; the reference and the multiplexer are their drawn layouts with extracted capacitance, with the matched reference, the UVLO's reference-valid qualifier and the simulator options of the sign-off (gmin 1e-15 S, 1 fF floor on every node). ref_tc now finds one operating point a temperature; in this run's first attempt the DC temperature sweep gave 10 mV at 0 C at slow_hot (see Failures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - slow_hot
+     - fast_cold
+     - fast_hot_low
+     - ss_bcs_passives
+     - ff_wcs_passives
+   * - Bias current after a 10 ms ramp (nA)
+     - at least 1
+     - 9.30
+     - 10.64
+     - 15.74
+     - 12.34
+     - 7.40
+   * - Reference drift (ppm/C)
+     - at most 50
+     - 11.2
+     - 60.0 (missed)
+     - 63.9 (missed)
+     - 37.9
+     - 79.9 (missed)
+   * - Multiplexer drop at VIN 1.6 and 3.3 V (mV)
+     - at most 3
+     - 1.058
+     - 0.577
+     - 0.754
+     - 0.919
+     - 0.654
+   * - Line regulation (mV)
+     - at most 12
+     - 2.32
+     - 2.56
+     - 2.40
+     - 2.25
+     - 2.45
+   * - UVLO rising threshold (V)
+     - 1.35 to 1.55
+     - 1.469
+     - 1.453
+     - 1.458
+     - 1.471
+     - 1.454
+   * - UVLO falling threshold (V)
+     - none
+     - 1.349
+     - 1.338
+     - 1.345
+     - 1.355
+     - 1.334
+   * - Highest VIN with 1 mA forced in (V)
+     - at most 3.6
+     - 3.564
+     - 3.507
+     - 3.510
+     - 3.547
+     - 3.535
+   * - VIN ripple of the OVP clamp (mV)
+     - at most 20 (own row ovp_ripple, open)
+     - 737
+     - 671
+     - 544
+     - 566
+     - 913
+   * - Vout after the cold start (V)
+     - 1.14 to 1.26
+     - 1.2062
+     - 1.1981
+     - 1.2006
+     - 1.2119
+     - 1.1937
+   * - vsw minus Vout after the cold start (mV)
+     - at most 10
+     - 0.587
+     - 0.489
+     - 0.722
+     - 0.771
+     - 0.343
+   * - Lowest VIN with uvlo_ok high on the cold-start ramp (V)
+     - at least 1.35 (own row uvlo_early)
+     - 1.600
+     - 1.804
+     - 1.545
+     - 1.606
+     - 1.716
+
+Every run gave its figures, and the cold start at fast_cold, which stopped the simulator in the first run, runs through. The rows missed are ref_drift at the three corners with ff transistors (a stretch row that the sign-off judges at tt only) and ovp_ripple, which is open at every corner. The ref_drift misses stay listed under ``crossings`` in ``signoff/pending``.
+
 Failures
 --------
 
 Reference drift at fast MOS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ref_drift is missed at every corner with ff transistors: 77.2 and 83.3 ppm/C with bcs passives and 155.7 ppm/C with wcs passives, against 10.7 and 17.5 ppm/C at the ss corners. From 0 to 70 C the divider tap falls by 67.5 mV at both ff_wcs_passives and ss_bcs_passives, but the three PTAT cells above it add 74.0 mV at ff against 67.4 mV at ss, and their gain grows with temperature at ff. vref rises by 1.2 mV from 0 to 40 C and by 5.3 mV from 40 to 70 C there. The PTAT gain of the cells therefore depends on the MOS corner, and the balance holds only near tt and ss. The sign-off's own fast corner gives the same 77.2 ppm/C as fast_cold, because ref_tc sweeps its own temperature. The sign-off does not show it, because the row runs at tt alone. The row is a stretch goal, and the reference is being redesigned.
+ref_drift is missed at every corner with ff transistors. In the first run: 77.2 and 83.3 ppm/C with bcs passives and 155.7 ppm/C with wcs passives, against 10.7 and 17.5 ppm/C at the ss corners. From 0 to 70 C the divider tap falls by 67.5 mV at both ff_wcs_passives and ss_bcs_passives, but the three PTAT cells above it add 74.0 mV at ff against 67.4 mV at ss, and their gain grows with temperature at ff. vref rises by 1.2 mV from 0 to 40 C and by 5.3 mV from 40 to 70 C there. The PTAT gain of the cells therefore depends on the MOS corner, and the balance holds only near tt and ss. The sign-off's own fast corner gives the same 77.2 ppm/C as fast_cold, because ref_tc sweeps its own temperature. The sign-off does not show it, because the row runs at tt alone. The row is a stretch goal. The matched reference of the drawn core narrows the miss to 60.0, 63.9 and 79.9 ppm/C at the same three corners, and it is not mended.
 
 Cold start stops at fast_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At fast_cold, ngspice stops the coldstart transient with "timestep too small" in the npn13G2 (VBIC) of the reference at 0.451 ms. At that point VIN is 1.49 V, ready_n is still high and vref is rising through 0.64 V. The rows function and handoff get no value at this corner, so ``make crossings`` fails. With half the step limit (``--at step_scale=0.5``, the knob of the robustness reruns) the same corner completes with Vout at 1.2006 V and vsw 0.418 mV above it. This is a convergence failure of the kind that already leaves one_handoff and short_recovery open, not a failed start.
+In the first run (it runs through with the drawn core and the present options). At fast_cold, ngspice stops the coldstart transient with "timestep too small" in the npn13G2 (VBIC) of the reference at 0.451 ms. At that point VIN is 1.49 V, ready_n is still high and vref is rising through 0.64 V. The rows function and handoff get no value at this corner, so ``make crossings`` fails. With half the step limit (``--at step_scale=0.5``, the knob of the robustness reruns) the same corner completes with Vout at 1.2006 V and vsw 0.418 mV above it. This is a convergence failure of the kind that already leaves one_handoff and short_recovery open, not a failed start.
 
 The same run shows uvlo_ok high from VIN 0.99 V, while vref was still at 0.15 V and the reference had not started. This is not a crossing effect. At tt and at slow_hot, uvlo_ok also rises near VIN 1.0 V before the reference starts, falls again when vref arrives (at VIN 1.36 V and 1.05 V), and rises again later in the 1 ms ramp (at VIN 1.69 V and 1.59 V). ready_n stays high until the hand-off at 2.1 ms (tt) and 3.2 ms (slow_hot), long after this pulse, so the multiplexer is not handed off early.
+
+DC temperature sweep found a false low state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the run with the drawn core, ref_tc at slow_hot first read 15280 ppm/C: ngspice's DC temperature sweep put vref at 10 mV at 0 C, then 0.39, 0.48 and 0.56 V at 5, 10 and 15 C, and 0.600 to 0.605 V from 20 C up. An operating point of the same deck at 0 C gives 0.603 V, also from nodesets near zero, and a 5 ms transient from it with a 1 nA kick into the reference stays at 0.603 V, so the low points were the sweep's solution path and not a state of the circuit. The bench now finds one operating point at each temperature; at tt it reads 11.00 ppm/C against 11.03 ppm/C from the sweep.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults found in the plan before design work and in the first complete build, one line each. Figures are from schematic simulations in ngspice 45 with the IHP SG13G2 models; a row names the run that covers the fix, and a row of the sign-off table is a run of ``signoff run signoff/orasis.toml``.
+This table keeps the faults found in the plan before design work, in the first complete build and in its review, one line each. Figures are from simulations in ngspice 45 with the IHP SG13G2 models: before the core was drawn, of the schematic; since then, of the schematic leaves with the reference and the supply multiplexer as their extracted layouts (parasitic capacitance). A row names the run that covers the fix; a row of the sign-off table is a run of ``signoff run signoff/orasis.toml``, and the figures quoted from it are from its run of 2026-12-23 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -26,11 +26,11 @@ This table keeps the faults found in the plan before design work and in the firs
    * - Guard against ea_ok at slow: after a load step the guard trips and clears while ea_ok stays high, so vsw chatters between VIN and VOUT.
      - serious
      - ea_ok is the NOR of the inverted flag and the inverted uvlo_ok, so a fall of uvlo_ok clears it; the flag then needs VOUT within 2% again, because ea_ok low selects the upper divider tap.
-     - row one_handoff (open: the simulator stops in the npn13G2 model)
+     - row one_handoff (1 edge at slow)
    * - A hard short on VOUT takes vsw and every bias to zero, and ready_n is left to leakage.
      - serious
      - The bias-free guard alone fell in 1 to 67 ms, and VOUT came back at 1.40 to 1.49 V. The bias reference now runs from VIN, so ready_n rises within microseconds, and a saturation detector holds the EA output at VSS while the pass gate is bottomed.
-     - row short_recovery (open at tt, 3.3 V: the simulator stops in the npn13G2 model)
+     - row short_recovery (1.06 to 1.73 ms)
    * - VSENSE left open: the divider pulls VSENSE down and VOUT rises to VIN.
      - serious
      - 75 kOhm of rhigh from VOUT to VSENSE; VOUT then sits 15 to 22 mV high.
@@ -45,8 +45,8 @@ This table keeps the faults found in the plan before design work and in the firs
      - row ovp (3.52 to 3.58 V)
    * - Vout stack-up of corners and mismatch exceeds the 40 mV target.
      - moderate
-     - Four npn13G2 in parallel. The EA offset was cut from about 20 mV to about 2 mV sigma; the reference still spreads about 15 mV sigma.
-     - rows vout_low, vout_high (open)
+     - Four npn13G2 in parallel. The EA offset was cut from about 20 mV to about 2 mV sigma, and the reference redrawn from unit devices to 1.73 mV sigma. In 30 samples Vout spans 1.186 to 1.219 V, except one start-up wind-up (below).
+     - rows vout_low (met), vout_high (open), vref_window of the reference's own configuration
    * - The CPU time of CI was not known.
      - moderate
      - Measured by the first complete run and kept in the README.
@@ -54,15 +54,15 @@ This table keeps the faults found in the plan before design work and in the firs
    * - With the hand-off loop closed, the DC operating point at slow does not converge from .nodeset, and ngspice's fallback returns vref at 0.23 V.
      - serious (verification)
      - Transient benches hold the logic nets with .ic while the operating point is found; DC and AC benches tie them through 10 kOhm to hold rails whose current must stay below 1 uA. At slow with 200 uA the loop bench still does not settle.
-     - state checks of every steered bench; row phase_margin (open at slow, 200 uA)
+     - state checks of every steered bench; since the loop bench breaks at the pass gate, it settles at slow with 200 uA too (row phase_margin)
    * - A reference stuck at 0.16 V satisfied both the flag and the UVLO, so vsw was handed to a VOUT of 0.9 V. Seen at slow with a reference redrawn for matching.
      - serious
-     - Open. That reference was withdrawn and the present one starts at every corner, but the guard checks only the headroom on vsw, not vref itself.
-     - row function at slow
+     - The UVLO's reference-valid qualifier (below) holds uvlo_ok low until vref passes a MOS threshold. The matched reference leaves its low state at every corner and on the slow ramp.
+     - rows function, uvlo_early, slow_ramp_vout
    * - Loop gain by Tian's method between VOUT and VSENSE: the internal tie carries 24 to 55% of the injected current at crossover, not under 1%, and the broken loop starts at 180 degrees.
      - moderate
-     - The margin is taken as the angle between the unity-gain crossing and -1, and the bench prints the tie's share. A small load step at 1 uA, tt, settles without ringing.
-     - row phase_margin, loop bench's tie_share_pct
+     - Superseded: the loop is now broken at the pass gate (below).
+     - row phase_margin
    * - Load released from 200 uA leaves VOUT high while the EA winds the follower gate down, so the next step undershoots more.
      - moderate
      - A clamp (MA8) stops the EA output winding down while the follower is cut off; the following step undershoots 22 to 61 mV after waits of 100, 30 and 5 ms.
@@ -71,3 +71,39 @@ This table keeps the faults found in the plan before design work and in the firs
      - serious
      - Tail halves of 32 um by 64 um and a load mirror in strong inversion (1 um by 100 um): about 2 mV sigma in ten samples at tt.
      - rows vout_low, vout_high
+   * - Review of the first build: The simulator stopped with "timestep too small" in the npn13G2 (cold start at tt with a 5 us step limit, one_handoff at slow, short_recovery at tt, 3.3 V, slow supply ramps).
+     - serious (verification)
+     - Causes found one option at a time (Design failures, "Whole-circuit transient stopped at the npn13G2", "Extraction dropped the npn13G2's selft=0" and "Extracted reference stopped the simulator"): the npn13G2's self-heating network fed NaN to ngspice's temperature limiter (the notice appeared in exactly the stopped runs), so the four npn13G2 carry selft=0, put back on the extracted netlist by ``make extracted``; abstol 1e-13 A, since the npn13G2's convergence test could not be met at 1e-14 A; with the extracted reference, gmin 1e-15 S and a 1 fF floor on every node. ``make robustness`` reruns coldstart, load_step and short at every corner with the step limit halved and the cold-start plot's nodes saved.
+     - rows function, one_handoff, short_recovery; Robustness of the transient figures
+   * - Review of the first build: The UVLO and the hand-off accepted a reference that was not up: uvlo_ok rose at VIN 1.12 V with vref at 0.20 V (slow), and pulsed at fast.
+     - serious
+     - MGV in the UVLO's guard, gated by vref, clears the guard only once vref passes a MOS threshold; 100 fF from VIN holds the guard high while the bias starts. The reference still leaves its low state at every corner and on the slow ramp.
+     - own row uvlo_early (1.60 to 1.68 V, limit at least 1.35 V)
+   * - Review of the first build: The OVP clamp relaxes: with 1 mA into 1 uF, VIN saws by 544 to 898 mV at about 1 kHz.
+     - serious
+     - Open after three recorded attempts (tail-boosted comparator, linear PI clamp, PI clamp with a separate catch); the relaxing cell is kept because it holds the ovp row (3.51 to 3.58 V). The clamp loop's margin has no settled operating point to be taken at, and with mismatch four of 29 slow samples exceed 3.6 V (3.625 V at worst) and one stops the simulator.
+     - own rows ovp_ripple, ovp_margin, ovp_mismatch (open)
+   * - Review of the first build: The loop-gain bench broke the loop where the 75 kOhm tie bypasses it, and gave no figure at slow, 200 uA.
+     - moderate (verification)
+     - Tian's break at the pass device's gate, the one wire both the EA loop and the follower loop pass, on a bench netlist that make derives from the schematic (build/orasis_tian.spice); the product's netlist is unchanged. The opened circuit's remaining follower loop is measured too and must be stable.
+     - row phase_margin (56.9 to 77.5 deg in all twelve cases)
+   * - Review of the first build: The hold check could not see a starved driver: a comparator output biased at tens of nA that disagrees with its 10 kOhm hold passes a 1 uA bound.
+     - moderate (verification)
+     - Holds are B-sources that open to 10 GOhm after 20 us; every DC and AC bench ends with a release transient in which each held net must stay at its level.
+     - known-answer cases line_weak_driver, vout_weak_driver and loop_unstable_opened (``make test``)
+   * - Review of the first build: No slow supply ramp was shown in transistors.
+     - moderate
+     - Bench slow_ramp: VIN from zero to the corner's VIN in 100 ms at 10 uA, read at 130 ms.
+     - own rows slow_ramp_vout (1.202 to 1.206 V) and slow_ramp_handoff (0.40 to 0.74 mV)
+   * - Reference spread about 15 mV sigma, set mostly by its current sinks (a follower current was the difference of a five-unit sink and a four-unit feed).
+     - serious
+     - Unit-device redesign: diode 1, follower 3, sink 4 units per cell, identical sink and mirror units, drawn common-centroid (layout/vref.py). 1.73 mV sigma in ten samples at each corner.
+     - row vref_window of signoff/vref.toml (extracted layout), rows vout_low, vout_high
+   * - Start-up wind-up at slow, 1.6 V, mismatch sample 4: the EA output winds up to 1.52 V while the pass device charges the 1 uF at its limit, the saturation detector does not trip (fold node 0.467 V, just above its trip), and VOUT overshoots to 1.595 V.
+     - serious
+     - Open: the detector's trip lies too close to the fold node's floor at slow; raising it risks false trips at 200 uA and 1.6 V. Found on 2026-12-23 once the Vout bench started cold.
+     - row vout_high (open)
+   * - The extracted reference and multiplexer replace the schematic ones in every row.
+     - moderate
+     - Both are drawn by one KLayout script each, with zero DRC errors and a clean LVS in their own configurations (signoff/vref.toml, signoff/supply_mux.toml), and a planted layout fault (an opened PTAT source) caught by LVS.
+     - configurations vref and supply_mux (SIGNOFF PASS), every row of signoff/orasis.toml

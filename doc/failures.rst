@@ -109,3 +109,23 @@ Vout sweep crawled at slow
 --------------------------
 
 With the matched reference, every point of the Vout DC sweep at slow failed Newton, gmin and source stepping and fell back to a transient operating point, minutes a point, so the whole sign-off run took 40 minutes. The bench now sweeps VIN slowly in a transient that starts handed off, and leaves out the load ramp and the 1.4 ms after it, which the load_step row judges. Its mismatch runs on the extracted core have not been made yet.
+
+Extracted reference stopped the simulator
+-----------------------------------------
+
+With the extracted reference and ``selft=0`` put back, the sign-off run inside CI stopped with "timestep too small" in an npn13G2 at slow (the cold start at 2.77 ms, as ea_flag rose) and in the slow ramp at tt; the overload at slow stopped at 7.695 ms, where ready_n was just beginning to rise. The same decks with the schematic reference, or with the extracted reference's wire capacitances left out, ran through the short at tt, 3.3 V, so the drawn reference's small nodes take part; the overload stopped with the schematic reference too, later. Option sweeps on the stopped decks (sign-off decks rerun one at a time on 2026-12-23) found no single change that cleared every case: abstol 1e-12 A cleared the cold start but stopped eight more runs, trap integration or a 0.1 fF floor on every node cleared some and not others, and each change moved the stop rather than removing it. Two changes together cleared every stopped case: gmin 1e-15 S, the value ngspice's own VBIC Gummel example uses, and a 1 fF floor from every netlist node to ground (``cshunt``), which is of the order of the smallest drawn wire. Where both ran through, the figures agree to within 0.2% (short recovery at tt, 3.3 V: 1.3236 ms at abstol 1e-12 without them, 1.3220 ms with them).
+
+Vout bench started from a solver's guess
+----------------------------------------
+
+At slow, mismatch samples 2 and 6 of the Vout sweep found no operating point from the steered start (Newton, gmin and source stepping all failed), and ngspice's transient fallback left the regulator half started, with the reference at 0.19 V and ready_n high; the state check voided both. The bench now starts cold, ramps VIN to the corner's value in 1 ms, and sweeps only after 6.3 ms, by which every sample has handed off (the latest at 4.6 ms, slow sample 1).
+
+Start-up wind-up at slow, 1.6 V (open)
+--------------------------------------
+
+With the cold start in the Vout bench, slow mismatch sample 4 overshot to 1.595 V. While the pass device charged the 1 uF at its current limit, the EA output wound up to 1.52 V; the pass gate sat at its floor of 0.52 V with the fold node at 0.467 V, just above the level at which the saturation detector (MD2) trips, so the detector did not hold the EA output at VSS. After the hand-off at 4.56 ms the EA output took 3 ms to slew back to the follower's turn-on level, and VOUT rose to VIN minus the pass device's drop. Only a load brings it back down. The detector's trip point lies too close to the fold node's floor at slow; raising the trip risks false trips at 200 uA and 1.6 V. Not mended yet; the rows vout_high and vout_low stay open with this figure.
+
+Reference drift read from a false DC solution
+---------------------------------------------
+
+At the crossing corner slow_hot (ss, wcs passives, vreg 1.14 V), ngspice's DC temperature sweep put vref at 10 mV at 0 C and climbed through 0.39 to 0.56 V up to 15 C, so ref_tc read 15280 ppm/C. An operating point of the same deck at 0 C gives 0.603 V, also from nodesets near zero, and a kicked 5 ms transient from it stays there. The bench now finds one operating point at each temperature (tt: 11.00 against 11.03 ppm/C from the sweep; slow_hot: 11.2 ppm/C).

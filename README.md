@@ -2,7 +2,7 @@
 
 ORASIS is a nanopower 1.2 V linear regulator hard macro on IHP SG13G2 for the always-on domain of a harvester-powered microcontroller. It takes 1.6 to 3.3 V from a supercapacitor and delivers 0 to 200 uA into an external 1 uF capacitor, drawing about 0.5 uA itself. Its reference starts from VIN and is then moved onto the regulated output (cold-start bandgap supply switching), so that in steady state it runs from a quiet rail.
 
-This release is the first complete regulator: every block is a transistor-level schematic, the logic is transistor level too, and every row of the specification has its bench. It works at the typical corner and at both extremes; the open items are listed below and in `signoff/pending`.
+This release is the complete regulator in transistors with its core drawn: every block is a transistor-level schematic, the logic is transistor level too, every row of the specification has its bench, and the reference and the supply multiplexer are drawn in layout, extracted and simulated in place of their schematics. It works at the typical corner and at both extremes; the open items are listed below and in `signoff/pending`. The Verilog-A model and the datasheet are not written yet.
 
 ## Block diagram
 
@@ -29,40 +29,46 @@ The leaves are xschem schematics in `cells/` (ibias, vref, supply_mux, ldo, uvlo
 
 ## Results
 
-Every figure is from the schematic (transistor level, estimated wire loads, no layout), from the sign-off run inside `.ci/run`, run on a fresh clone on 2026-12-23 (`signoff run signoff/orasis.toml`, fixed seeds). No figure comes from a model or an extracted layout yet. Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives).
+Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml -j 8`, fixed seeds) on the sources of this release: the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure comes from a model. Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). The run ends in SIGNOFF OPEN: 21 of 26 rows met, the lock and the three planted faults pass.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical: Vout after a cold start | 1.14 to 1.26 V | 1.201 V | tt | met |
-| handoff_typical: vsw minus Vout after the cold start | at most 10 mV | 0.435 mV | tt | met |
-| function | 1.14 to 1.26 V | 1.207 V | fast | met |
-| handoff | at most 10 mV | 0.669 mV | fast | met |
-| quiescent: current from VIN at 3.3 V, no load | at most 1 uA | 0.527 uA | tt | met |
-| vout_low, with mismatch (10 samples a corner) | at least 1.14 V | 1.155 V | tt | open: 4 slow samples voided |
-| vout_high, with mismatch | at most 1.26 V | 1.277 V | tt, fast | open: missed |
-| line: 1.6 to 3.3 V at 10 uA | at most 12 mV | 2.73 mV | tt | met |
-| startup: ramp from zero to the corner's VIN in 1 ms | at most 3 ms | 2.68 ms | slow | met |
-| startup_3v3: ramp from zero to 3.3 V in 1 ms | at most 3 ms | 1.94 ms | tt | met |
+| function_typical: Vout after a cold start | 1.14 to 1.26 V | 1.202 V | tt | met |
+| handoff_typical: vsw minus Vout after the cold start | at most 10 mV | 0.499 mV | tt | met |
+| function | 1.14 to 1.26 V | 1.206 V | slow | met |
+| handoff | at most 10 mV | 0.740 mV | fast | met |
+| quiescent: current from VIN at 3.3 V, no load | at most 1 uA | 0.544 uA | tt | met |
+| vout_low, with mismatch (10 samples a corner) | at least 1.14 V | 1.186 V | tt, sample 10 | met |
+| vout_high, with mismatch | at most 1.26 V | 1.596 V | slow, sample 4 | open: start-up wind-up; the other 29 samples at most 1.219 V |
+| line: 1.6 to 3.3 V at 10 uA | at most 12 mV | 2.41 mV | tt | met |
+| startup: ramp from zero to 3.3 V in 1 ms | at most 3 ms | 1.98 ms | tt | met |
 | load_step: 1 to 200 uA in 1 us | at most 80 mV | 30.5 mV | slow | met |
-| phase_margin: 1 and 200 uA, ESR 10 mOhm and 0.5 Ohm | at least 45 deg | 57.4 deg | fast, 1 uA | open: slow, 200 uA not settled |
+| phase_margin: 1 and 200 uA, ESR 10 mOhm and 0.5 Ohm, broken at the pass gate | at least 45 deg | 56.9 deg | fast, 1 uA, 10 mOhm | met |
 | ovp: 1 mA forced into VIN | at most 3.6 V | 3.581 V | slow | met |
-| ref_drift (stretch): 0 to 70 C | at most 50 ppm/C | 13.1 ppm/C | tt | met |
-| uvlo_rise (stretch) | 1.35 to 1.55 V | 1.468 V | slow | met |
+| ref_drift (stretch): 0 to 70 C | at most 50 ppm/C | 11.0 ppm/C | tt | met |
+| uvlo_rise (stretch) | 1.35 to 1.55 V | 1.470 V | slow | met |
 | iref_startup: bias after a 10 ms ramp to vreg | at least 1 nA | 6.24 nA | slow | met |
 | model_agreement | at most 10 mV | | | open: no model yet |
-| handoff_slow_3v3 (own) | at most 10 mV | 0.344 mV | slow, 3.3 V | met |
-| one_handoff (own): ready_n edges each way | at most 1 | | slow | open: simulator stop |
-| short_recovery (own): after a 1 Ohm short | at most 3 ms | 4 ms (window) | fast 1.6 V | open |
-| open_sense (own): cold start, VSENSE open | 1.14 to 1.26 V | 1.222 V | fast | met |
-| release_step (own): step after a release and a wait of 5, 30 or 100 ms | at most 80 mV | 61.3 mV | slow, 5 ms | met |
+| startup_corner_vin (own): ramp to the corner's VIN in 1 ms | at most 3 ms | 2.71 ms | slow | met |
+| handoff_slow_3v3 (own) | at most 10 mV | 0.407 mV | slow, 3.3 V | met |
+| one_handoff (own): ready_n edges each way | at most 1 | 1 | slow | met |
+| short_recovery (own): after a 1 Ohm short | at most 3 ms | 1.73 ms | slow, 1.6 V | met |
+| open_sense (own): cold start, VSENSE open | 1.14 to 1.26 V | 1.219 V | slow | met |
+| release_step (own): step after a release and a wait of 5, 30 or 100 ms | at most 80 mV | 61.4 mV | slow, 5 ms | met |
+| uvlo_early (own): lowest VIN with uvlo_ok high on the cold-start ramp | at least 1.35 V | 1.60 V | slow | met |
+| slow_ramp_vout (own): Vout 30 ms after a 100 ms ramp | 1.14 to 1.26 V | 1.206 V | slow | met |
+| slow_ramp_handoff (own) | at most 10 mV | 0.739 mV | fast | met |
+| ovp_ripple (own): VIN peak to peak over the last 1 ms of the OVP bench | at most 20 mV | 898 mV | slow | open: the clamp relaxes (three attempts recorded) |
+| ovp_margin (own): clamp loop at 1 mA | at least 45 deg | | | open: no settled operating point |
+| ovp_mismatch (own): ovp with 10 samples a corner | at most 3.6 V | 3.625 V | slow, sample 7 | open; slow sample 10 stops the simulator |
 
-The locked startup row runs its ramp to each corner's VIN, because the sign-off tool requires a bench to follow the corner's supply when the row gives no reason; the specification's ramp to 3.3 V at every corner is the project's own row startup_3v3.
+The drawn blocks are signed off on their own as well (`signoff/vref.toml`, `signoff/supply_mux.toml`): zero DRC errors, LVS clean, and one row each on the extracted layout (vref on vreg within 0.5775 to 0.6225 V with 30 samples; drop from VOUT to vsw at most 3 mV, 1.02 mV). Both end in SIGNOFF PASS. Their layouts are in `doc/layout_vref.png` and `doc/layout_supply_mux.png`.
 
-That whole `.ci/run` took 84 s of wall time and 502 s of CPU time (user) on 8 cores. Its longest single simulation is the release step with a 100 ms wait, 23 s of CPU time at tt.
+The transient figures of the cold start, the load step and the short do not depend on the step limit or the save list: `make robustness` reruns them with both changed and writes the comparison (Robustness of the transient figures, `doc/robustness.rst`).
 
 ## Tools
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, xschem, tclsh and make. The regulator is signed off by `signoff`, the project's sign-off tool, which the project needs and does not contain. Only a run that ends in `SIGNOFF PASS` is signed off; this release ends in `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, xschem, KLayout with its Python module (the layout scripts run in it), tclsh and make. The regulator is signed off by `signoff`, the project's sign-off tool, which the project needs and does not contain. Only a run that ends in `SIGNOFF PASS` is signed off; this release ends in `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
 
 ## Use
 
@@ -78,4 +84,4 @@ Run the tests of the benches' own measurements (known-answer stand-ins in `tests
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does.
+`make layout` draws the core into `build/gds/` and `make extracted` extracts the reference (both are part of `make all`); `make pictures` redraws the layout PNGs. `make robustness` and `make crossings` make the two records that CI does not run. `make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does.
