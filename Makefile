@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 LEAVES := ibias vref supply_mux ldo uvlo ovp ctrl
 NETLISTS := $(LEAVES:%=build/%.spice) build/ldo_tian.spice build/orasis_tian.spice build/ovp_tian.spice build/orasis_ovp_loop.spice
 
-.PHONY: all netlists layout extracted pictures coldstart signoff robustness crossings clean
+.PHONY: all netlists layout extracted pictures coldstart signoff robustness crossings records clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -104,6 +104,10 @@ CROSSING_BENCHES := iref_start ref_tc mux_drop line uvlo ovp coldstart
 CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives
 crossings: netlists layout
 	signoff sim signoff/crossings/orasis.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 6 --out build/signoff/crossings
+
+# Supply rejection, output noise and cold-start inrush for the datasheet, outside CI
+records: netlists layout extracted
+	signoff sim signoff/records/orasis.toml psrr noise inrush --corner tt,slow,fast -j 2 --out build/signoff/records
 
 # Transient figures rerun with half the step limit and a wider save list (minutes)
 robustness: netlists

@@ -129,3 +129,13 @@ Reference drift read from a false DC solution
 ---------------------------------------------
 
 At the crossing corner slow_hot (ss, wcs passives, vreg 1.14 V), ngspice's DC temperature sweep put vref at 10 mV at 0 C and climbed through 0.39 to 0.56 V up to 15 C, so ref_tc read 15280 ppm/C. An operating point of the same deck at 0 C gives 0.603 V, also from nodesets near zero, and a kicked 5 ms transient from it stays there. The bench now finds one operating point at each temperature (tt: 11.00 against 11.03 ppm/C from the sweep; slow_hot: 11.2 ppm/C).
+
+Model fit took dropout where the pass device is off
+---------------------------------------------------
+
+The first fit took the pass device's dropout resistance from the regulator block at VIN 1.25 V and 100 uA. At slow the pass gate cannot go below its floor of about 0.52 V, so at 1.25 V the pass device is off, VOUT sat at -1.2 V and the fit read 24 kOhm; the model then started far too slowly. The fit now reads the resistance at VIN 1.6 V and 1 mA (400 to 850 Ohm over the corners).
+
+Model wound up at start
+-----------------------
+
+The model's EA integrator ran to its rail while the pass current was clipped at the limit, and VOUT overshot by 33 mV after the cold start and was still 9 mV high when the Vin sweep began. The integrator is now pulled back while the share is clipped (back-calculation), and the largest difference from the transistors fell from 14 mV to 1.3 mV at tt (fit runs of 2026-12-23).

@@ -1,0 +1,129 @@
+// ORASIS behavioural model
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+// Smooth step from 0 to 1 around x = 0 over a width w
+`define step(x, w) (0.5 * (1.0 + tanh((x) / (w))))
+
+// Smooth max(x, 0) over a width w, safe against overflow
+`define softplus(x, w) ((w) * (max((x) / (w), 0.0) + ln(1.0 + exp(-abs((x) / (w))))))
+
+module orasis(VIN, VOUT, VSENSE, VSS);
+    inout VIN, VOUT, VSENSE, VSS;
+    electrical VIN, VOUT, VSENSE, VSS;
+    electrical bias, ref, ea, uvlo, ready;
+
+    // reference and its slopes
+    parameter real vref0 = 0.6;
+    parameter real vref_tc = 0.0;          // V/K around t_ref
+    parameter real vref_supply = 0.0;      // V/V of its own supply
+    parameter real vsupply0 = 1.2;
+    parameter real t_ref = 27.0;
+    parameter real vref_head = 0.85;       // supply below which the reference collapses
+    parameter real tau_ref = 200e-6;
+
+    // divider, error amplifier and follower
+    parameter real ratio = 0.5;            // fb over VSENSE
+    parameter real vos = 0.0;              // EA offset referred to fb
+    parameter real line = 0.0;             // VOUT slope against VIN, V/V
+    parameter real vin0 = 2.5;
+    parameter real rout = 0.0;             // VOUT drop per ampere of load
+    parameter real rdrop = 1e3;            // pass device at dropout
+    parameter real gm = 1e-2;              // pass current per volt of EA error
+    parameter real ilimit = 400e-6;
+    parameter real slew_rate = 1000.0;         // EA output slew, share of the limit per second
+    parameter real windback = 1e4;         // integrator pull-back while clipped, 1/s
+    parameter real rtie = 75e3;            // VOUT to VSENSE inside
+    parameter real rdivider = 1.2e6;       // VSENSE to VSS
+
+    // bias start
+    parameter real vbias_on = 0.6;
+    parameter real tau_bias = 50e-6;
+
+    // quiescent current from VIN and from vsw
+    parameter real iq_vin = 0.3e-6;
+    parameter real iq_ref = 0.2e-6;
+
+    // UVLO with hysteresis, and the EA flag
+    parameter real uvlo_rise = 1.46;
+    parameter real uvlo_fall = 1.34;
+    parameter real flag_share = 0.98;      // VOUT over its target where the flag rises
+    parameter real tau_logic = 5e-6;
+
+    // supply multiplexer
+    parameter real rswitch = 5e3;
+
+    // OVP shunt
+    parameter real tap = 0.174;            // tap over VIN
+    parameter real gshunt = 0.05;          // shunt current per volt above the trip
+
+    // edge widths of the smooth functions
+    parameter real vwidth = 10e-3;
+
+    real vin, vout, vsense, vsw, target, error, raw, drive, share, ipass, iovp, trip, vbias, vrefok, celsius;
+
+    analog begin
+        vin = V(VIN, VSS);
+        vout = V(VOUT, VSS);
+        vsense = V(VSENSE, VSS);
+        celsius = $temperature - `P_CELSIUS0;
+
+        // bias starts from VIN with a lag
+        vbias = `step(vin - vbias_on, 5 * vwidth);
+        I(bias, VSS) <+ V(bias, VSS) - vbias;
+        I(bias, VSS) <+ tau_bias * ddt(V(bias, VSS));
+
+        // supply multiplexer: vsw follows VOUT once ready, VIN before
+        vsw = V(ready, VSS) * vout + (1.0 - V(ready, VSS)) * vin;
+
+        // reference settles from vsw once its supply has headroom
+        vrefok = `step(vsw - vref_head, 5 * vwidth) * V(bias, VSS);
+        I(ref, VSS) <+ V(ref, VSS) - vrefok * (vref0 + vref_tc * (celsius - t_ref) + vref_supply * (vsw - vsupply0));
+        I(ref, VSS) <+ tau_ref * ddt(V(ref, VSS));
+
+        // regulation target with the line and load slopes
+        target = (V(ref, VSS) + vos) / ratio + line * (vin - vin0);
+
+        // EA: proportional path plus a slew-limited integrator, both as a share of the current limit;
+        // while the share is clipped, the integrator is pulled back to the clip so that it never winds up
+        error = target - vsense - rout * ilimit * V(ea, VSS);
+        raw = V(ea, VSS) + gm * error / ilimit;
+        share = `softplus(raw, 1e-2) - `softplus(raw - 1.0, 1e-2);
+        drive = slew_rate * tanh(error / vwidth) - windback * (raw - share);
+        I(ea, VSS) <+ ddt(V(ea, VSS));
+        I(ea, VSS) <+ -drive;
+
+        // EA output held between its rails (0 and 1.05 of the limit) by a stiff soft clamp
+        I(ea, VSS) <+ 1e4 * (`softplus(V(ea, VSS) - 1.05, 1e-2) - `softplus(-V(ea, VSS), 1e-2));
+
+        // pass device: limited, and resistive at dropout
+        ipass = ilimit * share * V(bias, VSS) * tanh(`softplus(vin - vout, 1e-3) / (rdrop * ilimit));
+        I(VIN, VOUT) <+ ipass;
+
+        // substrate junctions of the n-type drains on VOUT and VSENSE
+        I(VSS, VOUT) <+ 1e-15 * (limexp(-vout / $vt) - 1.0);
+        I(VSS, VSENSE) <+ 1e-15 * (limexp(-vsense / $vt) - 1.0);
+
+        // internal tie and divider
+        I(VOUT, VSENSE) <+ V(VOUT, VSENSE) / rtie;
+        I(VSENSE, VSS) <+ vsense / rdivider;
+
+        // UVLO with hysteresis: the threshold moves with the state itself
+        I(uvlo, VSS) <+ V(uvlo, VSS) - `step(vin - uvlo_fall - (uvlo_rise - uvlo_fall) * (1.0 - V(uvlo, VSS)), vwidth) * vrefok;
+        I(uvlo, VSS) <+ tau_logic * ddt(V(uvlo, VSS));
+
+        // hand-off once the UVLO and the flag agree
+        I(ready, VSS) <+ V(ready, VSS) - V(uvlo, VSS) * `step(vout - flag_share * target, vwidth);
+        I(ready, VSS) <+ tau_logic * ddt(V(ready, VSS));
+
+        // quiescent current: VIN side always, the reference from vsw
+        I(VIN, VSS) <+ iq_vin * V(bias, VSS) + iq_ref * V(bias, VSS) * (1.0 - V(ready, VSS));
+        I(VOUT, VSS) <+ iq_ref * V(bias, VSS) * V(ready, VSS);
+
+        // OVP shunt on VIN above vref over the tap, once the reference has settled
+        trip = V(ref, VSS) / tap;
+        iovp = gshunt * `softplus(vin - trip, vwidth) * V(uvlo, VSS) * `step(V(ref, VSS) - 0.9 * vref0, vwidth);
+        I(VIN, VSS) <+ iovp;
+    end
+endmodule

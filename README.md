@@ -2,7 +2,7 @@
 
 ORASIS is a nanopower 1.2 V linear regulator hard macro on IHP SG13G2 for the always-on domain of a harvester-powered microcontroller. It takes 1.6 to 3.3 V from a supercapacitor and delivers 0 to 200 uA into an external 1 uF capacitor, drawing about 0.5 uA itself. Its reference starts from VIN and is then moved onto the regulated output (cold-start bandgap supply switching), so that in steady state it runs from a quiet rail.
 
-This release is the complete regulator in transistors with its core drawn: every block is a transistor-level schematic, the logic is transistor level too, every row of the specification has its bench, and the reference and the supply multiplexer are drawn in layout, extracted and simulated in place of their schematics. It works at the typical corner and at both extremes; the open items are listed below and in `signoff/pending`. The Verilog-A model and the datasheet are not written yet.
+This release is the complete regulator in transistors with its core drawn: every block is a transistor-level schematic, the logic is transistor level too, every row of the specification has its bench, and the reference and the supply multiplexer are drawn in layout, extracted and simulated in place of their schematics. It works at the typical corner and at both extremes; the open items are listed below and in `signoff/pending`. A Verilog-A model of the whole regulator (`model/orasis.va`, Behavioural model in `doc/model.rst`) is fitted from block benches at each corner and held to the transistors; the datasheet is not written yet.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ The leaves are xschem schematics in `cells/` (ibias, vref, supply_mux, ldo, uvlo
 
 ## Results
 
-Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml -j 8`, fixed seeds) on the sources of this release: the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure comes from a model. Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). The run ends in SIGNOFF OPEN: 21 of 26 rows met, the lock and the three planted faults pass. `.ci/run` on a fresh clone of commit ac722de, with an empty HOME, printed the same figures and passed: 1312 s of wall time and 160 min of CPU time (user) on 8 cores, of which the whole-regulator sign-off took 1211 s.
+Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml -j 8`, fixed seeds) on the sources of this release: the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the model_agreement row's, which comes from `signoff sim signoff/model/orasis.toml model_fit` runs of 2026-12-23 outside CI. Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). The run ends in SIGNOFF OPEN: 21 of 26 rows met, the lock and the three planted faults pass. `.ci/run` on a fresh clone of commit ac722de, with an empty HOME, printed the same figures and passed: 1312 s of wall time and 160 min of CPU time (user) on 8 cores, of which the whole-regulator sign-off took 1211 s.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/
 | ref_drift (stretch): 0 to 70 C | at most 50 ppm/C | 11.0 ppm/C | tt | met |
 | uvlo_rise (stretch) | 1.35 to 1.55 V | 1.470 V | slow | met |
 | iref_startup: bias after a 10 ms ramp to vreg | at least 1 nA | 6.24 nA | slow | met |
-| model_agreement | at most 10 mV | | | open: no model yet |
+| model_agreement: model against transistors, Vin 1.6 to 3.3 V at 10 uA | at most 10 mV | 1.34 mV (model against extracted core, outside CI) | tt | open: not in the sign-off configuration yet |
 | startup_corner_vin (own): ramp to the corner's VIN in 1 ms | at most 3 ms | 2.71 ms | slow | met |
 | handoff_slow_3v3 (own) | at most 10 mV | 0.407 mV | slow, 3.3 V | met |
 | one_handoff (own): ready_n edges each way | at most 1 | 1 | slow | met |
@@ -64,7 +64,7 @@ Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/
 
 The drawn blocks are signed off on their own as well (`signoff/vref.toml`, `signoff/supply_mux.toml`): zero DRC errors, LVS clean, and one row each on the extracted layout (vref on vreg within 0.5775 to 0.6225 V with 30 samples; drop from VOUT to vsw at most 3 mV, 1.02 mV). Both end in SIGNOFF PASS. Their layouts are in `doc/layout_vref.png` and `doc/layout_supply_mux.png`.
 
-The transient figures of the cold start, the load step and the short do not depend on the step limit or the save list: `make robustness` reruns them with both changed and writes the comparison (Robustness of the transient figures, `doc/robustness.rst`).
+The transistor records that CI does not make (PSRR, output noise and cold-start inrush, `make records`) are in `doc/records.rst`. The transient figures of the cold start, the load step and the short do not depend on the step limit or the save list: `make robustness` reruns them with both changed and writes the comparison (Robustness of the transient figures, `doc/robustness.rst`).
 
 ## Tools
 
