@@ -29,7 +29,7 @@ The leaves are xschem schematics in `cells/` (ibias, vref, supply_mux, ldo, uvlo
 
 ## Results
 
-Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml -j 8`, fixed seeds) on the sources of this release: the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the model_agreement row's, which comes from `signoff sim signoff/model/orasis.toml model_fit` runs of 2026-12-23 outside CI. Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). The run ends in SIGNOFF OPEN: 21 of 26 rows met, the lock and the three planted faults pass. `.ci/run` on a fresh clone of commit ac722de, with an empty HOME, printed the same figures and passed: 1312 s of wall time and 160 min of CPU time (user) on 8 cores, of which the whole-regulator sign-off took 1211 s.
+Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml -j 8`, fixed seeds) on the sources of this release: the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the model_agreement row's, which comes from `signoff sim signoff/model/orasis.toml model_fit` runs of 2026-12-23 outside CI. Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). The run ends in SIGNOFF OPEN: 21 of 26 rows met, the lock and the three planted faults pass. `.ci/run` on fresh clones of commits ac722de and 8b7d859, with an empty HOME, printed the same figures and passed; the later run took 1543 s of wall time and 182 min of CPU time (user) on 8 cores, of which the whole-regulator sign-off took 1422 s.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
