@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 LEAVES := ibias vref supply_mux ldo uvlo ovp ctrl
 NETLISTS := $(LEAVES:%=build/%.spice) build/ldo_tian.spice build/orasis_tian.spice build/ovp_tian.spice build/orasis_ovp_loop.spice
 
-.PHONY: all netlists layout extracted pictures coldstart signoff robustness crossings records clean
+.PHONY: all netlists layout extracted pictures coldstart signoff robustness crossings records plots model_fit slow_ramp efficiency quiescent clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -91,6 +91,17 @@ build/extracted/vref_selft0.spice: build/gds/vref.gds build/vref.spice signoff/v
 pictures: layout
 	@for cell in $(DRAWN); do GDS=build/gds/$$cell.gds PNG=doc/layout_$$cell.png $(KLAYOUT) -r layout/picture.py || exit 1; done
 
+# Datasheet plots of the extracted core (about two minutes)
+# CI starts on a fresh machine, so gnuplot is installed here when it is missing. Pictures are drawn
+# into build/plots and copied into doc/ only after gnuplot has drawn every one.
+plots: netlists layout extracted efficiency slow_ramp
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+	@tclsh scripts/plots.tcl
+	@echo "plots: drawing"
+	@gnuplot scripts/plots.gp
+	@cp build/plots/plot_*.png doc/
+	@echo "plots: wrote $$(cd build/plots && ls plot_*.png | sed 's|^|doc/|' | tr '\n' ' ')"
+
 # Cold start of the whole regulator at the typical corner
 coldstart: netlists
 	signoff sim signoff/orasis.toml coldstart --corner tt
@@ -108,6 +119,17 @@ crossings: netlists layout
 # Supply rejection, output noise and cold-start inrush for the datasheet, outside CI
 records: netlists layout extracted
 	signoff sim signoff/records/orasis.toml psrr noise inrush --corner tt,slow,fast -j 2 --out build/signoff/records
+
+# Model fitted at the three corners from the block benches and held to the transistors (minutes)
+MODEL_CARDS := $(foreach corner,tt slow fast,build/signoff/model_fit/spec/model_fit/$(corner)/orasis_model.spice)
+model_fit: $(MODEL_CARDS)
+
+$(MODEL_CARDS) &: model/orasis.va benches/model_fit.tcl benches/fit.tcl $(NETLISTS) build/extracted/vref_selft0.spice build/gds/supply_mux.gds
+	signoff sim signoff/orasis.toml model_fit --corner tt,slow,fast -j 3 --out build/signoff/model_fit
+
+# Records from the fitted model, outside CI: each writes doc/record_NAME.rst and build/plots/NAME.dat
+slow_ramp efficiency quiescent: $(MODEL_CARDS)
+	tclsh scripts/model_records.tcl $@
 
 # Transient figures rerun with half the step limit and a wider save list (minutes)
 robustness: netlists

@@ -39,5 +39,12 @@ if uvlo_early_v gt 50
   let uvlo_early_v = ramp_top
 end
 echo "uvlo_early_v = $&uvlo_early_v"
+
+* write the waveforms of the datasheet plot into the run folder
+if plot_save
+  set wr_singlescale
+  set wr_vecnames
+  wrdata plot_coldstart.dat v(vin) v(vout) v(xdut.vsw) v(xdut.ready_n)
+end
 .endc
 .end

@@ -3,6 +3,8 @@ ORASIS loop gain by Tian's method at the pass gate
 .include build/ldo_tian.spice
 .include build/orasis_tian.spice
 .param vin_dc = {vdd}
+.param plot_save = 0
+.csparam plot_save = {plot_save}
 
 
 * Every path from VOUT back to the pass device runs through the pass gate, so the margin is taken
@@ -63,6 +65,13 @@ if $op_state
   let pass_gain_db = ac2.pass_gain_db
   let pass_phase_deg = ac2.pass_phase_deg
   let freq = real(frequency)
+
+* write the pass-gate loop gain of the datasheet plot into the run folder
+  if plot_save
+    set wr_singlescale
+    set wr_vecnames
+    wrdata plot_loop.dat pass_gain_db pass_phase_deg
+  end
 
 * find each loop's least margin over its unity-gain crossings, and its least phase above unity gain
 * The phase is unwrapped from the lowest frequency, so a phase beyond -180 degrees gives a negative

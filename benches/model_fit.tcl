@@ -8,6 +8,7 @@ set vdd $env(SIGNOFF_VDD)
 set vreg $env(SIGNOFF_VREG)
 set celsius $env(SIGNOFF_TEMP)
 set pdk [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+source [file join $root benches fit.tcl]
 cd $dir
 
 # Load the kit's compact models, and the regulator's model where a deck names it
@@ -34,8 +35,8 @@ proc simulate {name text} {
     set handle [open $name.log]
     set log [read $handle]
     close $handle
-    if {[regexp -line {^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted).*$} $log line]} {
-        puts "model_fit: $name: $line"
+    if {[catch {check_log $name $log} message]} {
+        puts "model_fit: $message"
         exit 1
     }
     return $log
@@ -43,13 +44,9 @@ proc simulate {name text} {
 
 # Read the named figures that a deck printed as "name = value"
 proc figures {name log names} {
-    set result [dict create]
-    foreach figure $names {
-        if {![regexp -line "^$figure = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-            puts "model_fit: $name printed no number for $figure"
-            exit 1
-        }
-        dict set result $figure $value
+    if {[catch {read_figures $name $log $names} result]} {
+        puts "model_fit: $result"
+        exit 1
     }
     return $result
 }
@@ -57,16 +54,23 @@ proc figures {name log names} {
 write_init
 set common ".include $header\n.include $netlist"
 
-# Reference: vref at the corner, against temperature and against its own supply
+# Bias loads: each mirror output a block does not use here sees a diode-connected hv PMOS
+proc loads {names} {
+    set text {}
+    foreach name $names {
+        append text "xload_$name ib_$name ib_$name vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1\n"
+    }
+    return $text
+}
+
+# Reference: vref at the corner, against its own supply and temperature, and its current
 set log [simulate reference "ORASIS model fit: reference
 $common
 vsw vsw 0 {vreg}
 vin vin 0 {vdd}
 xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
 xref vsw 0 ib_vref vref vref
-xload_ldo ib_ldo ib_ldo vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xload_uvlo ib_uvlo ib_uvlo vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xload_ovp ib_ovp ib_ovp vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+[loads {ldo uvlo ovp}]
 .control
 op
 let vref_corner = v(vref)
@@ -86,27 +90,32 @@ option temp=[expr {$celsius + 10}]
 op
 let vref_hot = v(vref)
 echo \"vref_hot = \$&vref_hot\"
+option temp=0
+op
+let iq_ref_0 = -i(vsw)
+echo \"iq_ref_0 = \$&iq_ref_0\"
+option temp=70
+op
+let iq_ref_70 = -i(vsw)
+echo \"iq_ref_70 = \$&iq_ref_70\"
 .endc
 .end"]
-set reference [figures reference $log {vref_corner vref_high vref_cold vref_hot iq_ref}]
+set reference [figures reference $log {vref_corner vref_high vref_cold vref_hot iq_ref iq_ref_0 iq_ref_70}]
 set vref0 [dict get $reference vref_corner]
-dict set reference vref_supply [expr {([dict get $reference vref_high] - $vref0) / 0.1}]
-dict set reference vref_tc [expr {([dict get $reference vref_hot] - [dict get $reference vref_cold]) / 20.0}]
 
-# Regulator block on a reference source: divider ratio, offset, line and load slopes, and the
-# pass device's resistance at 1.6 V and 1 mA, where it can no longer regulate
-set log [simulate regulator "ORASIS model fit: regulator
-$common
-vin vin 0 {vdd}
+# Regulator block on a reference source: divider ratio, offset, line and load slopes, the input
+# current, and the pass device's resistance at 1.6 V and 1 mA, where it can no longer regulate
+set regulator_block "$common
 vref vref 0 $vref0
 xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
-xload_vref ib_vref ib_vref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xload_uvlo ib_uvlo ib_uvlo vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xload_ovp ib_ovp ib_ovp vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+[loads {vref uvlo ovp}]
 xldo vin vout sense 0 vref ib_ldo vin flag ldo
 vsense vout sense 0
+.nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.ea_out)=0.43 v(xldo.fold)=0.44"
+set log [simulate regulator "ORASIS model fit: regulator
+$regulator_block
+vin vin 0 {vdd}
 iload vout 0 10u
-.nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.ea_out)=0.43 v(xldo.fold)=0.44
 .control
 alter vin dc = 2.5
 op
@@ -121,12 +130,29 @@ echo \"idivider = \$&idivider\"
 alter vin dc = 1.6
 op
 let vout_low = v(vout)
+let iin_low = -i(vin)
 echo \"vout_low = \$&vout_low\"
+echo \"iin_low = \$&iin_low\"
 alter vin dc = 3.3
 op
 let vout_high = v(vout)
+let iin_high = -i(vin)
 echo \"vout_high = \$&vout_high\"
+echo \"iin_high = \$&iin_high\"
 alter vin dc = 2.5
+option temp=0
+op
+let iin_0 = -i(vin)
+let idivider_0 = i(vsense)
+echo \"iin_0 = \$&iin_0\"
+echo \"idivider_0 = \$&idivider_0\"
+option temp=70
+op
+let iin_70 = -i(vin)
+let idivider_70 = i(vsense)
+echo \"iin_70 = \$&iin_70\"
+echo \"idivider_70 = \$&idivider_70\"
+option temp=$celsius
 alter iload dc = 200u
 op
 let vout_loaded = v(vout)
@@ -138,14 +164,81 @@ let vout_dropout = v(vout)
 echo \"vout_dropout = \$&vout_dropout\"
 .endc
 .end"]
-set regulator [figures regulator $log {vout_mid fb_mid iin_mid idivider vout_low vout_high vout_loaded vout_dropout}]
-set vout_mid [dict get $regulator vout_mid]
-dict set regulator ratio [expr {[dict get $regulator fb_mid] / $vout_mid}]
-dict set regulator line [expr {([dict get $regulator vout_high] - [dict get $regulator vout_low]) / 1.7}]
-dict set regulator rout [expr {($vout_mid - [dict get $regulator vout_loaded]) / 190e-6}]
-dict set regulator rdrop [expr {(1.6 - [dict get $regulator vout_dropout]) / 1e-3}]
-dict set regulator rdivider [expr {$vout_mid / [dict get $regulator idivider]}]
-dict set regulator iq_vin [expr {[dict get $regulator iin_mid] - 10e-6 - [dict get $regulator idivider]}]
+set regulator [fit_regulator [figures regulator $log {vout_mid fb_mid iin_mid idivider vout_low iin_low vout_high iin_high iin_0 idivider_0 iin_70 idivider_70 vout_loaded vout_dropout}] $vref0]
+
+# Start-up of the bias on a 1 ms VIN ramp, then of the reference on a step of its supply, and
+# the supply at which the reference reaches half its value on a 10 ms ramp of that supply
+set log [simulate bias_start "ORASIS model fit: bias and reference start
+$common
+vsrc src 0 pwl(0 0 1m {vdd} 14m {vdd})
+rsrc src vin 10
+vsw vsw 0 pwl(0 0 2m 0 2.001m {vreg} 3m {vreg} 3.001m 0 4m 0 14m {vreg})
+xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
+xref vsw 0 ib_vref vref vref
+vmeter ib_ldo ib_meter 0
+xload_ldo ib_meter ib_meter vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+[loads {uvlo ovp}]
+.tran 2u 14m 0 10u
+.control
+run
+let ibias = abs(i(vmeter))
+meas tran ibias_end find ibias at=1.9m
+meas tran vref_end find v(vref) at=3m
+let bias_half = ibias - 0.5 * ibias_end
+let ref_half = v(vref) - 0.5 * vref_end
+let ref_ninety = v(vref) - 0.9 * vref_end
+meas tran t_bias when bias_half=0 rise=1
+meas tran t_ref50 when ref_half=0 rise=1 from=2m to=3m
+meas tran t_ref90 when ref_ninety=0 rise=1 from=2m to=3m
+meas tran t_head when ref_half=0 rise=1 from=4m
+meas tran vin_bias find v(vin) at=t_bias
+meas tran vref_head find v(vsw) at=t_head
+echo \"vin_bias = \$&vin_bias\"
+echo \"t_ref50 = \$&t_ref50\"
+echo \"t_ref90 = \$&t_ref90\"
+echo \"vref_head = \$&vref_head\"
+.endc
+.end"]
+set start [figures bias_start $log {vin_bias t_ref50 t_ref90}]
+set reference [fit_reference [dict merge $reference [figures bias_start $log vref_head]]]
+
+# Pass current into a VOUT held at 0.6 V at the corner's VIN: the limit that charges the
+# output capacitor at start-up
+set log [simulate limit "ORASIS model fit: current limit
+$regulator_block
+vin vin 0 {vdd}
+vforce vout 0 0.6
+.control
+op
+let icharge = i(vforce)
+echo \"icharge = \$&icharge\"
+.endc
+.end"]
+dict set start icharge [dict get [figures limit $log icharge] icharge]
+
+# Load step from 10 to 200 uA with a 1 us edge at the corner's VIN, 1 uF with 0.1 Ohm
+set log [simulate load_step "ORASIS model fit: load step
+$regulator_block
+vin vin 0 {vdd}
+cout vout cesr 1u
+resr cesr 0 0.1
+iload vout 0 pwl(0 10u 1m 10u 1.001m 200u)
+.tran 1u 3m
+.control
+run
+let slope = deriv(v(vout))
+meas tran t_turn when slope=0 rise=1 from=1.002m to=3m
+meas tran vout_before find v(vout) at=0.999m
+meas tran vout_lowest min v(vout) from=1m to=3m
+let t_low = t_turn - 1e-3
+let undershoot = vout_before - vout_lowest
+echo \"t_low = \$&t_low\"
+echo \"undershoot = \$&undershoot\"
+.endc
+.end"]
+set start [dict merge $start [figures load_step $log {t_low undershoot}]]
+# The EA's full scale stays at twice the largest load of the specification
+set startup [dict merge [fit_startup $start 400e-6] [dict create ilimit 400e-6]]
 
 # UVLO: thresholds on a ramp up and down around them
 set log [simulate uvlo "ORASIS model fit: UVLO
@@ -155,8 +248,7 @@ rsrc src vin 10
 xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
 xref vin 0 ib_vref vref vref
 xuvlo vin 0 vin vref ib_uvlo uvlo_ok ovp_tap uvlo
-xload_ldo ib_ldo ib_ldo vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xload_ovp ib_ovp ib_ovp vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+[loads {ldo ovp}]
 .tran 10u 12m
 .control
 run
@@ -173,18 +265,10 @@ echo \"uvlo_fall = \$&uvlo_fall\"
 echo \"tap = \$&tap\"
 .endc
 .end"]
-set uvlo [figures uvlo $log {uvlo_rise uvlo_fall tap}]
+set uvlo [fit_uvlo [figures uvlo $log {uvlo_rise uvlo_fall tap}]]
 
-# Model parameters from the block figures
-set ratio [dict get $regulator ratio]
-set rout [dict get $regulator rout]
-set parameters [dict create \
-    vref0 $vref0 vref_tc [dict get $reference vref_tc] vref_supply [dict get $reference vref_supply] \
-    vsupply0 $vreg t_ref $celsius iq_ref [dict get $reference iq_ref] \
-    ratio $ratio line [dict get $regulator line] vin0 2.5 rout $rout \
-    vos [expr {([dict get $regulator vout_mid] + $rout * 10e-6) * $ratio - $vref0}] \
-    rdrop [dict get $regulator rdrop] iq_vin [dict get $regulator iq_vin] rdivider [dict get $regulator rdivider] \
-    uvlo_rise [dict get $uvlo uvlo_rise] uvlo_fall [dict get $uvlo uvlo_fall] tap [dict get $uvlo tap]]
+# Model parameters from the block figures, and the corner they were taken at
+set parameters [dict merge $reference $regulator $startup $uvlo [dict create vsupply0 $vreg t_ref $celsius vin0 2.5]]
 dict for {name value} $parameters {
     puts "model_fit: parameter $name $value"
 }
@@ -197,14 +281,18 @@ if {[catch {exec openvaf [file join $root model orasis.va] -o [file join $dir or
 }
 
 # Vin sweep at 10 uA after a cold start, the same for the transistors and the model
+# As in the cold-start and Vout benches, VIN comes through 10 Ohm and the load is applied after the
+# hand-off. With an ideal source and the load from zero time, the cold ramp stopped the step in an
+# npn13G2 at slow or fast with the divider drawn long.
 set points {}
 for {set step 0} {$step <= 17} {incr step} {
     lappend points [expr {1.6 + 0.1 * $step}]
 }
-set sweep "vsrc vin 0 pwl(0 0 1m {vdd} 6.3m {vdd} 7.3m 1.6 7.8m 1.6 11.2m 3.3 11.5m 3.3)
+set sweep "vsrc src 0 pwl(0 0 1m {vdd} 6.3m {vdd} 7.3m 1.6 7.8m 1.6 11.2m 3.3 11.5m 3.3)
+rsrc src vin 10
 cout vout cesr 1u
 resr cesr 0 0.1
-iload vout 0 10u
+iload vout 0 pwl(0 0 6m 0 6.3m 10u)
 .tran 10u 11.5m"
 set readout ".control\nrun\n"
 foreach point $points {
@@ -221,6 +309,24 @@ foreach point $points {
     lappend names at_[string map {. p} [format %.1f $point]]
 }
 
+# The model first, so that a stopped transistor run still leaves the fitted model card
+set model_line ".model orasis_model orasis"
+dict for {name value} $parameters {
+    append model_line " $name=$value"
+}
+set handle [open orasis_model.spice w]
+puts $handle "* ORASIS model card fitted by benches/model_fit.tcl at corner $env(SIGNOFF_CORNER) (generated)\n$model_line"
+close $handle
+set model_readout [string map [list ".control\n" ".control\npre_osdi [file join $dir orasis.osdi]\n"] $model_readout]
+set log [simulate model "ORASIS model fit: model over the Vin sweep
+.temp $celsius
+.param vdd=$vdd
+$model_line
+nreg vin vout vout 0 orasis_model
+$sweep
+$model_readout"]
+set model [figures model $log $names]
+
 set handle [open [file join $root cells orasis.spice]]
 set top [read $handle]
 close $handle
@@ -236,29 +342,12 @@ if {[dict get $transistors ready_last] > 0.5} {
     exit 1
 }
 
-set model_line ".model orasis_model orasis"
-dict for {name value} $parameters {
-    append model_line " $name=$value"
-}
-set model_readout [string map [list ".control\n" ".control\npre_osdi [file join $dir orasis.osdi]\n"] $model_readout]
-set log [simulate model "ORASIS model fit: model over the Vin sweep
-.temp $celsius
-.param vdd=$vdd
-$model_line
-nreg vin vout vout 0 orasis_model
-$sweep
-$model_readout"]
-set model [figures model $log $names]
-
 # Largest difference over the sweep, and the model's own figures
-set worst 0.0
 foreach name $names {
-    set difference [expr {abs([dict get $model $name] - [dict get $transistors $name]) * 1e3}]
     puts [format "model_fit: %s transistors %.5f V, model %.5f V" $name [dict get $transistors $name] [dict get $model $name]]
-    if {$difference > $worst} {
-        set worst $difference
-    }
 }
+lassign [largest_difference $model $transistors $names] worst where
+puts "model_fit: largest difference at $where"
 set corner_point at_[string map {. p} [format %.1f $vdd]]
 puts [format "vout_err_mv = %.3f" $worst]
 puts [format "model_vout_v = %.5f" [dict get $model $corner_point]]

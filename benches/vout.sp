@@ -19,20 +19,39 @@ resr cesr 0 {esr}
 * after it are a load transient, which the load_step row judges, so they are left out here
 iload vout 0 pwl(0 0 10.6m 0 11.6m 200u)
 
+* The datasheet plot (plot_save) runs a sweep of its own and writes it into the run folder: 10 uA
+* ramped in from 5.3 to 6.3 ms, after the hand-off, then VIN down to 1.6 V by 7.3 ms, held there for
+* 4 ms and swept up to 3.3 V at 0.05 V/ms. A sweep reads above the DC solution by about 2.6 mV per
+* V/ms of slew at tt (1.2 mV for the 3 ms sweep above). A current source drawn from the start pulls
+* VOUT below ground, and the run stopped at slow (timestep too small in an npn13G2 of the reference).
+.param plot_save = 0
+.csparam plot_save = {plot_save}
+.csparam vin_top = {vin_dc}
+
 .tran 10u 17m
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.xibias.rs) v(xdut.ready_n)
-run
+if plot_save
+  alter @vsrc[pwl] = [ 0 0 1m $&vin_top 6.3m $&vin_top 7.3m 1.6 11.3m 1.6 45.3m 3.3 ]
+  alter @iload[pwl] = [ 0 0 5.3m 0 6.3m 10u ]
+  tran 10u 45.3m
+  set wr_singlescale
+  set wr_vecnames
+  wrdata plot_vout.dat v(vin) v(vout)
+else
+  run
+end
+let check_end = 17m + plot_save * 28.3m
 
 * state over the sweep: handed off (vsw on VOUT, ready_n low) and the bias up
 let vsw_error = abs(v(xdut.vsw) - v(vout))
-meas tran vsw_error_max max vsw_error from=6.2m to=17m
-meas tran rs_min min v(xdut.xibias.rs) from=6.2m to=17m
+meas tran vsw_error_max max vsw_error from=6.2m to=$&check_end
+meas tran rs_min min v(xdut.xibias.rs) from=6.2m to=$&check_end
 let ready_margin = v(xdut.ready_n) - v(vin) / 2
-meas tran ready_max max ready_margin from=6.2m to=17m
+meas tran ready_max max ready_margin from=6.2m to=$&check_end
 let state_ok = vsw_error_max lt 0.01 and rs_min gt 5m and ready_max lt 0
 echo "state_ok = $&state_ok"
-if state_ok
+if state_ok and plot_save eq 0
   meas tran low_unloaded min v(vout) from=6.3m to=10.6m
   meas tran high_unloaded max v(vout) from=6.3m to=10.6m
   meas tran low_loaded min v(vout) from=13m to=17m

@@ -139,3 +139,23 @@ Model wound up at start
 -----------------------
 
 The model's EA integrator ran to its rail while the pass current was clipped at the limit, and VOUT overshot by 33 mV after the cold start and was still 9 mV high when the Vin sweep began. The integrator is now pulled back while the share is clipped (back-calculation), and the largest difference from the transistors fell from 14 mV to 1.3 mV at tt (fit runs of 2026-12-23).
+
+Vout plot run stopped at slow
+-----------------------------
+
+The first plot run of the Vout bench drew its 10 uA from a current source at time zero. Before the regulator starts, that source pulls VOUT below ground, and at slow the run stopped with "timestep too small" in an npn13G2 of the reference at 1.14 ms. The plot run now ramps the 10 uA in from 5.3 to 6.3 ms, after the hand-off. The same run showed that the bench's 3 ms sweep (0.57 V/ms) is not quasi-static: at tt it read 1.2 mV above the line bench's DC solution at 2.5 V and dipped by about 1 mV where VIN turned at 1.6 V. The plot run holds VIN at 1.6 V for 4 ms and sweeps at 0.05 V/ms, which lies 0.10 to 0.16 mV above the DC solution. The sign-off's sweep is unchanged, because its 10 mV margins are far wider than this error.
+
+Model fault stopped the transistor sweep
+----------------------------------------
+
+The first planted model fault drew the divider's lowest segment 20 um short, so that the transistors aimed at 1.35 V. Their cold start in the fit drew the 10 uA from time zero on an ideal source, and the run stopped with "timestep too small" in an npn13G2, so model_vout gave no value and the fault was not caught. The fit's sweep now takes VIN through 10 Ohm and ramps the 10 uA in after the hand-off, as the sign-off's cold-start bench does, and the fault was redrawn as the divider's resistor RD4 at 120.82 um, which aims low (1.10 V). Both the clean and the faulty fits then ran through at every corner (fit runs of 2026-12-23).
+
+Log-domain error amplifier in the model
+---------------------------------------
+
+To follow the transistors' cold start more closely, the model's EA was rewritten twice with a gain that grows exponentially with the error, as a subthreshold pair does. Both versions settled 20 to 63 mV away from the transistors on the VIN sweep, because the exponential term fixed the integrator's balance point away from zero error. The linear EA with a separate charge current (``icharge`` while the error exceeds ``vcharge``) was kept, and it follows within 1.4 mV.
+
+Fit's log check lost its timestep pattern
+-----------------------------------------
+
+An edit of the fit's log check dropped the pattern for "timestep too small", so a stopped simulation would have been read as far as it ran. The known-answer case of a log with that message failed and showed it, and the pattern was restored.

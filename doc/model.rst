@@ -1,35 +1,167 @@
 Behavioural model
 =================
 
-``model/orasis.va`` is a Verilog-A model of the whole regulator with the ports VIN, VOUT, VSENSE and VSS. It compiles with OpenVAF and runs in ngspice as an OSDI device, and it uses only continuous-time constructs: every state (bias, reference, EA output, UVLO and hand-off) is an internal node with a first-order equation, and every switch is a tanh step or a softplus of a few millivolts' width.
+``model/orasis.va`` is a Verilog-A model of the whole regulator with the ports VIN, VOUT, VSENSE and VSS. It compiles with OpenVAF and runs in ngspice as an OSDI device. It uses only continuous-time constructs: every state (bias, reference, EA output, UVLO and hand-off) is an internal node with a first-order equation, and every switch is a tanh step or a softplus a few millivolts wide. You can use it in place of the transistors for system simulations that are too long for them, such as a supercapacitor charging over seconds.
 
 Equations
 ---------
 
-The reference settles with ``tau_ref`` towards ``vref0 + vref_tc (T - t_ref) + vref_supply (vsw - vsupply0)`` once vsw exceeds ``vref_head`` and the bias has started. The regulation target is ``(vref + vos) / ratio + line (VIN - vin0)``. The error amplifier has a proportional path (``gm``) and an integrator that slews at ``slew_rate``; their sum, clipped to 0 to 1, sets the pass current as a share of ``ilimit``, and while it is clipped the integrator is pulled back so that it does not wind up. At low headroom the pass current falls as ``tanh((VIN - VOUT) / (rdrop ilimit))``. ``rout`` lowers the target by the load current, ``rtie`` and ``rdivider`` are the internal tie and the divider.
+The bias starts as a tanh step of VIN around ``vbias_on`` and lags with ``tau_bias``. The reference settles with ``tau_ref`` towards
 
-The UVLO state rises above ``uvlo_rise`` and falls below ``uvlo_fall``: its threshold moves with the state itself, which gives the hysteresis without a switch. The hand-off state follows the UVLO state times a smooth flag that VOUT is above ``flag_share`` of its target, and vsw moves between VIN and VOUT with it. The quiescent current is ``iq_vin`` from VIN plus ``iq_ref`` from vsw. The OVP shunt draws ``gshunt`` times the softplus of VIN above ``vref / tap`` once the reference has settled.
+   vref = vref0 + vref_tc (T - t_ref) + vref_supply (vsw - vsupply0)
+
+once its supply vsw has headroom above ``vref_head`` and the bias is up. The regulation target is
+
+   target = (vref + vos) / ratio + line (VIN - vin0)
+
+The error amplifier has a proportional path (``gm`` per volt of error, as a share of ``ilimit``) and an integrator that slews at ``slew_rate``. Their sum, clipped to 0 to 1, sets the pass current as a share of ``ilimit``, and while it is clipped the integrator is pulled back at ``windback``, so that it does not wind up. ``rout`` lowers the target by the load current. While the error is larger than ``vcharge`` the pass device is fully on and charges the output with ``icharge``, which is the current limit of the cold start. At low headroom each pass current falls as ``tanh((VIN - VOUT) / (rdrop I))``. ``rtie`` and ``rdivider`` are the internal tie from VOUT to VSENSE and the divider.
+
+The UVLO state rises above ``uvlo_rise`` and falls below ``uvlo_fall``. Its threshold moves with the state itself, which gives the hysteresis without a switch. The hand-off state follows the UVLO state times a smooth flag that VOUT is above ``flag_share`` of its target, and vsw moves between VIN and VOUT with it. The quiescent current is
+
+   Iq = (iq_vin exp(iq_vin_tc (T - t_ref)) + iq_line (VIN - vin0)) + iq_ref exp(iq_ref_tc (T - t_ref))
+
+The first part is drawn from VIN, and the reference's part from vsw (VIN before the hand-off, VOUT after it). The OVP shunt draws ``gshunt`` times the softplus of VIN above ``vref / tap`` once the reference has settled.
 
 Fitted parameters
 -----------------
 
-The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of ``signoff/model/orasis.toml``, which CI does not run yet) takes these from block benches at each corner, on the same netlists as the sign-off (the extracted reference and multiplexer included):
+The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-off configuration, run by CI at tt, slow and fast) simulates block benches at each corner through the same netlists as the sign-off, with the extracted reference and multiplexer, and takes the parameters from their figures. The arithmetic is in ``benches/fit.tcl``, and ``tests/run.tcl`` holds it to known answers (``tests/cases/fit_cases.tcl``). Any simulation that fails, stops or prints no figure stops the fit with a non-zero exit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block bench
+   * - vref0, vref_supply, vref_tc, iq_ref, iq_ref_tc
+     - bias and reference, vsw at vreg and 0.1 V above, the corner's temperature and 10 C either side, the current also at 0 and 70 C
+   * - vref_head
+     - bias and reference, vsw falling over 10 ms: the supply at which vref is half its value
+   * - ratio, vos, line, rout, rdrop, rdivider, iq_vin, iq_line, iq_vin_tc
+     - regulator on a reference source at vref0: VIN 1.6, 2.5 and 3.3 V at 10 uA, 200 uA at 2.5 V, 1 mA at 1.6 V, the input current also at 0 and 70 C
+   * - vbias_on, tau_ref
+     - bias and reference on a 1 ms VIN ramp, then a step of vsw (the reference's rise from half to nine tenths is ln 5 time constants)
+   * - icharge
+     - regulator with VOUT held at 0.6 V at the corner's VIN
+   * - gm, slew_rate
+     - regulator, load step from 10 to 200 uA in 1 us: 190 uA over the undershoot, and 190 uA over ``ilimit`` and the time to the lowest VOUT
+   * - uvlo_rise, uvlo_fall, tap
+     - bias, reference and UVLO on a VIN ramp up and down around the thresholds
+
+``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). ``tau_bias``, ``flag_share``, ``vcharge``, ``windback``, ``gshunt`` and ``rswitch`` keep their design values and are not fitted. The fitted values (``model_fit`` in the run of 2026-12-23, ``make model_fit``, extracted core) are:
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Block bench
-   * - vref0, vref_tc, vref_supply, iq_ref
-     - reference and bias cell, vsw at vreg and 0.1 V above, the corner's temperature and 10 C either side
-   * - ratio, vos, line, rout, rdrop, rdivider, iq_vin
-     - regulator on a reference source at vref0: VIN 1.6, 2.5 and 3.3 V at 10 uA, 200 uA at 2.5 V, 1 mA at 1.6 V
-   * - uvlo_rise, uvlo_fall, tap
-     - bias, reference and UVLO on a VIN ramp from 1.2 to 1.7 V and back in 10 ms
+     - tt
+     - slow
+     - fast
+   * - vref0 (V)
+     - 0.60015
+     - 0.60313
+     - 0.60021
+   * - vref_tc (uV/K)
+     - 2.3
+     - 25.5
+     - 99.0
+   * - vref_head (V)
+     - 0.538
+     - 0.642
+     - 0.381
+   * - ratio
+     - 0.499993
+     - 0.499997
+     - 0.499986
+   * - vos (mV)
+     - 0.706
+     - 0.652
+     - 0.677
+   * - line (mV/V)
+     - 1.49
+     - 1.32
+     - 1.61
+   * - rout (Ohm)
+     - 0.263
+     - 0.316
+     - 0.211
+   * - rdrop (Ohm)
+     - 400
+     - 848
+     - 400
+   * - iq_vin (nA)
+     - 183
+     - 125
+     - 304
+   * - iq_ref (nA)
+     - 124
+     - 86
+     - 206
+   * - vbias_on (V)
+     - 0.638
+     - 0.692
+     - 0.557
+   * - tau_ref (us)
+     - 50.4
+     - 64.0
+     - 36.6
+   * - icharge (mA)
+     - 6.27
+     - 1.57
+     - 12.3
+   * - gm (mS)
+     - 8.85
+     - 6.42
+     - 13.4
+   * - slew_rate (1/s)
+     - 1417
+     - 1146
+     - 2141
+   * - uvlo_rise (V)
+     - 1.467
+     - 1.478
+     - 1.463
+   * - uvlo_fall (V)
+     - 1.338
+     - 1.340
+     - 1.342
 
-The start-up parameters (``vbias_on``, ``tau_bias``, ``tau_ref``, ``vref_head``, ``gm``, ``slew_rate``, ``ilimit``, ``flag_share``, ``gshunt``) keep their defaults and are not fitted yet.
+The fitted card of each corner is ``orasis_model.spice`` in that corner's run folder. A fault that draws the divider's lowest resistor at the wrong length moves ``ratio``, and through it the model's VOUT.
 
 Agreement
 ---------
 
-``model_fit`` then runs the transistors and the model through the same cold start and VIN sweep from 1.6 to 3.3 V at 10 uA, reads VOUT at 18 points, and prints the largest difference as ``vout_err_mv``; the row model_agreement holds it to 10 mV. It also prints the model's own figures (``model_vout_v`` at the corner's VIN, ``model_line_mv``, ``model_uvlo_rise_v`` and ``model_ovp_trip_v``). In runs of 2026-12-23 the largest difference was 1.34 mV at tt, 1.12 mV at slow and 1.28 mV at fast. The planted fault ldo_divider_short draws the divider's lowest segment 20 um short; the block bench carries the new ratio into the model (1.35 V at tt), but the transistor sweep of the faulty circuit stopped, so the run gave no value and the row model_vout did not yet catch the fault.
+``model_fit`` then runs the transistors and the model through the same cold start and VIN sweep from 1.6 to 3.3 V at 10 uA, reads VOUT at 18 points, and prints the largest difference as ``vout_err_mv``. The row model_agreement holds it to 10 mV. The bench also prints the model's own figures: ``model_vout_v`` at the corner's VIN, which the row model_vout holds within 1.14 to 1.26 V, ``model_line_mv``, ``model_uvlo_rise_v`` and ``model_ovp_trip_v``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``make model_fit``, 2026-12-23, extracted core)
+     - tt
+     - slow
+     - fast
+   * - vout_err_mv, model against transistors
+     - 1.36
+     - 1.14
+     - 1.33
+   * - model_vout_v
+     - 1.2018
+     - 1.2065
+     - 1.2032
+   * - model_line_mv
+     - 2.54
+     - 2.26
+     - 2.73
+   * - model_uvlo_rise_v
+     - 1.467
+     - 1.478
+     - 1.463
+   * - model_ovp_trip_v
+     - 3.461
+     - 3.482
+     - 3.457
+
+With the planted fault ldo_divider_long (the divider's resistor RD4 drawn at 120.82 um) the block bench carries the new ratio into the model, whose VOUT falls to 1.103 V at tt, 1.107 V at slow and 1.104 V at fast, so model_vout is missed at every corner (``signoff sim`` run of the faulty copy, 2026-12-23). The model still followed the faulty transistors within 1.08 to 1.31 mV.
+
+The model's OVP trip reads about 0.1 V below the transistors' 3.58 V at 1 mA, because the transistor clamp relaxes and ``gshunt`` is not fitted. Its start-up times are bounds, because one load step cannot separate the EA's proportional path from its slew.
+
+The model's quiescent current reads below the transistors: 0.792 uA against 0.880 uA at fast, 3.3 V and 70 C (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23, extracted core), because the fit takes only the reference's and the regulator's currents and leaves out those of the UVLO, the OVP and the control logic. Use the transistor figure for the current budget.

@@ -31,9 +31,11 @@ module orasis(VIN, VOUT, VSENSE, VSS);
     parameter real rout = 0.0;             // VOUT drop per ampere of load
     parameter real rdrop = 1e3;            // pass device at dropout
     parameter real gm = 1e-2;              // pass current per volt of EA error
-    parameter real ilimit = 400e-6;
-    parameter real slew_rate = 1000.0;         // EA output slew, share of the limit per second
+    parameter real ilimit = 400e-6;        // pass current at the EA's full scale
+    parameter real slew_rate = 1000.0;     // EA output slew, share of ilimit per second
     parameter real windback = 1e4;         // integrator pull-back while clipped, 1/s
+    parameter real icharge = 400e-6;       // pass current into an output far below its target
+    parameter real vcharge = 50e-3;        // error above which the pass device is fully on
     parameter real rtie = 75e3;            // VOUT to VSENSE inside
     parameter real rdivider = 1.2e6;       // VSENSE to VSS
 
@@ -41,9 +43,12 @@ module orasis(VIN, VOUT, VSENSE, VSS);
     parameter real vbias_on = 0.6;
     parameter real tau_bias = 50e-6;
 
-    // quiescent current from VIN and from vsw
+    // quiescent current from VIN and from vsw, at t_ref and vin0, with their slopes
     parameter real iq_vin = 0.3e-6;
     parameter real iq_ref = 0.2e-6;
+    parameter real iq_vin_tc = 0.0;        // 1/K, exponential
+    parameter real iq_ref_tc = 0.0;        // 1/K, exponential
+    parameter real iq_line = 0.0;          // A/V of VIN
 
     // UVLO with hysteresis, and the EA flag
     parameter real uvlo_rise = 1.46;
@@ -62,6 +67,7 @@ module orasis(VIN, VOUT, VSENSE, VSS);
     parameter real vwidth = 10e-3;
 
     real vin, vout, vsense, vsw, target, error, raw, drive, share, ipass, iovp, trip, vbias, vrefok, celsius;
+    real iqv, iqr, headroom;
 
     analog begin
         vin = V(VIN, VSS);
@@ -97,8 +103,11 @@ module orasis(VIN, VOUT, VSENSE, VSS);
         // EA output held between its rails (0 and 1.05 of the limit) by a stiff soft clamp
         I(ea, VSS) <+ 1e4 * (`softplus(V(ea, VSS) - 1.05, 1e-2) - `softplus(-V(ea, VSS), 1e-2));
 
-        // pass device: limited, and resistive at dropout
-        ipass = ilimit * share * V(bias, VSS) * tanh(`softplus(vin - vout, 1e-3) / (rdrop * ilimit));
+        // pass device: from the EA, or fully on while the output is far below its target, and
+        // resistive at dropout
+        headroom = `softplus(vin - vout, 1e-3);
+        ipass = (ilimit * share * tanh(headroom / (rdrop * ilimit))
+            + icharge * `step(error - vcharge, vwidth) * tanh(headroom / (rdrop * icharge))) * V(bias, VSS);
         I(VIN, VOUT) <+ ipass;
 
         // substrate junctions of the n-type drains on VOUT and VSENSE
@@ -118,8 +127,10 @@ module orasis(VIN, VOUT, VSENSE, VSS);
         I(ready, VSS) <+ tau_logic * ddt(V(ready, VSS));
 
         // quiescent current: VIN side always, the reference from vsw
-        I(VIN, VSS) <+ iq_vin * V(bias, VSS) + iq_ref * V(bias, VSS) * (1.0 - V(ready, VSS));
-        I(VOUT, VSS) <+ iq_ref * V(bias, VSS) * V(ready, VSS);
+        iqv = `softplus(iq_vin * exp(iq_vin_tc * (celsius - t_ref)) + iq_line * (vin - vin0), 1e-9);
+        iqr = iq_ref * exp(iq_ref_tc * (celsius - t_ref));
+        I(VIN, VSS) <+ iqv * V(bias, VSS) + iqr * V(bias, VSS) * (1.0 - V(ready, VSS));
+        I(VOUT, VSS) <+ iqr * V(bias, VSS) * V(ready, VSS);
 
         // OVP shunt on VIN above vref over the tap, once the reference has settled
         trip = V(ref, VSS) / tap;

@@ -131,12 +131,11 @@ source [file join $root tests cases measure_cases.tcl]
 set passed 0
 set failed 0
 set listed 0
-foreach entry $cases {
-    lassign $entry name bench stand_in params expect
-    puts -nonewline "case $name ($bench on $stand_in): "
-    flush stdout
-    lassign [run_case $root $work $name $bench $stand_in $params $expect] ok message
-    if {$ok} {
+
+# Count a case as passed, a listed miss or a failure
+proc tally {name message} {
+    global passed failed listed misses
+    if {$message eq ""} {
         puts "pass"
         incr passed
     } elseif {[dict exists $misses $name]} {
@@ -147,6 +146,61 @@ foreach entry $cases {
         incr failed
     }
 }
+
+foreach entry $cases {
+    lassign $entry name bench stand_in params expect
+    puts -nonewline "case $name ($bench on $stand_in): "
+    flush stdout
+    lassign [run_case $root $work $name $bench $stand_in $params $expect] ok message
+    if {$ok} {
+        set message ""
+    }
+    tally $name $message
+}
+# Known-answer cases for the model fit's arithmetic
+source [file join $root benches fit.tcl]
+set fit_cases {}
+proc fit_case {name script expect} {
+    lappend ::fit_cases [list $name $script $expect]
+}
+source [file join $root tests cases fit_cases.tcl]
+
+# Compare a result with its known answer: a refusal, one value, or parameters within 0.1%
+proc fit_problems {refused result expect} {
+    if {$expect eq "error"} {
+        return [expr {$refused ? "" : "gave $result where it must refuse"}]
+    }
+    if {$refused} {
+        return "refused: $result"
+    }
+    if {[dict exists $expect value]} {
+        set result [dict create value $result]
+    }
+    set problems {}
+    dict for {key wanted} $expect {
+        if {![dict exists $result $key]} {
+            lappend problems "$key missing"
+            continue
+        }
+        set got [dict get $result $key]
+        if {![string is double -strict $wanted]} {
+            if {$got ne $wanted} {
+                lappend problems "$key = $got, expected $wanted"
+            }
+        } elseif {![string is double -strict $got] || abs($got - $wanted) > 1e-3 * abs($wanted)} {
+            lappend problems "$key = $got, expected $wanted"
+        }
+    }
+    return [join $problems {; }]
+}
+
+foreach entry $fit_cases {
+    lassign $entry name script expect
+    puts -nonewline "case $name (model fit): "
+    set refused [catch {uplevel #0 $script} result]
+    tally $name [fit_problems $refused $result $expect]
+}
+
 puts "$listed listed misses"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

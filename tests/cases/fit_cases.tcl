@@ -1,0 +1,82 @@
+# Known-answer cases for the model fit's own arithmetic (benches/fit.tcl)
+# name  script  expected parameters (name value, within 0.1%), or "error" where it must refuse
+
+# Reference: 0.6 V, 2 mV/V of supply, 10 uV/K, 120 nA rising by e^0.7 from 0 to 70 C
+fit_case reference_known {
+    fit_reference {vref_corner 0.6 vref_high 0.6002 vref_cold 0.5999 vref_hot 0.6001
+        iq_ref 120e-9 iq_ref_0 100e-9 iq_ref_70 201.375e-9 vref_head 0.5}
+} {vref0 0.6 vref_supply 0.002 vref_tc 1e-5 iq_ref 120e-9 iq_ref_tc 0.01 vref_head 0.5}
+
+# Reference with hot and cold swapped: the slope turns negative
+fit_case reference_swapped {
+    fit_reference {vref_corner 0.6 vref_high 0.6002 vref_cold 0.6001 vref_hot 0.5999
+        iq_ref 120e-9 iq_ref_0 100e-9 iq_ref_70 201.375e-9 vref_head 0.5}
+} {vref_tc -1e-5}
+
+# A reference current that does not flow
+fit_case reference_no_current {
+    fit_reference {vref_corner 0.6 vref_high 0.6002 vref_cold 0.5999 vref_hot 0.6001
+        iq_ref 120e-9 iq_ref_0 0 iq_ref_70 201.375e-9 vref_head 0.5}
+} error
+
+# Regulator: ratio 0.5, offset 2 mV, line 1.5 mV/V, 50 Ohm, 400 Ohm at dropout, 7.2 MOhm divider,
+# 180 nA from VIN rising 12 nA/V and by e^0.35 from 0 to 70 C
+# vout_mid = (0.6 + 0.002) / 0.5 - 50 x 10 uA = 1.2035; its divider takes 167.153 nA
+fit_case regulator_known {
+    fit_regulator {vout_mid 1.2035 fb_mid 0.60175 iin_mid 10.347153e-6 idivider 167.152778e-9
+        vout_low 1.20215 iin_low 10.336353e-6 vout_high 1.20470 iin_high 10.356753e-6
+        iin_0 10.317153e-6 idivider_0 167.0e-9 iin_70 10.381078e-6 idivider_70 168.0e-9
+        vout_loaded 1.194 vout_dropout 1.2} 0.6
+} {ratio 0.5 vos 0.002 line 1.5e-3 rout 50 rdrop 400 rdivider 7.2e6 iq_vin 180e-9 iq_line 12e-9 iq_vin_tc 0.005}
+
+# Regulator with the VIN ends swapped: the line slope turns negative
+fit_case regulator_swapped {
+    fit_regulator {vout_mid 1.2035 fb_mid 0.60175 iin_mid 10.347153e-6 idivider 167.152778e-9
+        vout_low 1.20470 iin_low 10.356753e-6 vout_high 1.20215 iin_high 10.336353e-6
+        iin_0 10.317153e-6 idivider_0 167.0e-9 iin_70 10.381078e-6 idivider_70 168.0e-9
+        vout_loaded 1.194 vout_dropout 1.2} 0.6
+} {line -1.5e-3 iq_line -12e-9}
+
+# Start-up: bias at 0.64 V, reference lag 50 us, 6 mA into a held output, 30 mV and 300 us
+# t_ref50 = 2 ms + 50 us x ln 2, t_ref90 = 2 ms + 50 us x ln 10
+fit_case startup_known {
+    fit_startup {vin_bias 0.64 t_ref50 2.0346574e-3 t_ref90 2.1151293e-3 icharge 6e-3
+        undershoot 0.03 t_low 3e-4} 400e-6
+} {vbias_on 0.64 tau_ref 50e-6 icharge 6e-3 gm 6.3333333e-3 slew_rate 1583.3333}
+
+# Start-up with the reference's crossings in the wrong order
+fit_case startup_out_of_order {
+    fit_startup {vin_bias 0.64 t_ref50 2.1151293e-3 t_ref90 2.0346574e-3 icharge 6e-3
+        undershoot 0.03 t_low 3e-4} 400e-6
+} error
+
+# UVLO as measured, and one whose fall lies above its rise
+fit_case uvlo_known {fit_uvlo {uvlo_rise 1.47 uvlo_fall 1.34 tap 0.174}} {uvlo_rise 1.47 uvlo_fall 1.34 tap 0.174}
+fit_case uvlo_swapped {fit_uvlo {uvlo_rise 1.34 uvlo_fall 1.47 tap 0.174}} error
+
+# Largest difference: the worst point first, then last, in both orders of the two sets
+fit_case difference_first {
+    lindex [largest_difference {a 1.205 b 1.200 c 1.201} {a 1.200 b 1.201 c 1.2005} {a b c}] 0
+} {value 5.0}
+fit_case difference_last {
+    lindex [largest_difference {a 1.200 b 1.201 c 1.2005} {a 1.201 b 1.200 c 1.2055} {a b c}] 0
+} {value 5.0}
+fit_case difference_where {
+    lindex [largest_difference {a 1.200 b 1.201 c 1.2005} {a 1.201 b 1.200 c 1.2055} {a b c}] 1
+} {value c}
+
+# Figures read from a log: present, missing, not a number, empty, non-finite
+fit_case read_present {
+    dict get [read_figures log "x = 1.5\ny = -2e-3\n" {x y}] y
+} {value -2e-3}
+fit_case read_missing {read_figures log "x = 1.5\n" {x y}} error
+fit_case read_garbled {read_figures log "x = 1.5\ny = 1.2.3\n" {x y}} error
+fit_case read_empty {read_figures log "x = 1.5\ny = \n" {x y}} error
+fit_case read_nan {read_figures log "x = 1.5\ny = nan\n" {x y}} error
+fit_case read_inf {read_figures log "x = 1.5\ny = -inf\n" {x y}} error
+
+# Logs that ngspice ended in an error or an aborted run, and a clean one
+fit_case log_timestep {check_log run "doAnalyses: TRAN:  Timestep too small; time = 1e-3\n"} error
+fit_case log_measure {check_log run "Error: measure  at_1p6  find(AT) : out of interval\n"} error
+fit_case log_aborted {check_log run "run simulation(s) aborted\n"} error
+fit_case log_clean {expr {[check_log run "x = 1.5\n"] eq "" ? "ok" : "refused"}} {value ok}
