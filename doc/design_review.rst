@@ -107,3 +107,11 @@ This table keeps the faults found in the plan before design work, in the first c
      - moderate
      - Both are drawn by one KLayout script each, with zero DRC errors and a clean LVS in their own configurations (signoff/vref.toml, signoff/supply_mux.toml), and a planted layout fault (an opened PTAT source) caught by LVS.
      - configurations vref and supply_mux (SIGNOFF PASS), every row of signoff/orasis.toml
+   * - Model fit: the first planted model fault (the divider's lowest segment drawn short) stopped the transistor sweep with "timestep too small", so the row on the model's VOUT gave no value and the fault went uncaught.
+     - moderate (verification)
+     - The fit's sweep takes VIN through 10 Ohm and applies the 10 uA after the hand-off, as the cold-start bench does; the fault is redrawn as the divider resistor RD4 at 120.82 um, and the model's VOUT falls to 1.103 to 1.107 V.
+     - own row model_vout, fault ldo_divider_long, row model_agreement (1.14 to 1.36 mV)
+   * - Model fit: the model's quiescent current reads about 10% below the transistors (0.792 against 0.880 uA at fast, 3.3 V, 70 C), and its OVP trip about 0.1 V below, because the fit leaves out the UVLO, OVP and logic currents and the relaxing clamp gives no static shunt slope.
+     - minor
+     - Open. The datasheet quotes the transistor figures for the current budget and the clamp.
+     - pending row model

@@ -2,7 +2,7 @@
 
 ORASIS is a nanopower 1.2 V linear regulator hard macro on IHP SG13G2 for the always-on domain of a harvester-powered microcontroller. It takes 1.6 to 3.3 V from a supercapacitor and delivers 0 to 200 uA into an external 1 uF capacitor, drawing about 0.5 uA itself. Its reference starts from VIN and is then moved onto the regulated output (cold-start bandgap supply switching), so that in steady state it runs from a quiet rail.
 
-This release is the complete regulator in transistors with its core drawn: every block is a transistor-level schematic, the logic is transistor level too, every row of the specification has its bench, and the reference and the supply multiplexer are drawn in layout, extracted and simulated in place of their schematics. It works at the typical corner and at both extremes; the open items are listed below and in `signoff/pending`. A Verilog-A model of the whole regulator (`model/orasis.va`, Behavioural model in `doc/model.rst`) is fitted from block benches at each corner and held to the transistors; the datasheet is not written yet.
+This release is the complete regulator in transistors with its core drawn, its Verilog-A model and its datasheet. Every block is a transistor-level schematic, the logic is transistor level too, every row of the specification has its bench, and the reference and the supply multiplexer are drawn in layout, extracted and simulated in place of their schematics. A Verilog-A model of the whole regulator (`model/orasis.va`, Behavioural model in `doc/model.rst`) is fitted from block benches at each corner and held to the transistors in the sign-off. The datasheet, written as a user guide, is `doc/datasheet.rst`. It works at the typical corner and at both extremes; the open items are listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -29,7 +29,9 @@ The leaves are xschem schematics in `cells/` (ibias, vref, supply_mux, ldo, uvlo
 
 ## Results
 
-Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml -j 8`, fixed seeds) on the sources of this release: the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the model_agreement row's, which comes from `signoff sim signoff/model/orasis.toml model_fit` runs of 2026-12-23 outside CI. Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). The run ends in SIGNOFF OPEN: 21 of 26 rows met, the lock and the three planted faults pass. `.ci/run` on fresh clones of commits ac722de and 8b7d859, with an empty HOME, printed the same figures and passed; the later run took 1543 s of wall time and 182 min of CPU time (user) on 8 cores, of which the whole-regulator sign-off took 1422 s.
+Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml --release -j 6` on commit acf03e1, fixed seeds): the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the rows model_agreement and model_vout, whose figures come from the model fitted in the same run (bench model_fit). Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). 25 of the 29 rows are met (two of them stretch rows), and the lock and the four planted faults pass. CI_RUN_SENTENCE
+
+The release bars were tried once, with `signoff run signoff/orasis.toml --release` on commit acf03e1 (2026-12-23, 12 min 45 s of wall time on 6 jobs). It ended in `SIGNOFF FAIL`: the four rows vout_high, ovp_ripple, ovp_margin and ovp_mismatch are open, and under the release bars an open row fails. This release is therefore not signed off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -48,7 +50,8 @@ Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/
 | ref_drift (stretch): 0 to 70 C | at most 50 ppm/C | 11.0 ppm/C | tt | met |
 | uvlo_rise (stretch) | 1.35 to 1.55 V | 1.470 V | slow | met |
 | iref_startup: bias after a 10 ms ramp to vreg | at least 1 nA | 6.24 nA | slow | met |
-| model_agreement: model against transistors, Vin 1.6 to 3.3 V at 10 uA | at most 10 mV | 1.34 mV (model against extracted core, outside CI) | tt | open: not in the sign-off configuration yet |
+| model_agreement: model against transistors, Vin 1.6 to 3.3 V at 10 uA | at most 10 mV | 1.36 mV (model against extracted core) | tt | met |
+| model_vout (own): the model's Vout at the corner's VIN and 10 uA | 1.14 to 1.26 V | 1.2065 V (model) | slow | met |
 | startup_corner_vin (own): ramp to the corner's VIN in 1 ms | at most 3 ms | 2.71 ms | slow | met |
 | handoff_slow_3v3 (own) | at most 10 mV | 0.407 mV | slow, 3.3 V | met |
 | one_handoff (own): ready_n edges each way | at most 1 | 1 | slow | met |
@@ -64,11 +67,11 @@ Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/
 
 The drawn blocks are signed off on their own as well (`signoff/vref.toml`, `signoff/supply_mux.toml`): zero DRC errors, LVS clean, and one row each on the extracted layout (vref on vreg within 0.5775 to 0.6225 V with 30 samples; drop from VOUT to vsw at most 3 mV, 1.02 mV). Both end in SIGNOFF PASS. Their layouts are in `doc/layout_vref.png` and `doc/layout_supply_mux.png`.
 
-The transistor records that CI does not make (PSRR, output noise and cold-start inrush, `make records`) are in `doc/records.rst`. The transient figures of the cold start, the load step and the short do not depend on the step limit or the save list: `make robustness` reruns them with both changed and writes the comparison (Robustness of the transient figures, `doc/robustness.rst`).
+The transistor records that CI does not make (PSRR, output noise and cold-start inrush, `make records`) are in `doc/records.rst`, and the records that use the fitted model (`make slow_ramp`, `make efficiency`, `make quiescent`) are in `doc/record_slow_ramp.rst`, `doc/record_efficiency.rst` and `doc/record_quiescent.rst`. The datasheet (`doc/datasheet.rst`) collects them with the electrical characteristics, and its plots are drawn by `make plots` (Datasheet plots, `doc/plots.rst`). The transient figures of the cold start, the load step and the short do not depend on the step limit or the save list: `make robustness` reruns them with both changed and writes the comparison (Robustness of the transient figures, `doc/robustness.rst`).
 
 ## Tools
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, xschem, KLayout with its Python module (the layout scripts run in it), tclsh and make. The regulator is signed off by `signoff`, the project's sign-off tool, which the project needs and does not contain. Only a run that ends in `SIGNOFF PASS` is signed off; this release ends in `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, OpenVAF (it compiles the model), xschem, KLayout with its Python module (the layout scripts run in it), tclsh and make. `make plots` also needs gnuplot with the pngcairo terminal, and installs Debian's gnuplot-nox when it is missing. The regulator is signed off by `signoff`, the project's sign-off tool, which the project needs and does not contain. Only a run that ends in `SIGNOFF PASS` is signed off; this release ends in `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
 
 ## Use
 
@@ -78,10 +81,10 @@ Run the cold start of the whole regulator at the typical corner, which prints it
 make coldstart
 ```
 
-Run the tests of the benches' own measurements (known-answer stand-ins in `tests/cases`):
+Run the tests of the benches' own measurements and of the model fit's arithmetic (known-answer stand-ins in `tests/cases`):
 
 ```
 make test
 ```
 
-`make layout` draws the core into `build/gds/` and `make extracted` extracts the reference (both are part of `make all`); `make pictures` redraws the layout PNGs. `make robustness` and `make crossings` make the two records that CI does not run. `make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does.
+`make layout` draws the core into `build/gds/` and `make extracted` extracts the reference (both are part of `make all`); `make pictures` redraws the layout PNGs. `make robustness` and `make crossings` make two records that CI does not run. `make model_fit` fits the model at the three corners and holds it to the transistors. `make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does.
