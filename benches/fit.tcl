@@ -94,6 +94,30 @@ proc fit_uvlo {figures} {
     return [dict create uvlo_rise $uvlo_rise uvlo_fall $uvlo_fall tap $tap]
 }
 
+# Regulation flag: the VOUT at which it rises, as a share of the regulated VOUT
+proc fit_flag {figures} {
+    dict with figures {}
+    set share [expr {double($vout_flag) / $vout_target}]
+    if {$share <= 0 || $share >= 1} {
+        error "flag rises at $vout_flag V, not below the regulated $vout_target V"
+    }
+    return [dict create flag_share $share]
+}
+
+# UVLO and OVP: the input current they add to their bias, with the UVLO output high as after
+# the hand-off
+proc fit_guard {figures} {
+    dict with figures {}
+    if {$uvlo_state <= 0.5} {
+        error "UVLO output low ($uvlo_state of VIN) where it must be high"
+    }
+    set iq_guard [expr {$iin_guard - $iin_bias}]
+    if {$iq_guard <= 0} {
+        error "UVLO and OVP draw no current ($iin_guard A against $iin_bias A for the bias alone)"
+    }
+    return [dict create iq_guard $iq_guard]
+}
+
 # Largest absolute difference of two sets of figures, in mV, and where it is
 proc largest_difference {first second names} {
     set worst -1.0

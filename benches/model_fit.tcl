@@ -63,6 +63,15 @@ proc loads {names} {
     return $text
 }
 
+# Control lines that print each named vector as "name = value"
+proc prints {names} {
+    set text {}
+    foreach name $names {
+        append text "echo \"$name = \$&$name\"\n"
+    }
+    return $text
+}
+
 # Reference: vref at the corner, against its own supply and temperature, and its current
 set log [simulate reference "ORASIS model fit: reference
 $common
@@ -164,7 +173,8 @@ let vout_dropout = v(vout)
 echo \"vout_dropout = \$&vout_dropout\"
 .endc
 .end"]
-set regulator [fit_regulator [figures regulator $log {vout_mid fb_mid iin_mid idivider vout_low iin_low vout_high iin_high iin_0 idivider_0 iin_70 idivider_70 vout_loaded vout_dropout}] $vref0]
+set regulator_figures [figures regulator $log {vout_mid fb_mid iin_mid idivider vout_low iin_low vout_high iin_high iin_0 idivider_0 iin_70 idivider_70 vout_loaded vout_dropout}]
+set regulator [fit_regulator $regulator_figures $vref0]
 
 # Start-up of the bias on a 1 ms VIN ramp, then of the reference on a step of its supply, and
 # the supply at which the reference reaches half its value on a 10 ms ramp of that supply
@@ -216,6 +226,22 @@ echo \"icharge = \$&icharge\"
 .end"]
 dict set start icharge [dict get [figures limit $log icharge] icharge]
 
+# Regulation flag on a rising VOUT forced at 2.5 V of VIN, with ea_ok low so that the divider's
+# rising tap is selected, as during a cold start
+set log [simulate flag "ORASIS model fit: regulation flag
+[string map {{vin flag ldo} {0 flag ldo}} $regulator_block]
+vin vin 0 2.5
+vforce vout 0 1.1
+.control
+dc vforce 1.1 1.25 0.5m
+let above = v(flag) - v(vin) / 2
+meas dc vout_flag when above=0 rise=1
+echo \"vout_flag = \$&vout_flag\"
+.endc
+.end"]
+set flag [fit_flag [dict create vout_flag [dict get [figures flag $log vout_flag] vout_flag] \
+    vout_target [dict get $regulator_figures vout_mid]]]
+
 # Load step from 10 to 200 uA with a 1 us edge at the corner's VIN, 1 uF with 0.1 Ohm
 set log [simulate load_step "ORASIS model fit: load step
 $regulator_block
@@ -260,15 +286,39 @@ meas tran uvlo_fall find v(vin) at=t_fall
 meas tran tap_share find v(ovp_tap) at=6m
 meas tran tap_vin find v(vin) at=6m
 let tap = tap_share / tap_vin
-echo \"uvlo_rise = \$&uvlo_rise\"
-echo \"uvlo_fall = \$&uvlo_fall\"
-echo \"tap = \$&tap\"
-.endc
+[prints {uvlo_rise uvlo_fall tap}].endc
 .end"]
 set uvlo [fit_uvlo [figures uvlo $log {uvlo_rise uvlo_fall tap}]]
 
+# UVLO and OVP on their bias at 2.5 V of VIN, against a second bias cell alone on its own source
+# Every mirror output of both bias cells is loaded, so the difference is the two blocks' own current.
+set log [simulate guard "ORASIS model fit: UVLO and OVP current
+$common
+vin vin 0 2.5
+vbase base 0 2.5
+vsw vsw 0 $vreg
+vref vref 0 $vref0
+xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
+[loads {vref ldo}]
+xuvlo vin 0 vsw vref ib_uvlo uvlo_ok ovp_tap uvlo
+xovp vin 0 vref ib_ovp uvlo_ok ovp_tap ovp
+xbase base 0 base_vref base_ldo base_uvlo base_ovp ibias
+xload_base_vref base_vref base_vref base base sg13_hv_pmos w=2u l=4u ng=1 m=1
+xload_base_ldo base_ldo base_ldo base base sg13_hv_pmos w=2u l=4u ng=1 m=1
+xload_base_uvlo base_uvlo base_uvlo base base sg13_hv_pmos w=2u l=4u ng=1 m=1
+xload_base_ovp base_ovp base_ovp base base sg13_hv_pmos w=2u l=4u ng=1 m=1
+.nodeset v(uvlo_ok)=2.5
+.control
+op
+let iin_guard = -i(vin)
+let iin_bias = -i(vbase)
+let uvlo_state = v(uvlo_ok) / 2.5
+[prints {iin_guard iin_bias uvlo_state}].endc
+.end"]
+set guard [fit_guard [figures guard $log {iin_guard iin_bias uvlo_state}]]
+
 # Model parameters from the block figures, and the corner they were taken at
-set parameters [dict merge $reference $regulator $startup $uvlo [dict create vsupply0 $vreg t_ref $celsius vin0 2.5]]
+set parameters [dict merge $reference $regulator $startup $uvlo $flag $guard [dict create vsupply0 $vreg t_ref $celsius vin0 2.5]]
 dict for {name value} $parameters {
     puts "model_fit: parameter $name $value"
 }

@@ -208,7 +208,7 @@ The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C
      -
      - 1.36 mV
      - 1.36 mV (tt)
-     - largest difference at 10 uA, VIN 1.6 to 3.3 V; slow 1.14 mV, fast 1.33 mV
+     - largest difference at 10 uA, VIN 1.6 to 3.3 V; slow 1.14 mV, fast 1.33 mV in the release run (1.32 mV in ``make model_fit`` after the flag and guard fit)
 
 Start-up and hand-off
 ---------------------
@@ -226,7 +226,7 @@ The sequence of a cold start is as follows (tt, extracted core, ``make plots``, 
 .. image:: plot_slow_ramp.png
    :alt: Time to regulation against the VIN ramp time from the model
 
-A supercapacitor charged by a harvester ramps far slower than 1 ms. The fitted model gives the time to regulation for ramps of 1 ms to 100 s (``make slow_ramp``, Slow-ramp start-up, ``doc/record_slow_ramp.rst``). In the model, on ramps of 100 ms and longer VOUT reaches its 2% band while VIN passes about 1.18 to 1.20 V, with the reference still on VIN, and the hand-off follows when VIN crosses the UVLO threshold (1.442 to 1.461 V on ramps of 10 ms and longer). The transistors' own 100 ms ramp is a row of the sign-off: VOUT reads 1.2018 to 1.2064 V 30 ms after the ramp, with vsw within 0.74 mV of VOUT.
+A supercapacitor charged by a harvester ramps far slower than 1 ms. The fitted model gives the time to regulation for ramps of 1 ms to 100 s (``make slow_ramp``, Slow-ramp start-up, ``doc/record_slow_ramp.rst``). In the model, on ramps of 100 ms and longer VOUT reaches its 2% band while VIN passes about 1.18 to 1.20 V, with the reference still on VIN, and the hand-off follows when VIN crosses the UVLO threshold (1.442 to 1.461 V on ramps of 10 ms and longer). On a 1 ms ramp the model regulates about 1 ms sooner than the transistors (1.02 against 2.11 ms at tt), so its times for the shortest ramps are bounds. The transistors' own 100 ms ramp is a row of the sign-off: VOUT reads 1.2018 to 1.2064 V 30 ms after the ramp, with vsw within 0.74 mV of VOUT.
 
 Typical curves
 --------------
@@ -249,12 +249,12 @@ Loop gain and phase at tt, broken at the pass gate by Tian's method, at 10 and 2
 .. image:: plot_efficiency.png
    :alt: Efficiency against load current at three VIN from the model
 
-Efficiency against load at tt from the fitted model (``make efficiency``, Efficiency against load, ``doc/record_efficiency.rst``). Above 10 uA it approaches VOUT over VIN, the limit of a linear regulator: 75% at 1.6 V, 48% at 2.5 V and 36% at 3.3 V. Below 10 uA the regulator's own current takes a growing share, and at 1 uA the efficiency is 51% at 1.6 V and 25% at 3.3 V (tt).
+Efficiency against load at tt from the fitted model (``make efficiency``, Efficiency against load, ``doc/record_efficiency.rst``). Above 10 uA it approaches VOUT over VIN, the limit of a linear regulator: 75% at 1.6 V, 48% at 2.5 V and 36% at 3.3 V. Below 10 uA the regulator's own current takes a growing share, and at 1 uA the efficiency is 50% at 1.6 V and 24% at 3.3 V (tt).
 
 Records
 -------
 
-Quiescent current over temperature and VIN comes from the model (``make quiescent``, Quiescent current over temperature and VIN, ``doc/record_quiescent.rst``). It rises with temperature and slightly with VIN, and it is closest to the specification's 1 uA at fast, 70 C and 3.3 V. There the model gives 0.792 uA and the transistors 0.880 uA, because the fit leaves out the current of the UVLO, the OVP and the logic. At tt, 27 C and 3.3 V the transistors draw 0.544 uA (release run), and at slow, 0 C the model gives 0.339 uA.
+Quiescent current over temperature and VIN comes from the model (``make quiescent``, Quiescent current over temperature and VIN, ``doc/record_quiescent.rst``). It rises with temperature and slightly with VIN, and it is closest to the specification's 1 uA at fast, 70 C and 3.3 V. There the model gives 0.874 uA and the transistors 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23). At tt, 27 C and 3.3 V the transistors draw 0.544 uA (release run), and at slow, 0 C the model gives 0.376 uA.
 
 PSRR at the corner's VIN with 1 uF and 0.1 Ohm, from ``.ac`` (``make records``, extracted core, Records from the transistors, ``doc/records.rst``):
 

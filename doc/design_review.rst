@@ -111,7 +111,7 @@ This table keeps the faults found in the plan before design work, in the first c
      - moderate (verification)
      - The fit's sweep takes VIN through 10 Ohm and applies the 10 uA after the hand-off, as the cold-start bench does; the fault is redrawn as the divider resistor RD4 at 120.82 um, and the model's VOUT falls to 1.103 to 1.107 V.
      - own row model_vout, fault ldo_divider_long, row model_agreement (1.14 to 1.36 mV)
-   * - Model fit: the model's quiescent current reads about 10% below the transistors (0.792 against 0.880 uA at fast, 3.3 V, 70 C), and its OVP trip about 0.1 V below, because the fit leaves out the UVLO, OVP and logic currents and the relaxing clamp gives no static shunt slope.
+   * - Model fit: the model's quiescent current read about 10% below the transistors (0.792 against 0.880 uA at fast, 3.3 V, 70 C), because the fit left out the UVLO and OVP currents; its OVP trip reads about 0.1 V below, because the relaxing clamp gives no static shunt slope.
      - minor
-     - Open. The datasheet quotes the transistor figures for the current budget and the clamp.
-     - pending row model
+     - The fit now takes the UVLO and OVP current (``iq_guard``) from a block bench, and the model reads 0.874 uA there. The OVP shunt stays unfitted, and the datasheet quotes the transistor figures for the clamp.
+     - ``make quiescent``; pending row model (the OVP shunt)

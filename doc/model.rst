@@ -18,9 +18,9 @@ The error amplifier has a proportional path (``gm`` per volt of error, as a shar
 
 The UVLO state rises above ``uvlo_rise`` and falls below ``uvlo_fall``. Its threshold moves with the state itself, which gives the hysteresis without a switch. The hand-off state follows the UVLO state times a smooth flag that VOUT is above ``flag_share`` of its target, and vsw moves between VIN and VOUT with it. The quiescent current is
 
-   Iq = (iq_vin exp(iq_vin_tc (T - t_ref)) + iq_line (VIN - vin0)) + iq_ref exp(iq_ref_tc (T - t_ref))
+   Iq = ((iq_vin + iq_guard) exp(iq_vin_tc (T - t_ref)) + iq_line (VIN - vin0)) + iq_ref exp(iq_ref_tc (T - t_ref))
 
-The first part is drawn from VIN, and the reference's part from vsw (VIN before the hand-off, VOUT after it). The OVP shunt draws ``gshunt`` times the softplus of VIN above ``vref / tap`` once the reference has settled.
+The first part (the bias, the regulator, and in ``iq_guard`` the UVLO and the OVP) is drawn from VIN, and the reference's part from vsw (VIN before the hand-off, VOUT after it). The OVP shunt draws ``gshunt`` times the softplus of VIN above ``vref / tap`` once the reference has settled.
 
 Fitted parameters
 -----------------
@@ -46,8 +46,12 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - regulator, load step from 10 to 200 uA in 1 us: 190 uA over the undershoot, and 190 uA over ``ilimit`` and the time to the lowest VOUT
    * - uvlo_rise, uvlo_fall, tap
      - bias, reference and UVLO on a VIN ramp up and down around the thresholds
+   * - flag_share
+     - regulator at VIN 2.5 V with VOUT forced from 1.1 to 1.25 V and ea_ok low: the VOUT at which the flag rises, over the regulated VOUT
+   * - iq_guard
+     - UVLO and OVP on their bias at VIN 2.5 V with the UVLO output high, against a second bias cell alone
 
-``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). ``tau_bias``, ``flag_share``, ``vcharge``, ``windback``, ``gshunt`` and ``rswitch`` keep their design values and are not fitted. The fitted values (``model_fit`` in the run of 2026-12-23, ``make model_fit``, extracted core) are:
+``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). ``tau_bias``, ``vcharge``, ``windback``, ``gshunt`` and ``rswitch`` keep their design values and are not fitted. The fitted values (``model_fit`` in the run of 2026-12-23, ``make model_fit``, extracted core) are:
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +128,14 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - 1.338
      - 1.340
      - 1.342
+   * - flag_share
+     - 0.9759
+     - 0.9766
+     - 0.9754
+   * - iq_guard (nA)
+     - 51.3
+     - 36.6
+     - 81.9
 
 The fitted card of each corner is ``orasis_model.spice`` in that corner's run folder. A fault that draws the divider's lowest resistor at the wrong length moves ``ratio``, and through it the model's VOUT.
 
@@ -142,7 +154,7 @@ Agreement
    * - vout_err_mv, model against transistors
      - 1.36
      - 1.14
-     - 1.33
+     - 1.32
    * - model_vout_v
      - 1.2018
      - 1.2065
@@ -150,7 +162,7 @@ Agreement
    * - model_line_mv
      - 2.54
      - 2.26
-     - 2.73
+     - 2.74
    * - model_uvlo_rise_v
      - 1.467
      - 1.478
@@ -162,6 +174,6 @@ Agreement
 
 With the planted fault ldo_divider_long (the divider's resistor RD4 drawn at 120.82 um) the block bench carries the new ratio into the model, whose VOUT falls to 1.103 V at tt, 1.107 V at slow and 1.104 V at fast, so model_vout is missed at every corner (``signoff sim`` run of the faulty copy, 2026-12-23). The model still followed the faulty transistors within 1.08 to 1.31 mV.
 
-The model's OVP trip reads about 0.1 V below the transistors' 3.58 V at 1 mA, because the transistor clamp relaxes and ``gshunt`` is not fitted. Its start-up times are bounds, because one load step cannot separate the EA's proportional path from its slew.
+The model's OVP trip reads about 0.1 V below the transistors' 3.58 V at 1 mA, because the transistor clamp relaxes and ``gshunt`` is not fitted. Its start-up is faster than the transistors' on a 1 ms ramp: at tt it hands off at about 1 ms and regulates at 1.02 ms (``make slow_ramp``), where the transistors hand off at about 2.1 ms and regulate at 2.11 ms (sign-off row startup_corner_vin). One load step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound. On ramps of 100 ms and longer the difference no longer matters.
 
-The model's quiescent current reads below the transistors: 0.792 uA against 0.880 uA at fast, 3.3 V and 70 C (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23, extracted core), because the fit takes only the reference's and the regulator's currents and leaves out those of the UVLO, the OVP and the control logic. Use the transistor figure for the current budget.
+The model's quiescent current follows the transistors: 0.874 uA at fast, 3.3 V and 70 C against 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23, extracted core), and 0.54 uA at tt, 3.3 V and 27 to 30 C against 0.544 uA. The control logic's leakage is left out.

@@ -46,6 +46,7 @@ module orasis(VIN, VOUT, VSENSE, VSS);
     // quiescent current from VIN and from vsw, at t_ref and vin0, with their slopes
     parameter real iq_vin = 0.3e-6;
     parameter real iq_ref = 0.2e-6;
+    parameter real iq_guard = 0.0;         // UVLO and OVP, from VIN
     parameter real iq_vin_tc = 0.0;        // 1/K, exponential
     parameter real iq_ref_tc = 0.0;        // 1/K, exponential
     parameter real iq_line = 0.0;          // A/V of VIN
@@ -127,7 +128,7 @@ module orasis(VIN, VOUT, VSENSE, VSS);
         I(ready, VSS) <+ tau_logic * ddt(V(ready, VSS));
 
         // quiescent current: VIN side always, the reference from vsw
-        iqv = `softplus(iq_vin * exp(iq_vin_tc * (celsius - t_ref)) + iq_line * (vin - vin0), 1e-9);
+        iqv = `softplus((iq_vin + iq_guard) * exp(iq_vin_tc * (celsius - t_ref)) + iq_line * (vin - vin0), 1e-9);
         iqr = iq_ref * exp(iq_ref_tc * (celsius - t_ref));
         I(VIN, VSS) <+ iqv * V(bias, VSS) + iqr * V(bias, VSS) * (1.0 - V(ready, VSS));
         I(VOUT, VSS) <+ iqr * V(bias, VSS) * V(ready, VSS);

@@ -54,6 +54,16 @@ fit_case startup_out_of_order {
 fit_case uvlo_known {fit_uvlo {uvlo_rise 1.47 uvlo_fall 1.34 tap 0.174}} {uvlo_rise 1.47 uvlo_fall 1.34 tap 0.174}
 fit_case uvlo_swapped {fit_uvlo {uvlo_rise 1.34 uvlo_fall 1.47 tap 0.174}} error
 
+# Flag rising 2% below a 1.2 V output, and a flag that would rise above it
+fit_case flag_known {fit_flag {vout_flag 1.176 vout_target 1.2}} {flag_share 0.98}
+fit_case flag_swapped {fit_flag {vout_flag 1.2 vout_target 1.176}} error
+
+# UVLO and OVP adding 60 nA to a 150 nA bias, the same with the two inputs swapped, and a UVLO
+# output that stayed low
+fit_case guard_known {fit_guard {iin_guard 210e-9 iin_bias 150e-9 uvlo_state 1.0}} {iq_guard 60e-9}
+fit_case guard_swapped {fit_guard {iin_guard 150e-9 iin_bias 210e-9 uvlo_state 1.0}} error
+fit_case guard_uvlo_low {fit_guard {iin_guard 210e-9 iin_bias 150e-9 uvlo_state 0.01}} error
+
 # Largest difference: the worst point first, then last, in both orders of the two sets
 fit_case difference_first {
     lindex [largest_difference {a 1.205 b 1.200 c 1.201} {a 1.200 b 1.201 c 1.2005} {a b c}] 0
