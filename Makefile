@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 LEAVES := ibias vref supply_mux ldo uvlo ovp ctrl
 NETLISTS := $(LEAVES:%=build/%.spice) build/ldo_tian.spice build/orasis_tian.spice build/ovp_tian.spice build/orasis_ovp_loop.spice
 
-.PHONY: all netlists layout extracted pictures coldstart signoff robustness crossings records plots model_fit slow_ramp efficiency quiescent clean
+.PHONY: all netlists layout extracted pictures coldstart signoff robustness crossings records psrr noise inrush plots model_fit slow_ramp efficiency quiescent clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -119,6 +119,10 @@ crossings: netlists layout
 # Supply rejection, output noise and cold-start inrush for the datasheet, outside CI
 records: netlists layout extracted
 	signoff sim signoff/records/orasis.toml psrr noise inrush --corner tt,slow,fast -j 2 --out build/signoff/records
+
+# One of those records alone
+psrr noise inrush: netlists layout extracted
+	signoff sim signoff/records/orasis.toml $@ --corner tt,slow,fast -j 2 --out build/signoff/records_$@
 
 # Model fitted at the three corners from the block benches and held to the transistors (minutes)
 MODEL_CARDS := $(foreach corner,tt slow fast,build/signoff/model_fit/spec/model_fit/$(corner)/orasis_model.spice)

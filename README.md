@@ -67,7 +67,7 @@ The release bars were tried once, with `signoff run signoff/orasis.toml --releas
 
 The drawn blocks are signed off on their own as well (`signoff/vref.toml`, `signoff/supply_mux.toml`): zero DRC errors, LVS clean, and one row each on the extracted layout (vref on vreg within 0.5775 to 0.6225 V with 30 samples; drop from VOUT to vsw at most 3 mV, 1.02 mV). Both end in SIGNOFF PASS. Their layouts are in `doc/layout_vref.png` and `doc/layout_supply_mux.png`.
 
-The transistor records that CI does not make (PSRR, output noise and cold-start inrush, `make records`) are in `doc/records.rst`, and the records that use the fitted model (`make slow_ramp`, `make efficiency`, `make quiescent`) are in `doc/record_slow_ramp.rst`, `doc/record_efficiency.rst` and `doc/record_quiescent.rst`. The datasheet (`doc/datasheet.rst`) collects them with the electrical characteristics, and its plots are drawn by `make plots` (Datasheet plots, `doc/plots.rst`). The transient figures of the cold start, the load step and the short do not depend on the step limit or the save list: `make robustness` reruns them with both changed and writes the comparison (Robustness of the transient figures, `doc/robustness.rst`).
+The transistor records that CI does not make (PSRR, output noise and cold-start inrush, `make records`, or one at a time with `make psrr`, `make noise` and `make inrush`) are in `doc/records.rst`, and the records that use the fitted model (`make slow_ramp`, `make efficiency`, `make quiescent`) are in `doc/record_slow_ramp.rst`, `doc/record_efficiency.rst` and `doc/record_quiescent.rst`. The datasheet (`doc/datasheet.rst`) collects them with the electrical characteristics, and its plots are drawn by `make plots` (Datasheet plots, `doc/plots.rst`). The transient figures of the cold start, the load step and the short do not depend on the step limit or the save list: `make robustness` reruns them with both changed and writes the comparison (Robustness of the transient figures, `doc/robustness.rst`).
 
 ## Tools
 
