@@ -313,7 +313,7 @@ Known limitations
 
 These rows of the specification are not met in the release run of 2026-12-23, and ``signoff run --release`` ends in SIGNOFF FAIL because of them:
 
-- At the slow corner one mismatch sample of the ten (sample 4) overshoots to 1.5955 V after the cold start. The error amplifier winds up while the pass device charges the output at its limit, and the saturation detector does not trip. The other 29 samples lie between 1.1863 and 1.2189 V.
+- At the slow corner one mismatch sample of the ten (sample 4) overshoots to 1.5955 V after the cold start. The error amplifier winds up while the pass device charges the output at its limit, and the saturation detector does not trip. The other 29 samples lie between 1.1863 and 1.2189 V. Three attempts at a detector that also trips on the follower's current each held this sample below 1.25 V but broke another bench, so none was kept (Design failures, Start-up wind-up at slow, 1.6 V).
 - The VIN clamp does not settle. It holds VIN below 3.6 V at 1 mA, but as a relaxation oscillator, with 544 to 898 mV of ripple against the 20 mV of the own row. Because of that, the clamp loop has no operating point at which its phase margin can be measured, and with mismatch four of the 29 slow samples that ran exceed 3.6 V (3.625 V highest) while one sample stopped the simulator.
 
 The reference's drift at the corners with ff transistors crossed with other temperatures and passives reaches 60.0 to 79.9 ppm/C (``make crossings``, drawn core), above the stretch goal of 50 ppm/C, which the specification sets at typical only.

@@ -101,7 +101,7 @@ This table keeps the faults found in the plan before design work, in the first c
      - row vref_window of signoff/vref.toml (extracted layout), rows vout_low, vout_high
    * - Start-up wind-up at slow, 1.6 V, mismatch sample 4: the EA output winds up to 1.52 V while the pass device charges the 1 uF at its limit, the saturation detector does not trip (fold node 0.467 V, just above its trip), and VOUT overshoots to 1.595 V.
      - serious
-     - Open: the detector's trip lies too close to the fold node's floor at slow; raising it risks false trips at 200 uA and 1.6 V. Found on 2026-12-23 once the Vout bench started cold.
+     - Open after three recorded attempts. The detector's trip lies too close to the fold node's floor at slow, and raising it risks false trips at 200 uA and 1.6 V. A follower trip (a replica of the follower, in series with the detector or on a node of its own) met vout_high at slow in each attempt (1.235 to 1.246 V) but broke the short, Vout or release benches at slow, so none was kept. Found on 2026-12-23 once the Vout bench started cold.
      - row vout_high (open)
    * - The extracted reference and multiplexer replace the schematic ones in every row.
      - moderate

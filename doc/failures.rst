@@ -123,7 +123,184 @@ At slow, mismatch samples 2 and 6 of the Vout sweep found no operating point fro
 Start-up wind-up at slow, 1.6 V (open)
 --------------------------------------
 
-With the cold start in the Vout bench, slow mismatch sample 4 overshot to 1.595 V. While the pass device charged the 1 uF at its current limit, the EA output wound up to 1.52 V; the pass gate sat at its floor of 0.52 V with the fold node at 0.467 V, just above the level at which the saturation detector (MD2) trips, so the detector did not hold the EA output at VSS. After the hand-off at 4.56 ms the EA output took 3 ms to slew back to the follower's turn-on level, and VOUT rose to VIN minus the pass device's drop. Only a load brings it back down. The detector's trip point lies too close to the fold node's floor at slow; raising the trip risks false trips at 200 uA and 1.6 V. Not mended yet; the rows vout_high and vout_low stay open with this figure.
+With the cold start in the Vout bench, slow mismatch sample 4 overshot to 1.596 V. While the pass device charged the 1 uF at its current limit, the EA output wound up to 1.52 V. The pass gate sat at its floor of 0.52 V with the fold node at 0.467 V, just above the level at which the saturation detector (MD2) trips, so the detector did not hold the EA output at VSS. After the hand-off at 4.56 ms the EA output took 3 ms to slew back to the follower's turn-on level, and VOUT rose to VIN minus the pass device's drop. Only a load brings it back down. At slow, strong pass gate pull-ups (MF4, MF7) against a weak MF2 keep the fold node near 0.47 V, and raising MD2's trip risks false trips at 200 uA and 1.6 V.
+
+In the first attempt the detector also watched the follower's current. MD4, a replica of four MF1s on ea_out and VSENSE, is sunk by the one-unit MD5 from nbias, so its drain fon falls once MF1 passes less than a quarter unit (2.5 nA). MD6, gated by fon, is placed in series with MD2 as the pull-down of sat_c. Because sat is held low only while both devices conduct, either one turning off raises sat, so the series connection trips on a low fold node or on a cut-off follower. Devices in parallel would trip only when both conditions hold, which is the case that failed here. In sample 4 the EA output then stayed below 0.47 V up to the hand-off at 4.83 ms, and VOUT peaked at 1.238 V.
+
+The table gives vout_max_v for the slow corner with ten mismatch samples, before (run a0) and after (run ``a1``) the change. Both runs use the ldo schematic with the extracted reference and supply multiplexer, as configured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Before (V)
+     - After (V)
+   * - 1
+     - 1.2097
+     - 1.2321
+   * - 2
+     - 1.2090
+     - 1.2090
+   * - 3
+     - 1.2149
+     - 1.2149
+   * - 4
+     - 1.5955
+     - 1.2379
+   * - 5
+     - 1.2158
+     - 1.2158
+   * - 6
+     - 1.2127
+     - 1.2127
+   * - 7
+     - 1.2189
+     - 1.2189
+   * - 8
+     - 1.2156
+     - 1.2156
+   * - 9
+     - 1.2183
+     - 1.2183
+   * - 10
+     - 1.2018
+     - 1.2018
+
+The detector met vout_high at slow with 22 mV to spare. Samples 1 and 4 then handed off through the EA's slow integration from the follower's edge, so VOUT overshoots the target by 32 to 38 mV, and at no load only the divider discharges it. The lowest Vout at slow fell from 1.1869 to 1.1827 V (sample 1), because the 200 uA ramp starts from that higher VOUT with the pass device fully off. Ten samples give 1.1863 to 1.2123 V at tt (run ``a1_vout_tt10``) and 1.1885 to 1.2115 V at fast (run ``a1_vout_fast10``).
+
+Other rows rerun with the change at the nominal sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Figure
+     - Run
+   * - load_step
+     - slow
+     - 30.6 mV
+     - ``a1_load_step``
+   * - release_step
+     - slow, waits 5, 30 and 100 ms
+     - 61.4, 58.8 and 52.2 mV
+     - ``a1_release_step``
+   * - vout_low, vout_high
+     - tt
+     - 1.1974 V, 1.2044 V
+     - ``a1_vout_tt``
+   * - startup, startup_corner_vin
+     - slow, 3.3 V and 1.6 V
+     - 1.95 ms, 2.68 ms
+     - ``a1_startup``
+   * - one_handoff
+     - slow
+     - 1 edge
+     - ``a1_overload``
+   * - short_recovery
+     - fast, 1.6 V and 3.3 V
+     - 1.32 ms, 1.05 ms
+     - ``a1_short_fast``
+   * - short_recovery
+     - tt, 1.6 V
+     - 1.75 ms
+     - ``a1_short_tt``
+
+The short bench no longer ran through at slow or at tt, 3.3 V, so the change was not kept and vout_high stays open. At slow, gmin and source stepping both fail from the handed-off nodesets at 1.6 V and 3.3 V, and ngspice's transient fallback settles in the unstarted state (nbias 0.21 V, vref 0.19 to 0.24 V, VOUT at zero), which the state check voids (run ``a1_short``). The same bench with the previous schematic converges by dynamic gmin stepping and recovers in 1.73 and 1.18 ms (run ``a0_short``). The series node sat_d is the cause. In reruns of the slow deck that stop 20 us after the operating point (``opvar``), the netlist with MD4 and MD5 but without MD6 converges at 1.6 V and 3.3 V exactly as before, while MD6 above or below MD2 fails at 1.6 V, and nodesets on fon, sat, sat_c and sat_d do not help at 3.3 V. At tt, 3.3 V the time step collapsed in an npn13G2 of the reference at 0.845 ms, just after the short is released. The second and third attempts below give the trip a node of its own.
+
+The runs named here are ``signoff sim`` runs of 2026-12-23 in a working copy that held each attempt's cells/ldo.sch, with the ldo as a schematic and the reference and supply multiplexer as their extracted layouts. Their folders were not kept in the project.
+
+Follower trip on a node of its own (not kept)
+---------------------------------------------
+
+The second attempt leaves MD2 on sat_c as it was and gives the follower trip its own node. MD6 (gate fon) pulls down foff through its own cascode MD8, MD7 is a 10 nA pull-up like MD1, and MA10 resets ea_out while foff is high. MA9 and MA10 are parallel pull-downs on ea_out, so the EA output is held at VSS when fold is low or the follower is cut off. Pull-downs in parallel on sat itself would have given the AND of the two trips.
+
+The figures below are from the ldo schematic with the extracted reference and supply multiplexer, as configured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Figure
+     - Run
+   * - vout_high
+     - slow, 10 samples
+     - 1.2352 V (sample 4)
+     - ``a2_vout_slow10``
+   * - vout_low
+     - slow, 10 samples
+     - 1.1827 V (sample 1)
+     - ``a2_vout_slow10``
+   * - vout_low, vout_high
+     - tt, 10 samples
+     - 1.1863 V, 1.2123 V
+     - ``a2_vout_tt10``
+   * - vout_low, vout_high
+     - fast, 10 samples
+     - 1.1884 V, 1.2115 V
+     - ``a2_vout_fast10``
+   * - load_step
+     - slow
+     - 30.6 mV
+     - ``a2_load_step``
+   * - release_step
+     - slow, waits 5, 30 and 100 ms
+     - 61.4, 58.8 and 52.2 mV
+     - ``a2_release_step``
+   * - short_recovery
+     - slow, 3.3 V
+     - 1.18 ms
+     - ``a2_short``
+   * - short_recovery
+     - tt, 1.6 V and 3.3 V
+     - 1.73 ms, 1.32 ms
+     - ``a2_short_tt``
+
+The operating point of the short bench now converges at slow by dynamic gmin stepping, and tt runs through at both supplies. At slow, 1.6 V the time step collapses at 0.309 ms, 8 us into the short, as ea_flag falls (ngspice names vin in the sign-off run and xibias.st in a rerun of the same deck in ``probe_a2``). At that instant sat and foff are both high, and foff_c sits at 0.66 V with both MD8 and MD6 off, so it is held only by leakage and the 1 fF floor, much as sat_d was in the first attempt. The change was not kept, because short_recovery gives no value at slow, 1.6 V.
+
+Follower trip without a cascode node (not kept)
+-----------------------------------------------
+
+The third attempt removes foff_c, the one node of the second attempt that floats during a short. MD6 is a thick-oxide 1u/1u device directly on foff, so MD8 is no longer needed, and fon (VSS to VSENSE) still switches it clearly. Its threshold is higher than that of the thin-oxide device, so foff also stays high while VSENSE is below about one threshold. The figures are from the ldo schematic with the extracted reference and supply multiplexer, as configured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Figure
+     - Run
+   * - short_recovery
+     - slow, 1.6 V and 3.3 V
+     - 1.73 ms, 1.18 ms
+     - ``a3_short``
+   * - short_recovery
+     - tt, 1.6 V and 3.3 V
+     - 1.73 ms, 1.32 ms
+     - ``a3_short_tt``
+   * - vout_low, vout_high
+     - slow, 10 samples
+     - no value (sample 2 stopped)
+     - ``a3_vout_slow10``
+   * - load_step
+     - slow
+     - 30.6 mV
+     - ``a3_load_step``
+   * - release_step
+     - slow, waits 5, 30 and 100 ms
+     - no value (state check)
+     - ``a3_release_step``
+   * - vout_low, vout_high
+     - tt, 10 samples
+     - 1.1863 V, 1.2123 V
+     - ``a3_vout_tt10``
+   * - vout_low, vout_high
+     - fast, 10 samples
+     - 1.1884 V, 1.2115 V
+     - ``a3_vout_fast10``
+
+The short bench now runs through at slow and tt, but two other benches break. In the slow Vout run, sample 2 stops with a time step collapse in an npn13G2 of the reference at 1.095 ms, just after the VIN ramp. The other nine samples give 1.1824 to 1.2463 V (sample 4 highest), so vout_high keeps only 14 mV of margin there. At slow, the operating point of the release bench (1.6 V, 200 uA) fails dynamic and true gmin stepping and source stepping. The transient fallback settles with the pass device off (VOUT at -0.03 V, vsw at VIN, foff and sat high), and the state check voids all three waits. The same bench converges by dynamic gmin stepping with the second attempt. The change was not kept, and the start-up wind-up stays open after three versions of the follower trip. The product keeps the detector without the follower trip, and the best figure stays 1.596 V at slow sample 4 of the sign-off.
 
 Reference drift read from a false DC solution
 ---------------------------------------------

@@ -41,7 +41,7 @@ The release bars were tried once, with `signoff run signoff/orasis.toml --releas
 | handoff | at most 10 mV | 0.740 mV | fast | met |
 | quiescent: current from VIN at 3.3 V, no load | at most 1 uA | 0.544 uA | tt | met |
 | vout_low, with mismatch (10 samples a corner) | at least 1.14 V | 1.186 V | tt, sample 10 | met |
-| vout_high, with mismatch | at most 1.26 V | 1.596 V | slow, sample 4 | open: start-up wind-up; the other 29 samples at most 1.219 V |
+| vout_high, with mismatch | at most 1.26 V | 1.596 V | slow, sample 4 | open: start-up wind-up, three recorded attempts broke other benches; the other 29 samples at most 1.219 V |
 | line: 1.6 to 3.3 V at 10 uA | at most 12 mV | 2.41 mV | tt | met |
 | startup: ramp from zero to 3.3 V in 1 ms | at most 3 ms | 1.98 ms | tt | met |
 | load_step: 1 to 200 uA in 1 us | at most 80 mV | 30.5 mV | slow | met |
