@@ -228,19 +228,23 @@ dict set start icharge [dict get [figures limit $log icharge] icharge]
 
 # Regulation flag on a rising VOUT forced at 2.5 V of VIN, with ea_ok low so that the divider's
 # rising tap is selected, as during a cold start
+# The sweep follows the regulated VOUT, so that a circuit aiming far off still shows its flag.
+set vout_mid [dict get $regulator_figures vout_mid]
+set sweep_from [format %.4f [expr {0.85 * $vout_mid}]]
+set sweep_to [format %.4f [expr {1.02 * $vout_mid}]]
 set log [simulate flag "ORASIS model fit: regulation flag
 [string map {{vin flag ldo} {0 flag ldo}} $regulator_block]
 vin vin 0 2.5
-vforce vout 0 1.1
+vforce vout 0 $sweep_from
 .control
-dc vforce 1.1 1.25 0.5m
+dc vforce $sweep_from $sweep_to 0.5m
 let above = v(flag) - v(vin) / 2
 meas dc vout_flag when above=0 rise=1
 echo \"vout_flag = \$&vout_flag\"
 .endc
 .end"]
 set flag [fit_flag [dict create vout_flag [dict get [figures flag $log vout_flag] vout_flag] \
-    vout_target [dict get $regulator_figures vout_mid]]]
+    vout_target $vout_mid]]
 
 # Load step from 10 to 200 uA with a 1 us edge at the corner's VIN, 1 uF with 0.1 Ohm
 set log [simulate load_step "ORASIS model fit: load step

@@ -336,3 +336,8 @@ Fit's log check lost its timestep pattern
 -----------------------------------------
 
 An edit of the fit's log check dropped the pattern for "timestep too small", so a stopped simulation would have been read as far as it ran. The known-answer case of a log with that message failed and showed it, and the pattern was restored.
+
+Flag fit swept past a faulty divider
+------------------------------------
+
+The first fit of the regulation flag swept VOUT over a fixed 1.1 to 1.25 V. With the planted fault ldo_divider_long the regulator aims at 1.10 V, so its flag was already high at the start of the sweep, the fit stopped with "out of interval", and the fault run gave no model_vout value instead of a missed one (CI run of 2026-12-23 on a fresh clone of commit b1fec17). The sweep now runs from 0.85 to 1.02 of the regulated VOUT, and the fault run at tt reads 1.103 V again, a miss.
