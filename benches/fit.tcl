@@ -85,13 +85,13 @@ proc fit_startup {figures ilimit} {
         slew_rate [expr {190e-6 / $ilimit / $t_low}]]
 }
 
-# UVLO thresholds and the OVP tap's share of VIN, as measured
+# UVLO thresholds, as measured
 proc fit_uvlo {figures} {
     dict with figures {}
     if {$uvlo_fall >= $uvlo_rise} {
         error "UVLO falls at $uvlo_fall V, not below its rise at $uvlo_rise V"
     }
-    return [dict create uvlo_rise $uvlo_rise uvlo_fall $uvlo_fall tap $tap]
+    return [dict create uvlo_rise $uvlo_rise uvlo_fall $uvlo_fall]
 }
 
 # Regulation flag: the VOUT at which it rises, as a share of the regulated VOUT
@@ -116,6 +116,18 @@ proc fit_guard {figures} {
         error "UVLO and OVP draw no current ($iin_guard A against $iin_bias A for the bias alone)"
     }
     return [dict create iq_guard $iq_guard]
+}
+
+# OVP shunt: the tap that puts the model's 1 mA, on the slope gshunt above its trip, at the VIN
+# where the transistors' shunt passes 1 mA
+# Their shunt goes from 10 uA to 1 mA within one step of the sweep, so its slope is not fitted: a
+# slope that steep would make the model's smooth shunt leak at 3.3 V.
+proc fit_shunt {figures gshunt} {
+    dict with figures {}
+    if {$vin_1ma < $vin_10u} {
+        error "shunt passes 1 mA at $vin_1ma V, below its 10 uA at $vin_10u V"
+    }
+    return [dict create tap [expr {double($vref0) / ($vin_1ma - 1e-3 / $gshunt)}]]
 }
 
 # Largest absolute difference of two sets of figures, in mV, and where it is

@@ -287,14 +287,12 @@ meas tran t_rise when above=0 rise=last from=2m to=7m
 meas tran t_fall when above=0 fall=1 from=7m to=12m
 meas tran uvlo_rise find v(vin) at=t_rise
 meas tran uvlo_fall find v(vin) at=t_fall
-meas tran tap_share find v(ovp_tap) at=6m
-meas tran tap_vin find v(vin) at=6m
-let tap = tap_share / tap_vin
-[prints {uvlo_rise uvlo_fall tap}].endc
+[prints {uvlo_rise uvlo_fall}].endc
 .end"]
-set uvlo [fit_uvlo [figures uvlo $log {uvlo_rise uvlo_fall tap}]]
+set uvlo [fit_uvlo [figures uvlo $log {uvlo_rise uvlo_fall}]]
 
-# UVLO and OVP on their bias at 2.5 V of VIN, against a second bias cell alone on its own source
+# UVLO and OVP on their bias at 2.5 V of VIN, against a second bias cell alone on its own source,
+# then VIN swept up through the OVP clamp
 # Every mirror output of both bias cells is loaded, so the difference is the two blocks' own current.
 set log [simulate guard "ORASIS model fit: UVLO and OVP current
 $common
@@ -317,12 +315,19 @@ op
 let iin_guard = -i(vin)
 let iin_bias = -i(vbase)
 let uvlo_state = v(uvlo_ok) / 2.5
-[prints {iin_guard iin_bias uvlo_state}].endc
+[prints {iin_guard iin_bias uvlo_state}]dc vin 3.3 3.8 2m
+let ishunt = -i(vin)
+meas dc vin_10u when ishunt=10u cross=1
+meas dc vin_1ma when ishunt=1m cross=1
+[prints {vin_10u vin_1ma}].endc
 .end"]
 set guard [fit_guard [figures guard $log {iin_guard iin_bias uvlo_state}]]
 
+# OVP shunt from the same deck
+set shunt [fit_shunt [dict merge [figures guard $log {vin_10u vin_1ma}] [dict create vref0 $vref0]] 0.05]
+
 # Model parameters from the block figures, and the corner they were taken at
-set parameters [dict merge $reference $regulator $startup $uvlo $flag $guard [dict create vsupply0 $vreg t_ref $celsius vin0 2.5]]
+set parameters [dict merge $reference $regulator $startup $uvlo $flag $guard $shunt [dict create vsupply0 $vreg t_ref $celsius vin0 2.5]]
 dict for {name value} $parameters {
     puts "model_fit: parameter $name $value"
 }

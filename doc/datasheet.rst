@@ -254,7 +254,7 @@ Efficiency against load at tt from the fitted model (``make efficiency``, Effici
 Records
 -------
 
-Quiescent current over temperature and VIN comes from the model (``make quiescent``, Quiescent current over temperature and VIN, ``doc/record_quiescent.rst``). It rises with temperature and slightly with VIN, and it is closest to the specification's 1 uA at fast, 70 C and 3.3 V. There the model gives 0.874 uA and the transistors 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23). At tt, 27 C and 3.3 V the transistors draw 0.544 uA (release run), and at slow, 0 C the model gives 0.376 uA.
+Quiescent current over temperature and VIN comes from the model (``make quiescent``, Quiescent current over temperature and VIN, ``doc/record_quiescent.rst``). It rises with temperature and slightly with VIN, and it is closest to the specification's 1 uA at fast, 70 C and 3.3 V. There the model gives 0.875 uA and the transistors 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23). At tt, 27 C and 3.3 V the transistors draw 0.544 uA (release run), and at slow, 0 C the model gives 0.376 uA.
 
 PSRR at the corner's VIN with 1 uF and 0.1 Ohm, from ``.ac`` (``make records``, extracted core, Records from the transistors, ``doc/records.rst``):
 

@@ -113,5 +113,5 @@ This table keeps the faults found in the plan before design work, in the first c
      - own row model_vout, fault ldo_divider_long, row model_agreement (1.14 to 1.36 mV)
    * - Model fit: the model's quiescent current read about 10% below the transistors (0.792 against 0.880 uA at fast, 3.3 V, 70 C), because the fit left out the UVLO and OVP currents; its OVP trip reads about 0.1 V below, because the relaxing clamp gives no static shunt slope.
      - minor
-     - The fit now takes the UVLO and OVP current (``iq_guard``) from a block bench, and the model reads 0.874 uA there. The OVP shunt stays unfitted, and the datasheet quotes the transistor figures for the clamp.
-     - ``make quiescent``; pending row model (the OVP shunt)
+     - The fit now takes the UVLO and OVP current (``iq_guard``) from a block bench, and the model reads 0.875 uA there. The OVP tap is fitted so that the model passes 1 mA where the transistors' shunt does with VIN held (3.448 V at tt); the relaxing clamp's overshoot to 3.51 to 3.58 V is not modelled, and the datasheet quotes the transistor figures for the clamp.
+     - ``make quiescent``, ``make model_fit``; pending row model

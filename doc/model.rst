@@ -44,14 +44,16 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - regulator with VOUT held at 0.6 V at the corner's VIN
    * - gm, slew_rate
      - regulator, load step from 10 to 200 uA in 1 us: 190 uA over the undershoot, and 190 uA over ``ilimit`` and the time to the lowest VOUT
-   * - uvlo_rise, uvlo_fall, tap
+   * - uvlo_rise, uvlo_fall
      - bias, reference and UVLO on a VIN ramp up and down around the thresholds
    * - flag_share
      - regulator at VIN 2.5 V with VOUT forced from 1.1 to 1.25 V and ea_ok low: the VOUT at which the flag rises, over the regulated VOUT
    * - iq_guard
      - UVLO and OVP on their bias at VIN 2.5 V with the UVLO output high, against a second bias cell alone
+   * - tap
+     - the same UVLO and OVP with VIN swept from 3.3 to 3.8 V: the tap that puts the model's 1 mA, on the slope ``gshunt``, at the VIN where the transistors' shunt passes 1 mA
 
-``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). ``tau_bias``, ``vcharge``, ``windback``, ``gshunt`` and ``rswitch`` keep their design values and are not fitted. The fitted values (``model_fit`` in the run of 2026-12-23, ``make model_fit``, extracted core) are:
+``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). ``tau_bias``, ``vcharge``, ``windback``, ``gshunt`` and ``rswitch`` keep their design values and are not fitted. The transistors' shunt goes from 10 uA to 1 mA within one 2 mV step of the sweep, and a slope that steep would make the model's smooth shunt leak at 3.3 V, so ``gshunt`` stays at 0.05 A/V. The fitted values (``make model_fit`` runs of 2026-12-23, extracted core) are:
 
 .. list-table::
    :header-rows: 1
@@ -167,13 +169,13 @@ Agreement
      - 1.467
      - 1.478
      - 1.463
-   * - model_ovp_trip_v
-     - 3.461
-     - 3.482
-     - 3.457
+   * - model_ovp_trip_v (the shunt's onset)
+     - 3.428
+     - 3.444
+     - 3.428
 
 With the planted fault ldo_divider_long (the divider's resistor RD4 drawn at 120.82 um) the block bench carries the new ratio into the model, whose VOUT falls to 1.103 V at tt, 1.107 V at slow and 1.104 V at fast, so model_vout is missed at every corner (``signoff sim`` run of the faulty copy, 2026-12-23). The model still followed the faulty transistors within 1.08 to 1.31 mV.
 
-The model's OVP trip reads about 0.1 V below the transistors' 3.58 V at 1 mA, because the transistor clamp relaxes and ``gshunt`` is not fitted. Its start-up is faster than the transistors' on a 1 ms ramp: at tt it hands off at about 1 ms and regulates at 1.02 ms (``make slow_ramp``), where the transistors hand off at about 2.1 ms and regulate at 2.11 ms (sign-off row startup_corner_vin). One load step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound. On ramps of 100 ms and longer the difference no longer matters.
+The model passes 1 mA at 3.448 V (tt and fast) and 3.464 V (slow), where the transistors' shunt does with VIN held by a source. The sign-off's clamp bench forces 1 mA into the 1 uF instead, and the transistor clamp relaxes and overshoots to 3.51 to 3.58 V, which the model's smooth shunt does not. Its start-up is faster than the transistors' on a 1 ms ramp: at tt it hands off at about 1 ms and regulates at 1.02 ms (``make slow_ramp``), where the transistors hand off at about 2.1 ms and regulate at 2.11 ms (sign-off row startup_corner_vin). One load step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound. On ramps of 100 ms and longer the difference no longer matters.
 
-The model's quiescent current follows the transistors: 0.874 uA at fast, 3.3 V and 70 C against 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23, extracted core), and 0.54 uA at tt, 3.3 V and 27 to 30 C against 0.544 uA. The control logic's leakage is left out.
+The model's quiescent current follows the transistors: 0.875 uA at fast, 3.3 V and 70 C against 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23, extracted core), and 0.54 uA at tt, 3.3 V and 27 to 30 C against 0.544 uA. The control logic's leakage is left out.

@@ -51,8 +51,8 @@ fit_case startup_out_of_order {
 } error
 
 # UVLO as measured, and one whose fall lies above its rise
-fit_case uvlo_known {fit_uvlo {uvlo_rise 1.47 uvlo_fall 1.34 tap 0.174}} {uvlo_rise 1.47 uvlo_fall 1.34 tap 0.174}
-fit_case uvlo_swapped {fit_uvlo {uvlo_rise 1.34 uvlo_fall 1.47 tap 0.174}} error
+fit_case uvlo_known {fit_uvlo {uvlo_rise 1.47 uvlo_fall 1.34}} {uvlo_rise 1.47 uvlo_fall 1.34}
+fit_case uvlo_swapped {fit_uvlo {uvlo_rise 1.34 uvlo_fall 1.47}} error
 
 # Flag rising 2% below a 1.2 V output, and a flag that would rise above it
 fit_case flag_known {fit_flag {vout_flag 1.176 vout_target 1.2}} {flag_share 0.98}
@@ -63,6 +63,11 @@ fit_case flag_swapped {fit_flag {vout_flag 1.2 vout_target 1.176}} error
 fit_case guard_known {fit_guard {iin_guard 210e-9 iin_bias 150e-9 uvlo_state 1.0}} {iq_guard 60e-9}
 fit_case guard_swapped {fit_guard {iin_guard 150e-9 iin_bias 210e-9 uvlo_state 1.0}} error
 fit_case guard_uvlo_low {fit_guard {iin_guard 210e-9 iin_bias 150e-9 uvlo_state 0.01}} error
+
+# Shunt passing 1 mA at 3.54 V on a 0.6 V reference with a 0.05 A/V slope (trip 3.52 V), and
+# the two levels swapped
+fit_case shunt_known {fit_shunt {vin_10u 3.44 vin_1ma 3.54 vref0 0.6} 0.05} {tap 0.170455}
+fit_case shunt_swapped {fit_shunt {vin_10u 3.54 vin_1ma 3.44 vref0 0.6} 0.05} error
 
 # Largest difference: the worst point first, then last, in both orders of the two sets
 fit_case difference_first {
