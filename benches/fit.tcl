@@ -66,21 +66,34 @@ proc fit_regulator {figures vref0} {
         iq_vin_tc [expr {[log_ratio [expr {$iin_70 - 10e-6 - $idivider_70}] [expr {$iin_0 - 10e-6 - $idivider_0}]] / 70.0}]]
 }
 
-# Start-up: the bias on a VIN ramp, the reference on a step of its supply, the pass current
-# into a VOUT held at 0.6 V, and a 10 to 200 uA step: its undershoot, and the time to the
-# lowest VOUT, when the pass current has caught up
-# The reference's first-order lag is read from its rise from half to nine tenths (ln 5 taus).
+# Start-up: the bias on a VIN ramp and its lag on a VIN step, the reference on a step of its
+# supply, the fully-on pass current into a VOUT held at 0.3 V at 1.9 and 1.6 V of VIN and how far
+# its 1 mA lags a 1 ms VIN ramp, the EA lifting VOUT from the follower's floor, and a 10 to 200 uA
+# step: its undershoot, and the time to the lowest VOUT, when the pass current has caught up
+# The reference's first-order lag is read from its rise from half to nine tenths (ln 5 taus), the
+# bias lag from its settling within a tenth (ln 10 taus), and the EA's from VOUT's approach from a
+# quarter of its swing left to a twentieth (ln 5 taus). The fully-on current is a straight line in
+# VIN through its two points, and a first-order lag behind a ramp delays it by its time constant.
 # The EA's proportional path is taken to carry the step at the undershoot, and its slew to carry
 # it by the lowest point; both are bounds, as one step cannot tell them apart.
 proc fit_startup {figures ilimit} {
     dict with figures {}
-    if {$t_ref90 <= $t_ref50 || $t_low <= 0 || $undershoot <= 0 || $icharge <= 0} {
-        error "start-up figures out of order (t_ref50 $t_ref50, t_ref90 $t_ref90, t_low $t_low, undershoot $undershoot, icharge $icharge)"
+    if {$t_ref90 <= $t_ref50 || $t_low <= 0 || $undershoot <= 0 || $t_bias_step <= 0 || $t_pass <= 0
+        || $charge_top <= $charge_low || $t_twentieth <= $t_quarter || $vout_lifted <= $vfloor} {
+        error "start-up figures out of order (t_ref50 $t_ref50, t_ref90 $t_ref90, t_low $t_low,\
+            undershoot $undershoot, t_bias_step $t_bias_step, t_pass $t_pass, charge_low $charge_low, charge_top $charge_top,\
+            t_quarter $t_quarter, t_twentieth $t_twentieth, vfloor $vfloor, vout_lifted $vout_lifted)"
     }
+    set gcharge [expr {($charge_top - $charge_low) / 0.3}]
     return [dict create \
         vbias_on $vin_bias \
+        tau_bias [expr {$t_bias_step / log(10.0)}] \
         tau_ref [expr {($t_ref90 - $t_ref50) / log(5.0)}] \
-        icharge $icharge \
+        gcharge $gcharge \
+        tau_gate $t_pass \
+        von [expr {1.9 - $charge_top / $gcharge}] \
+        vfloor $vfloor \
+        tau_ea [expr {($t_twentieth - $t_quarter) / log(5.0)}] \
         gm [expr {190e-6 / $undershoot}] \
         slew_rate [expr {190e-6 / $ilimit / $t_low}]]
 }
@@ -118,16 +131,21 @@ proc fit_guard {figures} {
     return [dict create iq_guard $iq_guard]
 }
 
-# OVP shunt: the tap that puts the model's 1 mA, on the slope gshunt above its trip, at the VIN
-# where the transistors' shunt passes 1 mA
-# Their shunt goes from 10 uA to 1 mA within one step of the sweep, so its slope is not fitted: a
-# slope that steep would make the model's smooth shunt leak at 3.3 V.
-proc fit_shunt {figures gshunt} {
+# OVP shunt: its full current with VIN held at 3.6 V, and the tap that puts the model's 1 mA, on
+# an edge of the given width, at the VIN where the transistors' shunt passes 1 mA
+# Their shunt switches from 10 uA to its full current within tens of microvolts; the model's
+# edge is kept wide enough for the solver to pass it.
+proc fit_shunt {figures width} {
     dict with figures {}
     if {$vin_1ma < $vin_10u} {
         error "shunt passes 1 mA at $vin_1ma V, below its 10 uA at $vin_10u V"
     }
-    return [dict create tap [expr {double($vref0) / ($vin_1ma - 1e-3 / $gshunt)}]]
+    if {$ishunt_full <= 2e-3} {
+        error "shunt passes only $ishunt_full A at 3.6 V"
+    }
+    set share [expr {2e-3 / $ishunt_full - 1.0}]
+    set trip [expr {$vin_1ma - $width * 0.5 * log((1.0 + $share) / (1.0 - $share))}]
+    return [dict create tap [expr {double($vref0) / $trip}] ishunt $ishunt_full vshunt $width]
 }
 
 # Largest absolute difference of two sets of figures, in mV, and where it is

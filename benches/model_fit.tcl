@@ -212,19 +212,88 @@ echo \"vref_head = \$&vref_head\"
 set start [figures bias_start $log {vin_bias t_ref50 t_ref90}]
 set reference [fit_reference [dict merge $reference [figures bias_start $log vref_head]]]
 
-# Pass current into a VOUT held at 0.6 V at the corner's VIN: the limit that charges the
-# output capacitor at start-up
+# Bias on a VIN step to the corner's VIN with a 1 us edge: the time it takes to settle within
+# 10% for good, through its start-up kick
+set log [simulate bias_step "ORASIS model fit: bias on a VIN step
+$common
+vsrc src 0 pwl(0 0 10u 0 11u {vdd})
+rsrc src vin 10
+xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
+vmeter ib_ldo ib_meter 0
+xload_ldo ib_meter ib_meter vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+[loads {vref uvlo ovp}]
+.tran 0.5u 1m 0 0.5u
+.control
+run
+let ibias = abs(i(vmeter))
+meas tran ibias_end find ibias at=1m
+let outside = abs(ibias - ibias_end) - 0.1 * ibias_end
+meas tran t_settle when outside=0 cross=last
+let t_bias_step = t_settle - 10.5e-6
+[prints t_bias_step].endc
+.end"]
+dict set start t_bias_step [dict get [figures bias_step $log t_bias_step] t_bias_step]
+
+# Pass current into a VOUT held at 0.3 V at 1.9 and 1.6 V of VIN: the fully-on pass device that
+# charges the output capacitor at start-up, and how it grows with its gate drive
+# Both points lie at the bottom of the VIN range, where the cold start leaves the output's floor.
 set log [simulate limit "ORASIS model fit: current limit
 $regulator_block
-vin vin 0 {vdd}
-vforce vout 0 0.6
+vin vin 0 1.9
+vforce vout 0 0.3
 .control
 op
-let icharge = i(vforce)
-echo \"icharge = \$&icharge\"
-.endc
+let charge_top = i(vforce)
+[prints charge_top]alter vin dc = 1.6
+op
+let charge_low = i(vforce)
+[prints charge_low]dc vin 0.5 1.9 5m
+let ipass = i(vforce)
+meas dc vin_pass when ipass=1m cross=1
+[prints vin_pass].endc
 .end"]
-dict set start icharge [dict get [figures limit $log icharge] icharge]
+set start [dict merge $start [figures limit $log {charge_top charge_low vin_pass}]]
+
+# The same pass device on a 1 ms VIN ramp to the corner's VIN: how far its 1 mA lags the ramp
+set log [simulate pass_ramp "ORASIS model fit: pass device on a VIN ramp
+[string map {{vin flag ldo} {0 flag ldo}} $regulator_block]
+vsrc src 0 pwl(0 0 1m {vdd} 3m {vdd})
+rsrc src vin 10
+cout vout cesr 1u
+resr cesr 0 0.1
+.tran 2u 3m 0 2u
+.control
+run
+let ipass = -i(vsrc)
+meas tran t_pass when ipass=1m rise=1
+[prints t_pass].endc
+.end"]
+dict set start t_pass [expr {[dict get [figures pass_ramp $log t_pass] t_pass] - [dict get $start vin_pass] / $vdd * 1e-3}]
+
+# EA lift at start-up: VIN up with the reference held at zero, where the follower holds VOUT with
+# the EA output at its rail, then the reference stepped to its value and VOUT's approach to its end
+# The load follows VIN up, since a load on a dead output drives VOUT below ground at the first
+# operating point. The EA flag input is low, as during a cold start.
+set log [simulate lift "ORASIS model fit: EA lift at start-up
+[string map [list "vref vref 0 $vref0" "vref vref 0 pwl(0 0 1m 0 1.01m $vref0)" {vin flag ldo} {0 flag ldo}] $regulator_block]
+vsrc src 0 pwl(0 0 0.1m {vdd})
+rsrc src vin 10
+cout vout cesr 1u
+resr cesr 0 0.1
+iload vout 0 pwl(0 0 0.5m 0 0.6m 10u)
+.tran 5u 6m 0 5u
+.control
+run
+meas tran vfloor find v(vout) at=0.99m
+meas tran vout_lifted find v(vout) at=6m
+let left = vout_lifted - v(vout)
+let quarter = left - 0.25 * (vout_lifted - vfloor)
+let twentieth = left - 0.05 * (vout_lifted - vfloor)
+meas tran t_quarter when quarter=0 fall=1 from=1m
+meas tran t_twentieth when twentieth=0 fall=1 from=1m
+[prints {vfloor vout_lifted t_quarter t_twentieth}].endc
+.end"]
+set start [dict merge $start [figures lift $log {vfloor vout_lifted t_quarter t_twentieth}]]
 
 # Regulation flag on a rising VOUT forced at 2.5 V of VIN, with ea_ok low so that the divider's
 # rising tap is selected, as during a cold start
@@ -319,12 +388,13 @@ let uvlo_state = v(uvlo_ok) / 2.5
 let ishunt = -i(vin)
 meas dc vin_10u when ishunt=10u cross=1
 meas dc vin_1ma when ishunt=1m cross=1
-[prints {vin_10u vin_1ma}].endc
+meas dc ishunt_full find ishunt at=3.6
+[prints {vin_10u vin_1ma ishunt_full}].endc
 .end"]
 set guard [fit_guard [figures guard $log {iin_guard iin_bias uvlo_state}]]
 
 # OVP shunt from the same deck
-set shunt [fit_shunt [dict merge [figures guard $log {vin_10u vin_1ma}] [dict create vref0 $vref0]] 0.05]
+set shunt [fit_shunt [dict merge [figures guard $log {vin_10u vin_1ma ishunt_full}] [dict create vref0 $vref0]] 1e-3]
 
 # Model parameters from the block figures, and the corner they were taken at
 set parameters [dict merge $reference $regulator $startup $uvlo $flag $guard $shunt [dict create vsupply0 $vreg t_ref $celsius vin0 2.5]]
@@ -360,6 +430,12 @@ foreach point $points {
     append readout "meas tran at_$label find v(vout) at=$time\necho \"at_$label = \$&at_$label\"\n"
 }
 append readout "meas tran ready_last find v(xdut.ready_n) at=7.8m\necho \"ready_last = \$&ready_last\"\n"
+
+# Time from the start of the ramp to VOUT within 2% of its value before the load, for good
+append readout "meas tran vout_started find v(vout) at=6m
+let outside = abs(v(vout) - vout_started) - 0.02 * vout_started
+meas tran t_regulation when outside=0 cross=last to=6m
+echo \"t_regulation = \$&t_regulation\"\n"
 set model_readout [string map {"v(xdut.ready_n)" "v(vin)"} $readout]
 append readout ".endc\n.end"
 append model_readout ".endc\n.end"
@@ -384,7 +460,7 @@ $model_line
 nreg vin vout vout 0 orasis_model
 $sweep
 $model_readout"]
-set model [figures model $log $names]
+set model [figures model $log [concat $names t_regulation]]
 
 set handle [open [file join $root cells orasis.spice]]
 set top [read $handle]
@@ -395,7 +471,7 @@ $top
 xdut vin vout vout 0 orasis
 $sweep
 $readout"]
-set transistors [figures transistors $log [concat $names ready_last]]
+set transistors [figures transistors $log [concat $names ready_last t_regulation]]
 if {[dict get $transistors ready_last] > 0.5} {
     puts "model_fit: the transistors had not handed off before the sweep"
     exit 1
@@ -413,3 +489,5 @@ puts [format "model_vout_v = %.5f" [dict get $model $corner_point]]
 puts [format "model_line_mv = %.3f" [expr {abs([dict get $model at_3p3] - [dict get $model at_1p6]) * 1e3}]]
 puts [format "model_uvlo_rise_v = %.4f" [dict get $parameters uvlo_rise]]
 puts [format "model_ovp_trip_v = %.4f" [expr {$vref0 / [dict get $parameters tap]}]]
+puts [format "model_startup_ms = %.3f" [expr {[dict get $model t_regulation] * 1e3}]]
+puts [format "transistors_startup_ms = %.3f" [expr {[dict get $transistors t_regulation] * 1e3}]]

@@ -226,7 +226,7 @@ The sequence of a cold start is as follows (tt, extracted core, ``make plots``, 
 .. image:: plot_slow_ramp.png
    :alt: Time to regulation against the VIN ramp time from the model
 
-A supercapacitor charged by a harvester ramps far slower than 1 ms. The fitted model gives the time to regulation for ramps of 1 ms to 100 s (``make slow_ramp``, Slow-ramp start-up, ``doc/record_slow_ramp.rst``). In the model, on ramps of 100 ms and longer VOUT reaches its 2% band while VIN passes about 1.18 to 1.20 V, with the reference still on VIN, and the hand-off follows when VIN crosses the UVLO threshold (1.442 to 1.461 V on ramps of 10 ms and longer). On a 1 ms ramp the model regulates about 1 ms sooner than the transistors (1.02 against 2.11 ms at tt), so its times for the shortest ramps are bounds. The transistors' own 100 ms ramp is a row of the sign-off: VOUT reads 1.2018 to 1.2064 V 30 ms after the ramp, with vsw within 0.74 mV of VOUT.
+A supercapacitor charged by a harvester ramps far slower than 1 ms. The fitted model gives the time to regulation for ramps of 1 ms to 100 s (``make slow_ramp``, Slow-ramp start-up, ``doc/record_slow_ramp.rst``). In the model, on ramps of 1 s and longer VOUT reaches its 2% band while VIN passes about 1.18 to 1.21 V (1.22 to 1.25 V on 100 ms ramps), with the reference still on VIN, and the hand-off follows when VIN crosses the UVLO threshold (1.442 to 1.458 V on ramps of 100 ms and longer). On 10 ms and faster ramps the error amplifier's settling sets the time, and the hand-off comes after VIN has passed the threshold. On a 1 ms ramp the model regulates 7% to 13% sooner than the transistors (1.96 against 2.11 ms at tt, ``make model_fit``, 2026-12-24), so its times for the shortest ramps are bounds. The transistors' own 100 ms ramp is a row of the sign-off: VOUT reads 1.2018 to 1.2064 V 30 ms after the ramp, with vsw within 0.74 mV of VOUT.
 
 Typical curves
 --------------
@@ -254,7 +254,7 @@ Efficiency against load at tt from the fitted model (``make efficiency``, Effici
 Records
 -------
 
-Quiescent current over temperature and VIN comes from the model (``make quiescent``, Quiescent current over temperature and VIN, ``doc/record_quiescent.rst``). It rises with temperature and slightly with VIN, and it is closest to the specification's 1 uA at fast, 70 C and 3.3 V. There the model gives 0.875 uA and the transistors 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23). At tt, 27 C and 3.3 V the transistors draw 0.544 uA (release run), and at slow, 0 C the model gives 0.376 uA.
+Quiescent current over temperature and VIN comes from the model (``make quiescent``, Quiescent current over temperature and VIN, ``doc/record_quiescent.rst``). It rises with temperature and slightly with VIN, and it is closest to the specification's 1 uA at fast, 70 C and 3.3 V. There the model gives 0.874 uA (``make quiescent``, 2026-12-24) and the transistors 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23). At tt, 27 C and 3.3 V the transistors draw 0.544 uA (release run), and at slow, 0 C the model gives 0.376 uA.
 
 PSRR at the corner's VIN with 1 uF and 0.1 Ohm, from ``.ac`` (``make records``, extracted core, Records from the transistors, ``doc/records.rst``):
 

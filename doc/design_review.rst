@@ -113,5 +113,9 @@ This table keeps the faults found in the plan before design work, in the first c
      - own row model_vout, fault ldo_divider_long, row model_agreement (1.14 to 1.36 mV)
    * - Model fit: the model's quiescent current read about 10% below the transistors (0.792 against 0.880 uA at fast, 3.3 V, 70 C), because the fit left out the UVLO and OVP currents; its OVP trip reads about 0.1 V below, because the relaxing clamp gives no static shunt slope.
      - minor
-     - The fit now takes the UVLO and OVP current (``iq_guard``) from a block bench, and the model reads 0.875 uA there. The OVP tap is fitted so that the model passes 1 mA where the transistors' shunt does with VIN held (3.448 V at tt); the relaxing clamp's overshoot to 3.51 to 3.58 V is not modelled, and the datasheet quotes the transistor figures for the clamp.
-     - ``make quiescent``, ``make model_fit``; pending row model
+     - The fit now takes the UVLO and OVP current (``iq_guard``) from a block bench, and the model reads 0.874 uA there. The OVP tap is fitted so that the model passes 1 mA where the transistors' shunt does with VIN held (3.448 V at tt); the relaxing clamp's overshoot to 3.51 to 3.58 V is not modelled, and the datasheet quotes the transistor figures for the clamp.
+     - ``make quiescent``, ``make model_fit``
+   * - Model fit: on a 1 ms ramp the model regulated at 1.02 ms against the transistors' 2.11 ms (tt). Its bias lag, shunt slope and the start of its pass current kept design values, and its EA lifted VOUT at the full charge current as soon as the reference was up.
+     - moderate
+     - The model now carries the EA output's image on VOUT, which starts at the follower's floor (``vfloor``) and settles with ``tau_ea``, and a fully-on pass current that grows with VIN above ``von`` and lags it by ``tau_gate``. The bias lag and the shunt's full current are fitted too. The model now regulates at 1.96, 2.31 and 1.48 ms against 2.11, 2.66 and 1.62 ms (tt, slow, fast), and VOUT still agrees within 1.14 to 1.36 mV.
+     - figures model_startup_ms and transistors_startup_ms of the bench model_fit (no row)

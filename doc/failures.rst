@@ -341,3 +341,14 @@ Flag fit swept past a faulty divider
 ------------------------------------
 
 The first fit of the regulation flag swept VOUT over a fixed 1.1 to 1.25 V. With the planted fault ldo_divider_long the regulator aims at 1.10 V, so its flag was already high at the start of the sweep, the fit stopped with "out of interval", and the fault run gave no model_vout value instead of a missed one (CI run of 2026-12-23 on a fresh clone of commit b1fec17). The sweep now runs from 0.85 to 1.02 of the regulated VOUT, and the fault run at tt reads 1.103 V again, a miss.
+
+Model start-up fit, first cuts
+------------------------------
+
+The first fit of the fully-on pass current took its two points at the corner's VIN and 0.3 V below it. The current bends upward with VIN, so at fast (3.3 V) the straight line met zero at 1.66 V, far above where the transistors start to charge the output. Both points now lie at 1.6 and 1.9 V (``von`` 1.11 to 1.19 V). In the same runs the EA's share of the pass current still flowed as soon as the bias was up, so at slow the model's VOUT left zero at VIN 0.7 V; that share is now limited by the same fully-on current. The first fit of the bias lag read the time to half the bias current on a VIN step, which the start-up kick passes during the 1 us edge, and gave a negative lag. It now reads the time to settle within 10% for good (1.7 to 2.8 us). With these, the model regulates 7% to 13% sooner than the transistors on the 1 ms ramp (``make model_fit`` runs of 2026-12-24 in a working copy, extracted core).
+
+Smooth model shunt leaked at 3.3 V
+----------------------------------
+
+The earlier model's OVP shunt was a softplus 10 mV wide with 0.05 A/V, and at fast and 0 C, where the fitted trip sits lowest, it drew up to 72 nA at VIN 3.3 V. The quiescent record read 0.771 uA there against 0.699 uA without it. The shunt is now a tanh step 1 mV wide with its full current fitted at 3.6 V, and it draws nothing measurable at 3.3 V (``make quiescent``, 2026-12-24).
+

@@ -14,13 +14,19 @@ once its supply vsw has headroom above ``vref_head`` and the bias is up. The reg
 
    target = (vref + vos) / ratio + line (VIN - vin0)
 
-The error amplifier has a proportional path (``gm`` per volt of error, as a share of ``ilimit``) and an integrator that slews at ``slew_rate``. Their sum, clipped to 0 to 1, sets the pass current as a share of ``ilimit``, and while it is clipped the integrator is pulled back at ``windback``, so that it does not wind up. ``rout`` lowers the target by the load current. While the error is larger than ``vcharge`` the pass device is fully on and charges the output with ``icharge``, which is the current limit of the cold start. At low headroom each pass current falls as ``tanh((VIN - VOUT) / (rdrop I))``. ``rtie`` and ``rdivider`` are the internal tie from VOUT to VSENSE and the divider.
+The error amplifier's output, as the follower images it on VOUT, starts at ``vfloor`` (the VOUT that the follower holds with the EA output at its rail) and settles towards the target with the time constant ``tau_ea``. It only rises while VOUT follows it within twice ``vcharge``, as the transistors hold the EA output while the follower is cut off. In steady state the image equals the target, and the error is taken against it.
+
+The error amplifier has a proportional path (``gm`` per volt of error, as a share of ``ilimit``) and an integrator that slews at ``slew_rate``. Their sum, clipped to 0 to 1, sets the pass current as a share of ``ilimit``, and while it is clipped the integrator is pulled back at ``windback``, so that it does not wind up. ``rout`` lowers the target by the load current. While the error is larger than ``vcharge`` the pass device is fully on and charges the output with
+
+   icharge = gcharge (VIN - von)
+
+a straight line in its gate drive that lags VIN with ``tau_gate``. The EA's share is limited by the same current. At low headroom each pass current falls as ``tanh((VIN - VOUT) / (rdrop I))``. ``rtie`` and ``rdivider`` are the internal tie from VOUT to VSENSE and the divider.
 
 The UVLO state rises above ``uvlo_rise`` and falls below ``uvlo_fall``. Its threshold moves with the state itself, which gives the hysteresis without a switch. The hand-off state follows the UVLO state times a smooth flag that VOUT is above ``flag_share`` of its target, and vsw moves between VIN and VOUT with it. The quiescent current is
 
    Iq = ((iq_vin + iq_guard) exp(iq_vin_tc (T - t_ref)) + iq_line (VIN - vin0)) + iq_ref exp(iq_ref_tc (T - t_ref))
 
-The first part (the bias, the regulator, and in ``iq_guard`` the UVLO and the OVP) is drawn from VIN, and the reference's part from vsw (VIN before the hand-off, VOUT after it). The OVP shunt draws ``gshunt`` times the softplus of VIN above ``vref / tap`` once the reference has settled.
+The first part (the bias, the regulator, and in ``iq_guard`` the UVLO and the OVP) is drawn from VIN, and the reference's part from vsw (VIN before the hand-off, VOUT after it). The OVP shunt is a smooth switch of ``ishunt``, a tanh step ``vshunt`` wide around ``vref / tap``, once the reference has settled.
 
 Fitted parameters
 -----------------
@@ -40,8 +46,14 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - regulator on a reference source at vref0: VIN 1.6, 2.5 and 3.3 V at 10 uA, 200 uA at 2.5 V, 1 mA at 1.6 V, the input current also at 0 and 70 C
    * - vbias_on, tau_ref
      - bias and reference on a 1 ms VIN ramp, then a step of vsw (the reference's rise from half to nine tenths is ln 5 time constants)
-   * - icharge
-     - regulator with VOUT held at 0.6 V at the corner's VIN
+   * - tau_bias
+     - bias on a VIN step with a 1 us edge: the time to settle within 10% for good, through its start-up kick (ln 10 time constants)
+   * - gcharge, von
+     - regulator with VOUT held at 0.3 V at VIN 1.6 and 1.9 V: the line through the two pass currents
+   * - tau_gate
+     - the same regulator on a 1 ms VIN ramp to the corner's VIN into 1 uF: how much later than at DC its pass current reaches 1 mA
+   * - vfloor, tau_ea
+     - regulator with ea_ok low and VIN up, its reference source held at zero and then stepped to vref0: VOUT before the step, and its approach from a quarter of the swing left to a twentieth (ln 5 time constants)
    * - gm, slew_rate
      - regulator, load step from 10 to 200 uA in 1 us: 190 uA over the undershoot, and 190 uA over ``ilimit`` and the time to the lowest VOUT
    * - uvlo_rise, uvlo_fall
@@ -50,10 +62,10 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - regulator at VIN 2.5 V with VOUT forced from 1.1 to 1.25 V and ea_ok low: the VOUT at which the flag rises, over the regulated VOUT
    * - iq_guard
      - UVLO and OVP on their bias at VIN 2.5 V with the UVLO output high, against a second bias cell alone
-   * - tap
-     - the same UVLO and OVP with VIN swept from 3.3 to 3.8 V: the tap that puts the model's 1 mA, on the slope ``gshunt``, at the VIN where the transistors' shunt passes 1 mA
+   * - ishunt, tap
+     - the same UVLO and OVP with VIN swept from 3.3 to 3.8 V: the shunt's current at 3.6 V, and the tap that puts the model's 1 mA, on its edge, at the VIN where the transistors' shunt passes 1 mA
 
-``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). ``tau_bias``, ``vcharge``, ``windback``, ``gshunt`` and ``rswitch`` keep their design values and are not fitted. The transistors' shunt goes from 10 uA to 1 mA within one 2 mV step of the sweep, and a slope that steep would make the model's smooth shunt leak at 3.3 V, so ``gshunt`` stays at 0.05 A/V. The fitted values (``make model_fit`` runs of 2026-12-23, extracted core) are:
+``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). Four values are part of the model's form and are not fitted: ``vcharge`` (50 mV, above the load-step undershoot of every corner, so that the fully-on path stays out of the fitted load step), ``windback`` (the integrator's pull-back, which has no counterpart in the transistors), and the edge widths ``vwidth`` (10 mV) and ``vshunt`` (1 mV). The transistors' shunt switches from 10 uA to its full current within about 0.1 mV with VIN held by a source, and an edge that narrow would stop the solver. The fitted values (``make model_fit`` runs of 2026-12-24, extracted core) are:
 
 .. list-table::
    :header-rows: 1
@@ -110,10 +122,30 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - 50.4
      - 64.0
      - 36.6
-   * - icharge (mA)
-     - 6.27
-     - 1.57
-     - 12.3
+   * - tau_bias (us)
+     - 2.20
+     - 2.78
+     - 1.68
+   * - gcharge (mA/V)
+     - 4.28
+     - 3.95
+     - 4.46
+   * - von (V)
+     - 1.156
+     - 1.193
+     - 1.113
+   * - tau_gate (us)
+     - 72.3
+     - 106
+     - 5.3
+   * - vfloor (V)
+     - 0.773
+     - 0.661
+     - 0.740
+   * - tau_ea (us)
+     - 420
+     - 365
+     - 301
    * - gm (mS)
      - 8.85
      - 6.42
@@ -138,18 +170,22 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - 51.3
      - 36.6
      - 81.9
+   * - ishunt (mA)
+     - 25.1
+     - 22.5
+     - 26.8
 
 The fitted card of each corner is ``orasis_model.spice`` in that corner's run folder. A fault that draws the divider's lowest resistor at the wrong length moves ``ratio``, and through it the model's VOUT.
 
 Agreement
 ---------
 
-``model_fit`` then runs the transistors and the model through the same cold start and VIN sweep from 1.6 to 3.3 V at 10 uA, reads VOUT at 18 points, and prints the largest difference as ``vout_err_mv``. The row model_agreement holds it to 10 mV. The bench also prints the model's own figures: ``model_vout_v`` at the corner's VIN, which the row model_vout holds within 1.14 to 1.26 V, ``model_line_mv``, ``model_uvlo_rise_v`` and ``model_ovp_trip_v``.
+``model_fit`` then runs the transistors and the model through the same cold start and VIN sweep from 1.6 to 3.3 V at 10 uA, reads VOUT at 18 points, and prints the largest difference as ``vout_err_mv``. The row model_agreement holds it to 10 mV. The bench also prints the model's own figures: ``model_vout_v`` at the corner's VIN, which the row model_vout holds within 1.14 to 1.26 V, ``model_line_mv``, ``model_uvlo_rise_v`` and ``model_ovp_trip_v``. From the cold start of the same runs it prints the time from the start of the 1 ms ramp to VOUT within 2% for good, for the model (``model_startup_ms``) and the transistors (``transistors_startup_ms``). No row judges these two.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``make model_fit``, 2026-12-23, extracted core)
+   * - Figure (``make model_fit``, 2026-12-24, extracted core)
      - tt
      - slow
      - fast
@@ -163,19 +199,29 @@ Agreement
      - 1.2032
    * - model_line_mv
      - 2.54
-     - 2.26
+     - 2.29
      - 2.74
    * - model_uvlo_rise_v
      - 1.467
      - 1.478
      - 1.463
-   * - model_ovp_trip_v (the shunt's onset)
-     - 3.428
-     - 3.444
-     - 3.428
+   * - model_ovp_trip_v (the middle of the shunt's edge)
+     - 3.450
+     - 3.466
+     - 3.450
+   * - model_startup_ms
+     - 1.96
+     - 2.31
+     - 1.48
+   * - transistors_startup_ms
+     - 2.11
+     - 2.66
+     - 1.62
 
 With the planted fault ldo_divider_long (the divider's resistor RD4 drawn at 120.82 um) the block bench carries the new ratio into the model, whose VOUT falls to 1.103 V at tt, 1.107 V at slow and 1.104 V at fast, so model_vout is missed at every corner (``signoff sim`` run of the faulty copy, 2026-12-23). The model still followed the faulty transistors within 1.08 to 1.31 mV.
 
-The model passes 1 mA at 3.448 V (tt and fast) and 3.464 V (slow), where the transistors' shunt does with VIN held by a source. The sign-off's clamp bench forces 1 mA into the 1 uF instead, and the transistor clamp relaxes and overshoots to 3.51 to 3.58 V, which the model's smooth shunt does not. Its start-up is faster than the transistors' on a 1 ms ramp: at tt it hands off at about 1 ms and regulates at 1.02 ms (``make slow_ramp``), where the transistors hand off at about 2.1 ms and regulate at 2.11 ms (sign-off row startup_corner_vin). One load step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound. On ramps of 100 ms and longer the difference no longer matters.
+The model passes 1 mA at 3.448 V (tt and fast) and 3.464 V (slow), where the transistors' shunt does with VIN held by a source, and 22 to 27 mA once tripped. The sign-off's clamp bench forces 1 mA into the 1 uF instead, and the transistor clamp relaxes and overshoots to 3.51 to 3.58 V. The model's shunt is static and does not relax, so it gives the clamp's level but not its ripple or overshoot.
 
-The model's quiescent current follows the transistors: 0.875 uA at fast, 3.3 V and 70 C against 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23, extracted core), and 0.54 uA at tt, 3.3 V and 27 to 30 C against 0.544 uA. The control logic's leakage is left out.
+On the 1 ms ramp the model regulates 7% to 13% sooner than the transistors (1.96 against 2.11 ms at tt, 2.31 against 2.66 ms at slow). The fully-on pass current is fitted at DC and delayed by one lag, and the transistors at slow start to charge the output only as VIN reaches 1.58 V, later than the block bench on a reference source shows. On ramps of 100 ms and longer the difference no longer matters. Of the load step, one step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound.
+
+The model's quiescent current follows the transistors: 0.874 uA at fast, 3.3 V and 70 C (``make quiescent``, 2026-12-24) against 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23, extracted core), and 0.54 uA at tt, 3.3 V and 27 to 30 C against 0.544 uA. The control logic's leakage is left out.

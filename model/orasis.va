@@ -12,7 +12,7 @@
 module orasis(VIN, VOUT, VSENSE, VSS);
     inout VIN, VOUT, VSENSE, VSS;
     electrical VIN, VOUT, VSENSE, VSS;
-    electrical bias, ref, ea, uvlo, ready;
+    electrical bias, ref, ea, lift, drive_on, uvlo, ready;
 
     // reference and its slopes
     parameter real vref0 = 0.6;
@@ -34,8 +34,12 @@ module orasis(VIN, VOUT, VSENSE, VSS);
     parameter real ilimit = 400e-6;        // pass current at the EA's full scale
     parameter real slew_rate = 1000.0;     // EA output slew, share of ilimit per second
     parameter real windback = 1e4;         // integrator pull-back while clipped, 1/s
-    parameter real icharge = 400e-6;       // pass current into an output far below its target
     parameter real vcharge = 50e-3;        // error above which the pass device is fully on
+    parameter real von = 1.3;              // VIN where the fully-on pass current extrapolates to zero
+    parameter real gcharge = 5e-3;         // fully-on pass current per volt of VIN above von
+    parameter real tau_gate = 50e-6;       // lag of the pass device's gate drive behind VIN
+    parameter real vfloor = 0.77;          // VOUT that the follower holds with the EA output at its rail
+    parameter real tau_ea = 400e-6;        // EA output settling while it lifts VOUT at start-up
     parameter real rtie = 75e3;            // VOUT to VSENSE inside
     parameter real rdivider = 1.2e6;       // VSENSE to VSS
 
@@ -57,18 +61,16 @@ module orasis(VIN, VOUT, VSENSE, VSS);
     parameter real flag_share = 0.98;      // VOUT over its target where the flag rises
     parameter real tau_logic = 5e-6;
 
-    // supply multiplexer
-    parameter real rswitch = 5e3;
-
     // OVP shunt
     parameter real tap = 0.174;            // tap over VIN
-    parameter real gshunt = 0.05;          // shunt current per volt above the trip
+    parameter real ishunt = 20e-3;         // shunt current once tripped
+    parameter real vshunt = 1e-3;          // width of the shunt's edge
 
     // edge widths of the smooth functions
     parameter real vwidth = 10e-3;
 
-    real vin, vout, vsense, vsw, target, error, raw, drive, share, ipass, iovp, trip, vbias, vrefok, celsius;
-    real iqv, iqr, headroom;
+    real vin, vout, vsense, vsw, aim, target, error, raw, drive, share, ipass, iovp, trip, vbias, vrefok, celsius;
+    real iqv, iqr, headroom, lifted, rise, fall, follows, icharge;
 
     analog begin
         vin = V(VIN, VSS);
@@ -90,11 +92,24 @@ module orasis(VIN, VOUT, VSENSE, VSS);
         I(ref, VSS) <+ tau_ref * ddt(V(ref, VSS));
 
         // regulation target with the line and load slopes
-        target = (V(ref, VSS) + vos) / ratio + line * (vin - vin0);
+        aim = (V(ref, VSS) + vos) / ratio;
+        target = aim + line * (vin - vin0);
+
+        // EA output as the follower images it on VOUT, settling from the follower's floor to the aim
+        // It rises only while VOUT follows it, as the transistors hold the EA output while the
+        // follower is cut off. VOUT lags the image by about vcharge while the output charges, so the
+        // hold waits for twice that.
+        lifted = vfloor + V(lift, VSS);
+        rise = `softplus(aim - lifted, 1e-3);
+        fall = `softplus(lifted - aim, 1e-3);
+        follows = `step(vout - lifted + 2 * vcharge, vwidth);
+        I(lift, VSS) <+ tau_ea * ddt(V(lift, VSS));
+        I(lift, VSS) <+ -(rise * follows - fall);
+        I(lift, VSS) <+ -1e3 * `softplus(-V(lift, VSS), 1e-3);
 
         // EA: proportional path plus a slew-limited integrator, both as a share of the current limit;
         // while the share is clipped, the integrator is pulled back to the clip so that it never winds up
-        error = target - vsense - rout * ilimit * V(ea, VSS);
+        error = lifted + line * (vin - vin0) - vsense - rout * ilimit * V(ea, VSS);
         raw = V(ea, VSS) + gm * error / ilimit;
         share = `softplus(raw, 1e-2) - `softplus(raw - 1.0, 1e-2);
         drive = slew_rate * tanh(error / vwidth) - windback * (raw - share);
@@ -105,9 +120,12 @@ module orasis(VIN, VOUT, VSENSE, VSS);
         I(ea, VSS) <+ 1e4 * (`softplus(V(ea, VSS) - 1.05, 1e-2) - `softplus(-V(ea, VSS), 1e-2));
 
         // pass device: from the EA, or fully on while the output is far below its target, and
-        // resistive at dropout
+        // resistive at dropout; what it can pass grows with VIN, its gate drive, with a lag
+        I(drive_on, VSS) <+ V(drive_on, VSS) - `softplus(vin - von, 5 * vwidth);
+        I(drive_on, VSS) <+ tau_gate * ddt(V(drive_on, VSS));
         headroom = `softplus(vin - vout, 1e-3);
-        ipass = (ilimit * share * tanh(headroom / (rdrop * ilimit))
+        icharge = gcharge * V(drive_on, VSS) + 1e-9;
+        ipass = (ilimit * share * tanh(icharge / ilimit) * tanh(headroom / (rdrop * ilimit))
             + icharge * `step(error - vcharge, vwidth) * tanh(headroom / (rdrop * icharge))) * V(bias, VSS);
         I(VIN, VOUT) <+ ipass;
 
@@ -133,9 +151,9 @@ module orasis(VIN, VOUT, VSENSE, VSS);
         I(VIN, VSS) <+ iqv * V(bias, VSS) + iqr * V(bias, VSS) * (1.0 - V(ready, VSS));
         I(VOUT, VSS) <+ iqr * V(bias, VSS) * V(ready, VSS);
 
-        // OVP shunt on VIN above vref over the tap, once the reference has settled
+        // OVP shunt: a switch on VIN above vref over the tap, once the reference has settled
         trip = V(ref, VSS) / tap;
-        iovp = gshunt * `softplus(vin - trip, vwidth) * V(uvlo, VSS) * `step(V(ref, VSS) - 0.9 * vref0, vwidth);
+        iovp = ishunt * `step(vin - trip, vshunt) * V(uvlo, VSS) * `step(V(ref, VSS) - 0.9 * vref0, vwidth);
         I(VIN, VSS) <+ iovp;
     end
 endmodule

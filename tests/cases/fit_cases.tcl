@@ -37,18 +37,23 @@ fit_case regulator_swapped {
         vout_loaded 1.194 vout_dropout 1.2} 0.6
 } {line -1.5e-3 iq_line -12e-9}
 
-# Start-up: bias at 0.64 V, reference lag 50 us, 6 mA into a held output, 30 mV and 300 us
-# t_ref50 = 2 ms + 50 us x ln 2, t_ref90 = 2 ms + 50 us x ln 10
-fit_case startup_known {
-    fit_startup {vin_bias 0.64 t_ref50 2.0346574e-3 t_ref90 2.1151293e-3 icharge 6e-3
-        undershoot 0.03 t_low 3e-4} 400e-6
-} {vbias_on 0.64 tau_ref 50e-6 icharge 6e-3 gm 6.3333333e-3 slew_rate 1583.3333}
+# Start-up: bias at 0.64 V settling with a 2 us lag, reference lag 50 us, 3 mA into a held output
+# at 1.9 V of VIN and 1.5 mA at 1.6 V (5 mA/V from 1.3 V) lagging a ramp by 70 us, the EA lifting
+# VOUT from 0.77 V with a 400 us lag, 30 mV and 300 us on the load step
+# t_bias_step = 2 us x ln 10, t_ref50 = 2 ms + 50 us x ln 2, t_ref90 = 2 ms + 50 us x ln 10,
+# t_twentieth = t_quarter + 400 us x ln 5
+set startup_figures {vin_bias 0.64 t_bias_step 4.6051702e-6 t_ref50 2.0346574e-3 t_ref90 2.1151293e-3
+    charge_top 3e-3 charge_low 1.5e-3 t_pass 70e-6 vfloor 0.77 vout_lifted 1.2 t_quarter 1.5e-3
+    t_twentieth 2.1437752e-3 undershoot 0.03 t_low 3e-4}
+fit_case startup_known [list fit_startup $startup_figures 400e-6] \
+    {vbias_on 0.64 tau_bias 2e-6 tau_ref 50e-6 gcharge 5e-3 tau_gate 70e-6 von 1.3 vfloor 0.77 tau_ea 400e-6
+    gm 6.3333333e-3 slew_rate 1583.3333}
 
-# Start-up with the reference's crossings in the wrong order
-fit_case startup_out_of_order {
-    fit_startup {vin_bias 0.64 t_ref50 2.1151293e-3 t_ref90 2.0346574e-3 icharge 6e-3
-        undershoot 0.03 t_low 3e-4} 400e-6
-} error
+# Start-up with the reference's crossings, the two charge currents or the lift's two times in the
+# wrong order
+fit_case startup_out_of_order [list fit_startup [dict merge $startup_figures {t_ref50 2.1151293e-3 t_ref90 2.0346574e-3}] 400e-6] error
+fit_case startup_charge_swapped [list fit_startup [dict merge $startup_figures {charge_top 1.5e-3 charge_low 3e-3}] 400e-6] error
+fit_case startup_lift_swapped [list fit_startup [dict merge $startup_figures {t_quarter 2.1437752e-3 t_twentieth 1.5e-3}] 400e-6] error
 
 # UVLO as measured, and one whose fall lies above its rise
 fit_case uvlo_known {fit_uvlo {uvlo_rise 1.47 uvlo_fall 1.34}} {uvlo_rise 1.47 uvlo_fall 1.34}
@@ -64,10 +69,12 @@ fit_case guard_known {fit_guard {iin_guard 210e-9 iin_bias 150e-9 uvlo_state 1.0
 fit_case guard_swapped {fit_guard {iin_guard 150e-9 iin_bias 210e-9 uvlo_state 1.0}} error
 fit_case guard_uvlo_low {fit_guard {iin_guard 210e-9 iin_bias 150e-9 uvlo_state 0.01}} error
 
-# Shunt passing 1 mA at 3.54 V on a 0.6 V reference with a 0.05 A/V slope (trip 3.52 V), and
-# the two levels swapped
-fit_case shunt_known {fit_shunt {vin_10u 3.44 vin_1ma 3.54 vref0 0.6} 0.05} {tap 0.170455}
-fit_case shunt_swapped {fit_shunt {vin_10u 3.54 vin_1ma 3.44 vref0 0.6} 0.05} error
+# Shunt passing 1 mA at 3.45 V and 25 mA at 3.6 V on a 0.6 V reference, with a 1 mV edge
+# (its middle at 3.45 V + 1 mV x atanh(0.92), tap 0.6 / 3.451589), the two levels swapped, and a
+# shunt that never passes its 1 mA for good
+fit_case shunt_known {fit_shunt {vin_10u 3.4499 vin_1ma 3.45 ishunt_full 0.025 vref0 0.6} 1e-3} {tap 0.173833 ishunt 0.025 vshunt 1e-3}
+fit_case shunt_swapped {fit_shunt {vin_10u 3.45 vin_1ma 3.4499 ishunt_full 0.025 vref0 0.6} 1e-3} error
+fit_case shunt_weak {fit_shunt {vin_10u 3.4499 vin_1ma 3.45 ishunt_full 1.5e-3 vref0 0.6} 1e-3} error
 
 # Largest difference: the worst point first, then last, in both orders of the two sets
 fit_case difference_first {
