@@ -287,7 +287,7 @@ Failures
 Reference drift at fast MOS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ref_drift is missed at every corner with ff transistors. In the first run: 77.2 and 83.3 ppm/C with bcs passives and 155.7 ppm/C with wcs passives, against 10.7 and 17.5 ppm/C at the ss corners. From 0 to 70 C the divider tap falls by 67.5 mV at both ff_wcs_passives and ss_bcs_passives, but the three PTAT cells above it add 74.0 mV at ff against 67.4 mV at ss, and their gain grows with temperature at ff. vref rises by 1.2 mV from 0 to 40 C and by 5.3 mV from 40 to 70 C there. The PTAT gain of the cells therefore depends on the MOS corner, and the balance holds only near tt and ss. The sign-off's own fast corner gives the same 77.2 ppm/C as fast_cold, because ref_tc sweeps its own temperature. The sign-off does not show it, because the row runs at tt alone. The row is a stretch goal. The matched reference of the drawn core narrows the miss to 60.0, 63.9 and 79.9 ppm/C at the same three corners, and it is not mended.
+ref_drift is missed at every corner with ff transistors. In the first run: 77.2 and 83.3 ppm/C with bcs passives and 155.7 ppm/C with wcs passives, against 10.7 and 17.5 ppm/C at the ss corners. From 0 to 70 C the divider tap falls by 67.5 mV at both ff_wcs_passives and ss_bcs_passives, but the three PTAT cells above it add 74.0 mV at ff against 67.4 mV at ss, and their gain grows with temperature at ff. vref rises by 1.2 mV from 0 to 40 C and by 5.3 mV from 40 to 70 C there. The PTAT gain of the cells therefore depends on the MOS corner, and the balance holds only near tt and ss. The sign-off's own fast corner gives the same 77.2 ppm/C as fast_cold, because ref_tc sweeps its own temperature. The sign-off does not show it, because the row runs at tt alone. The row is a stretch goal. The matched reference of the drawn core narrows the miss to 60.0, 63.9 and 79.9 ppm/C at the same three corners. The cause is the PTAT cells' diodes: at ff and 70 C they keep only 78 to 108 mV between drain and source, below 4 kT/q, so they need more gate voltage than a saturated device and the cells add more than a PTAT voltage at the hot end. Denser diodes mend it at every crossing corner (19.8 to 23.3 ppm/C on the extracted layout), but in three recorded attempts the whole regulator's slow transients stopped in the reference's npn13G2 with the changed drawn cell, so the miss stays listed (Design failures, Reference drift at fast MOS and the two sections after it).
 
 Cold start stops at fast_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -352,3 +352,121 @@ Smooth model shunt leaked at 3.3 V
 
 The earlier model's OVP shunt was a softplus 10 mV wide with 0.05 A/V, and at fast and 0 C, where the fitted trip sits lowest, it drew up to 72 nA at VIN 3.3 V. The quiescent record read 0.771 uA there against 0.699 uA without it. The shunt is now a tanh step 1 mV wide with its full current fitted at 3.6 V, and it draws nothing measurable at 3.3 V (``make quiescent``, 2026-12-24).
 
+Reference drift at fast MOS (not kept)
+--------------------------------------
+
+ref_drift was missed at every crossing corner with ff transistors (Crossing corners, section Reference drift at fast MOS). The crossing configuration simulates the extracted reference, which read 60.0, 63.9 and 79.9 ppm/C at fast_cold, fast_hot_low and ff_wcs_passives. On the schematic the same deck reads 60.8, 64.7 and 81.3 ppm/C (runs ``base_fast_cold_sch``, ``base_fast_hot_low_sch`` and ``base_ffwcs_sch``), so the layout is not the cause.
+
+The diode of each PTAT cell is a string of units with its gate on its top drain, so its VDS equals its VGS. In weak inversion a device whose VDS is below about 4 kT/q carries noticeably less than its saturated current, and the diode then needs more VGS for the same current. At ff with wcs passives the low threshold and the low bias leave the three diodes 143 to 166 mV at 0 C but only 78, 94 and 108 mV at 70 C, where 4 kT/q is 118 mV. The cells therefore add more than a PTAT voltage at the hot end, and vref rises by 0.5 mV from 0 to 35 C and by 2.9 mV from 35 to 70 C. At tt the diodes keep 121 to 152 mV at 70 C, and at ss 151 to 202 mV. The density ratio of every cell stays between 39.89 and 40.26 over temperature at each corner, so neither leakage nor the mirrors' drain voltages move the currents. An ideal 0.2 V source in series with each diode's drain brings ff_wcs_passives to 48.0 ppm/C and ss_bcs_passives to 20.9 ppm/C, which confirms the cause. A second, smaller term comes from the bias level. The bcs passives raise the bias current about 1.7 times (10.7 against 6.3 nA at 0 C), which moves the dense diodes toward moderate inversion, and at ss the cells add 71.7 mV from 0 to 70 C with bcs passives against 70.3 mV with wcs passives. The operating points, the ideal-source case and the denser variants below are reruns of the base runs' schematic decks, with the netlist edited and node voltages and device currents printed.
+
+The diode cannot simply be made much denser, because that moves it further into moderate inversion at ss with bcs passives. With 12 diode units and 10 follower units, ff_wcs_passives improves to 31.3 ppm/C but ss_bcs_passives reaches 72.2 ppm/C. The change keeps the density ratio and raises both densities by 1.5 times, with nine diode units in series and 13 follower units in parallel (density ratio 39). The diodes at ff_wcs_passives and 70 C now have 92, 108 and 122 mV. The follower of cell 3 keeps 12 units (ratio 36) to take about 2.5 mV off the PTAT sum, and R2 is 0.88 um longer and R1 0.88 um shorter, so the tap takes 55.2% of VBE instead of 54.9%. Together these set vref back near 0.600 V at tt and balance the drift between the ff corners and the ss corners with bcs passives. The layout table carries the same counts and lengths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Schematic
+     - Extracted
+     - Runs
+   * - ref_drift
+     - slow_hot
+     - 23.2 ppm/C
+     - 22.9 ppm/C
+     - ``a1_cross_sch``, ``a1_cross_ext``
+   * - ref_drift
+     - fast_cold
+     - 20.2 ppm/C
+     - 19.8 ppm/C
+     - ``a1_cross_sch``, ``a1_cross_ext``
+   * - ref_drift
+     - fast_hot_low
+     - 22.8 ppm/C
+     - 22.5 ppm/C
+     - ``a1_cross_sch``, ``a1_cross_ext``
+   * - ref_drift
+     - ss_bcs_passives
+     - 23.0 ppm/C
+     - 23.3 ppm/C
+     - ``a1_cross_sch``, ``a1_cross_ext``
+   * - ref_drift
+     - ff_wcs_passives
+     - 22.0 ppm/C
+     - 21.6 ppm/C
+     - ``a1_cross_sch``, ``a1_cross_ext``
+   * - ref_drift
+     - tt, slow, fast
+     - 19.1, 23.2, 20.2 ppm/C
+     - 19.0, 22.9, 19.8 ppm/C
+     - ``a1_orasis_sch``, ``a1_orasis_ext``
+   * - vref_window
+     - tt, slow, fast, 10 samples each
+     - 0.5941 to 0.6028 V
+     - 0.5951 to 0.6023 V
+     - ``a1_window_sch``, ``signoff run signoff/vref.toml``
+
+At tt the drift rises from 11.0 to 19.1 ppm/C on the schematic (run ``base_tt_sch``), because the slope is now balanced across the corners instead of flat at tt. The reference's own configuration passes with this layout (DRC, LVS with 153 devices, vref_window and its planted fault). The mean of vref over the ten samples falls from 0.6005 to 0.5964 V at fast and moves by less than 1.1 mV at tt and slow (schematic runs ``base_window_sch`` and ``a1_window_sch``). The spread of these means over the three corners is 3.0 mV on the schematic and on the extracted layout, within the 2% budget. The current is not changed, because no mirror or sink is touched. With the ideal 10 nA bias the reference draws 131.9 nA from vsw at tt and 3.3 V, and at slow vref at 1.05 V on vsw is 0.10 mV below its value at 1.14 V, as before. Mismatch is slightly lower. In 300 samples at tt on the schematic vref has 2.09 mV sigma against 2.20 mV before (runs ``a1_mc300_sch`` and ``base_mc300_sch``). Note that 3 sigma is 1.05% of vref, so the 0.7% budget for mismatch is missed before and after the change. The ten samples of each sign-off corner read only 1.5 to 1.8 mV sigma.
+
+The whole regulator does not take this reference as well. Its sign-off with the extracted core (``signoff run signoff/orasis.toml -j 2``, run ``a1_orasis``) gives no value for three rows at slow that the previous reference meets. vout_low and vout_high lose slow sample 3, which stops with "timestep too small" in an npn13G2 of the reference at 1.109 ms, and one_handoff loses its only run, because the overload bench stops the same way at 7.705 ms. phase_margin misses two of its twelve runs, because at slow with 200 uA neither gmin nor source stepping finds the operating point and the transient fallback settles in a state that the state check rejects. At both stops the reference has settled (vref 0.6034 V and vbe 0.601 V in a rerun of sample 3), and both runs go through when the 1 fF node floor is changed by 1% (0.99 fF for sample 3, 1.01 fF for the overload). The previous reference is only just clear of the overload stop, because its own overload run at slow stops at 7.695 ms with a floor of 1.01 fF (reruns of the sign-off decks). The failed operating point at 200 uA does not move with the floor. ovp_mismatch, which is open, reads 3.588 V at slow sample 10 in this run. The change is not ready to merge, because three met rows lose their values.
+
+The runs named here are ``signoff sim`` and ``signoff run`` runs of 2026-12-24 in a working copy that held this change (``base_*`` runs held the previous cell). Their folders were not kept in the project.
+
+Equal denser cells on the drawn divider (not kept)
+--------------------------------------------------
+
+The second attempt keeps the divider as drawn and the three cells equal, so that the only change is the cells' density. Every diode has nine units in series and every follower 13 units in parallel (density ratio 39), as in the first attempt but without its trim of cell 3 and of the divider. vref stays within 0.7 mV of its previous value at tt, and the drift at tt falls to 4.4 ppm/C, but the ff and ss corners with bcs passives keep less margin than with the first attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Schematic
+     - Extracted
+     - Runs
+   * - ref_drift
+     - slow_hot
+     - 10.0 ppm/C
+     - 9.5 ppm/C
+     - ``a2_cross_sch``, ``a2_cross_ext``
+   * - ref_drift
+     - fast_cold
+     - 41.1 ppm/C
+     - 39.4 ppm/C
+     - ``a2_cross_sch``, ``a2_cross_ext``
+   * - ref_drift
+     - fast_hot_low
+     - 43.8 ppm/C
+     - 43.4 ppm/C
+     - ``a2_cross_sch``, ``a2_cross_ext``
+   * - ref_drift
+     - ss_bcs_passives
+     - 43.2 ppm/C
+     - 43.5 ppm/C
+     - ``a2_cross_sch``, ``a2_cross_ext``
+   * - ref_drift
+     - ff_wcs_passives
+     - 33.8 ppm/C
+     - 34.0 ppm/C
+     - ``a2_cross_sch``, ``a2_cross_ext``
+   * - ref_drift
+     - tt, slow, fast
+     - 4.2, 10.0, 41.1 ppm/C
+     - 4.4, 9.5, 39.4 ppm/C
+     - ``a2_orasis_sch``, ``a2_orasis_ext``
+   * - vref_window
+     - tt, slow, fast, 10 samples each
+     - 0.5953 to 0.6031 V
+     - 0.5955 to 0.6039 V
+     - ``a2_window_sch``, ``signoff run signoff/vref.toml``
+
+The reference's own configuration passes with this layout (DRC, LVS with 154 devices, vref_window and its planted fault). The means of the ten samples are 0.5998, 0.5988 and 0.5975 V at tt, slow and fast on the schematic, a spread of 2.3 mV. The current and the supply headroom at slow are those of the first attempt, and in 300 samples at tt vref has 2.09 mV sigma (run ``a2_mc300_sch``).
+
+The whole regulator takes this reference worse than the first one. In its sign-off with the extracted core (run ``a2_orasis``), the npn13G2 of the reference stops the cold start, the start-up ramp and the transistor sweep of the model fit at slow near 1.119 ms, the 100 ms ramp at tt and at slow (51.9 and 76.1 ms) and the overload at slow at 7.705 ms. The rows function, handoff, uvlo_early, startup_corner_vin, slow_ramp_vout, slow_ramp_handoff, model_agreement, model_vout and one_handoff therefore lose a value, and ovp_mismatch reads 3.608 V at slow sample 7. vout_high is met at every sample (at most 1.2243 V at slow sample 2). This attempt did not aim at the start-up wind-up, and the change was not examined further. With the schematic of the same cell, the cold start and the overload at slow run through (run ``a2_slow_sch_tran``), so the stops come with the small nodes of the drawn cell (section Whole-circuit transient stopped at the npn13G2). They are as narrow as those of the first attempt, because the cold start at slow runs through when the 1 fF node floor is 0.99 or 2 fF (reruns of the sign-off deck). Both attempts add nine inner nodes to the diode strings, and both stop where the previous drawn cell runs through. The change is not ready to merge. A denser diode needs a whole-regulator transient that holds with the drawn reference before ref_drift can be mended this way.
+
+The runs named here are ``signoff sim`` and ``signoff run`` runs of 2026-12-24 in a working copy that held this change. Their folders were not kept in the project.
+
+First denser cells with refreshed nodesets (not kept)
+-----------------------------------------------------
+
+The third attempt takes the cell of the first one and tests whether its failed operating point came from the benches' nodesets, which still held the previous cell's node voltages. They were refreshed from the end of a cold start at tt, 3.3 V with the new cell (for example gate3 0.69 V instead of 0.66 V and nbias 0.41 V instead of 0.44 V). At slow, the loop bench now finds its operating point at 200 uA as well, and phase_margin reads 65.3 to 74.2 deg over its four cases. The transient stops stay: slow sample 3 of the Vout bench stops in the npn13G2 at 1.109 ms as before, since that bench starts cold and no nodeset reaches it, and the overload at slow stops at 9.887 ms instead of 7.705 ms, so vout_low, vout_high and one_handoff still lose values. The change was not kept. After three attempts the ref_drift misses at the ff crossing corners stay listed: each cell meets the stretch row at every crossing corner, but the whole regulator's transients do not yet hold with a changed drawn reference (``signoff sim signoff/orasis.toml vout loop overload --corner slow`` in a working copy, 2026-12-24, extracted core; its folder was not kept in the project).
