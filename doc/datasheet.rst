@@ -208,7 +208,7 @@ The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C
      -
      - 1.36 mV
      - 1.36 mV (tt)
-     - largest difference at 10 uA, VIN 1.6 to 3.3 V; slow 1.14 mV, fast 1.33 mV in the release run (1.32 mV in the fresh-clone CI run of commit 3f43a98, after the flag, guard and shunt fit)
+     - largest difference at 10 uA, VIN 1.6 to 3.3 V; slow 1.14 mV, fast 1.33 mV in the release run (1.32 mV in the fresh-clone CI run of commit e9a60b9, after the start-up fit)
 
 Start-up and hand-off
 ---------------------

@@ -29,7 +29,7 @@ The leaves are xschem schematics in `cells/` (ibias, vref, supply_mux, ldo, uvlo
 
 ## Results
 
-Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml --release -j 6` on commit acf03e1, fixed seeds): the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the rows model_agreement and model_vout, whose figures come from the model fitted in the same run (bench model_fit). Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). 25 of the 29 rows are met (two of them stretch rows), the lock passes, and four of the five planted faults are caught. The fifth, ldo_divider_short, is a listed miss: the faulty transistor sweep stops in the reference's npn13G2 at slow, so the model row gives no value there (see `signoff/pending`). `.ci/run` on a fresh clone of commit 2067d26, with an empty HOME, printed the same figures (model_agreement at fast 1.32 mV after the flag, guard and shunt fit, against 1.33 mV) and passed: SIGNOFF OPEN for orasis (spec and faults open only under `signoff/pending`), SIGNOFF PASS for vref and supply_mux, 640 s of wall time on 8 cores.
+Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml --release -j 6` on commit acf03e1, fixed seeds): the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the rows model_agreement and model_vout, whose figures come from the model fitted in the same run (bench model_fit). Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). 25 of the 29 rows are met (two of them stretch rows), the lock passes, and four of the five planted faults are caught. The fifth, ldo_divider_short, is a listed miss: the faulty transistor sweep stops in the reference's npn13G2 at slow, so the model row gives no value there (see `signoff/pending`). `.ci/run` on a fresh clone of commit e9a60b9 (2026-12-24), with an empty HOME, printed the same figures, with the model refitted for its start-up (model_agreement 1.36, 1.14 and 1.32 mV; on the 1 ms ramp the model regulates at 1.96, 2.31 and 1.48 ms against the transistors' 2.11, 2.66 and 1.62 ms at tt, slow and fast), and passed: SIGNOFF OPEN for orasis (spec and faults open only under `signoff/pending`), SIGNOFF PASS for vref and supply_mux, make test 54 passed, 597 s of wall time on 8 cores.
 
 The release bars were tried once, with `signoff run signoff/orasis.toml --release` on commit acf03e1 (2026-12-23, 12 min 45 s of wall time on 6 jobs). It ended in `SIGNOFF FAIL`: the four rows vout_high, ovp_ripple, ovp_margin and ovp_mismatch are open, and under the release bars an open row fails. This release is therefore not signed off.
 
