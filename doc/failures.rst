@@ -325,7 +325,7 @@ The first plot run of the Vout bench drew its 10 uA from a current source at tim
 Model fault stopped the transistor sweep
 ----------------------------------------
 
-The first planted model fault drew the divider's lowest segment 20 um short, so that the transistors aimed at 1.35 V. Their cold start in the fit drew the 10 uA from time zero on an ideal source, and the run stopped with "timestep too small" in an npn13G2, so model_vout gave no value and the fault was not caught. The fit's sweep now takes VIN through 10 Ohm and ramps the 10 uA in after the hand-off, as the sign-off's cold-start bench does. With that, the short fault runs through at tt and fast (model VOUT 1.349 and 1.351 V, a miss), but at slow the faulty transistor sweep still stops in the npn13G2 at 1.15 ms, so signoff does not count the fault as caught. It stays in the sign-off as a listed miss. A second fault, the same resistor RD4 drawn at 120.82 um, aims low (1.10 V), runs through at every corner and is caught (fit runs of 2026-12-23).
+The first planted model fault drew the divider's lowest segment 20 um short, so that the transistors aimed at 1.35 V. Their cold start in the fit drew the 10 uA from time zero on an ideal source, and the run stopped with "timestep too small" in an npn13G2, so model_vout gave no value and the fault was not caught. The fit's sweep now takes VIN through 10 Ohm and ramps the 10 uA in after the hand-off, as the sign-off's cold-start bench does. With that, the short fault runs through at tt and fast (model VOUT 1.349 and 1.351 V, a miss), but at slow the faulty transistor sweep still stops in the npn13G2 at 1.15 ms, so signoff does not count the fault as caught. It stays in the sign-off as a listed miss. A second fault, the same resistor RD4 drawn at 120.82 um, aims low (1.10 V), runs through at every corner and is caught (fit runs of 2026-12-23). With the refitted model the same slow run stops at 1.151 ms with the bench's 10 us step limit and with 1 us, and runs through with 5 us and 20 us (model VOUT 1.354 V, a miss), so the stop is a convergence event of the VBIC model and not of the fit. The bench keeps its step limit, because a limit chosen to pass one case would not hold for the next (reruns of the fit's transistor deck on a patched copy, 2026-12-24).
 
 Log-domain error amplifier in the model
 ---------------------------------------

@@ -59,7 +59,7 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
    * - uvlo_rise, uvlo_fall
      - bias, reference and UVLO on a VIN ramp up and down around the thresholds
    * - flag_share
-     - regulator at VIN 2.5 V with VOUT forced from 1.1 to 1.25 V and ea_ok low: the VOUT at which the flag rises, over the regulated VOUT
+     - regulator at VIN 2.5 V with VOUT forced from 0.85 to 1.02 of its regulated value and ea_ok low: the VOUT at which the flag rises, over the regulated VOUT
    * - iq_guard
      - UVLO and OVP on their bias at VIN 2.5 V with the UVLO output high, against a second bias cell alone
    * - ishunt, tap
