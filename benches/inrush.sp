@@ -11,7 +11,8 @@ cout vout cesr 1u
 resr cesr 0 0.1
 rload vout 0 120k
 
-.tran 10u 6m
+.param step_scale = 1
+.tran {6m / 10000 * step_scale} 6m
 .control
 save v(vin) v(vout) v(xdut.vsw) i(vsrc)
 run

@@ -11,7 +11,8 @@ vsrc vin 0 {vin_dc}
 .include benches/analog_nodeset.inc
 .include benches/logic_ic.inc
 
-.tran 10u 2m
+.param step_scale = 1
+.tran {2m / 10000 * step_scale} 2m
 .control
 save v(vout) v(xdut.vsw) v(xdut.xibias.rs) i(vsrc) i(vpin_out) i(vpin_sense)
 run

@@ -11,6 +11,8 @@ vsrc vin 0 {vin_dc}
 .include benches/logic_hold.inc
 iload vout 0 10u
 
+.param step_scale = 1
+.csparam step_scale = {step_scale}
 .control
 save v(vout) v(xdut.vsw) v(xdut.xibias.rs) v(disagree)
 let start = @vsrc[dc]
@@ -48,7 +50,8 @@ end
 * release the holds at the steered point, after the sweeps: every held net must stay at its level by itself
 * (reset restores the steered supply and starts the operating point afresh, not from the sweep's end)
 reset
-tran 1u 100u
+let tstep = 100u / 10000 * step_scale
+tran $&tstep 100u
 meas tran held_wrong find v(disagree) at=100u
 meas tran release_vsw find v(xdut.vsw) at=100u
 meas tran release_vout find v(vout) at=100u

@@ -29,6 +29,8 @@ iload vout 0 {iload}
 .include benches/analog_nodeset.inc
 .include benches/logic_hold.inc
 
+.param step_scale = 1
+.csparam step_scale = {step_scale}
 .control
 op
 
@@ -124,7 +126,8 @@ if $op_state
   let pass_ok = opened_stable and pass_crossings gt 0 and pass_dc_gain_db gt 0 and abs(pass_dc_phase_deg) lt 90
   set loop_plot = $curplot
   reset
-  tran 1u 100u
+  let tstep = 100u / 10000 * step_scale
+  tran $&tstep 100u
   meas tran held_wrong find v(disagree) at=100u
   meas tran release_vsw find v(xdut.vsw) at=100u
   meas tran release_vout find v(vout) at=100u

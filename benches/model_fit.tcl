@@ -188,7 +188,7 @@ xref vsw 0 ib_vref vref vref
 vmeter ib_ldo ib_meter 0
 xload_ldo ib_meter ib_meter vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 [loads {uvlo ovp}]
-.tran 2u 14m 0 10u
+.tran {14m / 10000} 14m
 .control
 run
 let ibias = abs(i(vmeter))
@@ -222,7 +222,7 @@ xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
 vmeter ib_ldo ib_meter 0
 xload_ldo ib_meter ib_meter vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 [loads {vref uvlo ovp}]
-.tran 0.5u 1m 0 0.5u
+.tran {1m / 10000} 1m
 .control
 run
 let ibias = abs(i(vmeter))
@@ -261,7 +261,7 @@ vsrc src 0 pwl(0 0 1m {vdd} 3m {vdd})
 rsrc src vin 10
 cout vout cesr 1u
 resr cesr 0 0.1
-.tran 2u 3m 0 2u
+.tran {3m / 10000} 3m
 .control
 run
 let ipass = -i(vsrc)
@@ -281,7 +281,7 @@ rsrc src vin 10
 cout vout cesr 1u
 resr cesr 0 0.1
 iload vout 0 pwl(0 0 0.5m 0 0.6m 10u)
-.tran 5u 6m 0 5u
+.tran {6m / 10000} 6m
 .control
 run
 meas tran vfloor find v(vout) at=0.99m
@@ -322,7 +322,7 @@ vin vin 0 {vdd}
 cout vout cesr 1u
 resr cesr 0 0.1
 iload vout 0 pwl(0 10u 1m 10u 1.001m 200u)
-.tran 1u 3m
+.tran {3m / 10000} 3m
 .control
 run
 let slope = deriv(v(vout))
@@ -348,7 +348,7 @@ xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
 xref vin 0 ib_vref vref vref
 xuvlo vin 0 vin vref ib_uvlo uvlo_ok ovp_tap uvlo
 [loads {ldo ovp}]
-.tran 10u 12m
+.tran {12m / 10000} 12m
 .control
 run
 let above = v(uvlo_ok) - v(vin) / 2
@@ -422,7 +422,7 @@ rsrc src vin 10
 cout vout cesr 1u
 resr cesr 0 0.1
 iload vout 0 pwl(0 0 6m 0 6.3m 10u)
-.tran 10u 11.5m"
+.tran {11.5m / 10000} 11.5m"
 set readout ".control\nrun\n"
 foreach point $points {
     set time [expr {7.8e-3 + ($point - 1.6) / 1.7 * 3.4e-3}]

@@ -12,6 +12,8 @@ vsrc vin 0 dc {vin_dc} ac 1
 .include benches/logic_hold.inc
 iload vout 0 10u
 
+.param step_scale = 1
+.csparam step_scale = {step_scale}
 .control
 * check that the operating point is handed off with every held net at its level
 op
@@ -33,7 +35,8 @@ set total_uv = $&value
 * The save list is set only here, because one set before the noise run leaves it no vectors.
 reset
 save v(vout) v(xdut.vsw) v(disagree)
-tran 1u 100u
+let tstep = 100u / 10000 * step_scale
+tran $&tstep 100u
 meas tran held_wrong find v(disagree) at=100u
 meas tran release_vsw find v(xdut.vsw) at=100u
 meas tran release_vout find v(vout) at=100u

@@ -14,14 +14,17 @@ rsrc src vin 10
 .include benches/logic_ic.inc
 iload vout 0 pwl(0 200u 0.5m 200u 10.5m {200u + (1 - sag) * 800u})
 
-.tran 10u 11m
+.param step_scale = 1
+.csparam step_scale = {step_scale}
+.tran {11m / 10000 * step_scale} 11m
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.ready_n)
 set edges = ( )
 foreach run 0 1
   alterparam sag = $run
   reset
-  tran 10u 11m
+  let tstep = 11m / 10000 * step_scale
+  tran $&tstep 11m
   meas tran chk_vout avg v(vout) from=0.2m to=0.5m
   meas tran chk_vsw avg v(xdut.vsw) from=0.2m to=0.5m
   let state_ok = abs(chk_vsw - chk_vout) lt 0.01

@@ -15,7 +15,8 @@ rload vout 0 120k
 .include benches/analog_nodeset.inc
 .include benches/logic_ic.inc
 
-.tran 10u 4m
+.param step_scale = 1
+.tran {4m / 10000 * step_scale} 4m
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.ovp_tap) v(xdut.vref)
 run

@@ -35,6 +35,8 @@ itap 0 tap_ovp dc 0 ac 0
 .include benches/analog_nodeset.inc
 .include benches/logic_hold.inc
 
+.param step_scale = 1
+.csparam step_scale = {step_scale}
 .control
 
 * Gmin and source stepping fail on the clamped branch, so the operating point comes from a
@@ -125,7 +127,8 @@ if $op_state
 * Release the holds from the steered point once the AC runs are done: every held net must stay
 * at its level by itself, and VIN must stay clamped.
   set loop_plot = $curplot
-  tran 1u 100u
+  let tstep = 100u / 10000 * step_scale
+  tran $&tstep 100u
   meas tran held_wrong find v(disagree) at=100u
   meas tran release_vsw find v(xdut.vsw) at=100u
   meas tran release_vout find v(vout) at=100u

@@ -12,6 +12,8 @@ vsrc vin 0 dc {vin_dc} ac 1
 .include benches/logic_hold.inc
 iload vout 0 {iload}
 
+.param step_scale = 1
+.csparam step_scale = {step_scale}
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.xibias.rs) v(disagree)
 set all_state = 1
@@ -40,7 +42,8 @@ foreach microamps 10 200
 
 * release the holds at the steered point: every held net must stay at its level by itself
   reset
-  tran 1u 100u
+  let tstep = 100u / 10000 * step_scale
+  tran $&tstep 100u
   meas tran held_wrong find v(disagree) at=100u
   meas tran release_vsw find v(xdut.vsw) at=100u
   meas tran release_vout find v(vout) at=100u

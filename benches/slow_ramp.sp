@@ -11,7 +11,8 @@ cout vout cesr 1u
 resr cesr 0 0.1
 rload vout 0 120k
 
-.tran 20u 130m
+.param step_scale = 1
+.tran {130m / 10000 * step_scale} 130m
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.uvlo_ok) v(xdut.ready_n)
 run
