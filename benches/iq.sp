@@ -4,7 +4,9 @@ ORASIS quiescent current at 3.3 V with no load
 .param esr = 0.1
 
 * stiff 3.3 V supply through an ammeter
-vsrc vin 0 {vin_dc}
+* supply through the supercapacitor's series resistance
+vsrc src 0 {vin_dc}
+rsrc src vin 10
 .include benches/handed_off.inc
 
 * start from the handed-off state: logic held for the operating point, analog nets steered

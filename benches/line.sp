@@ -3,7 +3,9 @@ ORASIS line regulation at 10 uA
 .param vin_dc = {vdd}
 .param esr = 0.1
 
-vsrc vin 0 {vin_dc}
+* supply through the supercapacitor's series resistance
+vsrc src 0 {vin_dc}
+rsrc src vin 10
 .include benches/handed_off.inc
 
 * steer the operating point onto the handed-off branch and hold its logic

@@ -11,7 +11,9 @@ ORASIS loop gain by Tian's method at the pass gate
 * there. One loop stays closed without it: the EA drives the follower's gate, and the follower's
 * source current loads VSENSE. The pass-gate margin holds only if the circuit opened there is
 * stable, so that loop is measured as well, at the follower's gate with the pass gate held.
-vsrc vin 0 {vin_dc}
+* supply through the supercapacitor's series resistance
+vsrc src 0 {vin_dc}
+rsrc src vin 10
 xdut vin vout vout 0 gate_drive pass_gate ea_drive follower_gate orasis_tian
 vprobe pass_gate gate_drive dc 0 ac 1
 iprobe 0 pass_gate dc 0 ac 0

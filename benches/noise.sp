@@ -4,7 +4,9 @@ ORASIS output noise at 10 uA, estimated from .noise
 .param vin_dc = {vdd}
 .param esr = 0.1
 
-vsrc vin 0 dc {vin_dc} ac 1
+* supply through the supercapacitor's series resistance
+vsrc src 0 dc {vin_dc} ac 1
+rsrc src vin 10
 .include benches/handed_off.inc
 
 * steer the operating point onto the handed-off branch and hold its logic

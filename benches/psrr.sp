@@ -4,7 +4,9 @@ ORASIS supply rejection at 10 and 200 uA
 .param esr = 0.1
 .param iload = 10u
 
-vsrc vin 0 dc {vin_dc} ac 1
+* supply through the supercapacitor's series resistance
+vsrc src 0 dc {vin_dc} ac 1
+rsrc src vin 10
 .include benches/handed_off.inc
 
 * steer the operating point onto the handed-off branch and hold its logic

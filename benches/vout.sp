@@ -9,7 +9,9 @@ ORASIS output voltage over supply and load
 * half started, so the figure depended on the solver, not on the circuit.
 * Then VIN is swept slowly through the range at no load, and back at 200 uA, so that every point is
 * a quasi-static state reached from the one before; a DC sweep needed minutes a point at slow.
-vsrc vin 0 pwl(0 0 1m {vin_dc} 6.3m {vin_dc} 7.3m 1.6 10.3m 3.3 13.5m 3.3 16.5m 1.6 17m 1.6)
+* supply through the supercapacitor's series resistance
+vsrc src 0 pwl(0 0 1m {vin_dc} 6.3m {vin_dc} 7.3m 1.6 10.3m 3.3 13.5m 3.3 16.5m 1.6 17m 1.6)
+rsrc src vin 10
 
 xdut vin vout vout 0 orasis
 cout vout cesr 1u
@@ -54,6 +56,12 @@ let ready_margin = v(xdut.ready_n) - v(vin) / 2
 meas tran ready_max max ready_margin from=6.2m to=$&check_end
 let state_ok = vsw_error_max lt 0.01 and rs_min gt 5m and ready_max lt 0
 echo "state_ok = $&state_ok"
+
+* highest VOUT of the cold start, before the sweep begins
+if plot_save eq 0
+  meas tran startup_peak_v max v(vout) from=0 to=6.3m
+end
+
 if state_ok and plot_save eq 0
   meas tran low_unloaded min v(vout) from=6.3m to=10.6m
   meas tran high_unloaded max v(vout) from=6.3m to=10.6m
