@@ -1,12 +1,14 @@
 ORASIS multiplexer drop from VOUT to vsw
-* the switch alone, handed off: ready_n low, VIN at the supply, VOUT at the regulated rail
+* the switch alone, handed off, with its neighbours as sources:
+* VOUT is the regulated rail at the ends of its window (vout_level), ready_n is the NAND's
+* full-swing output (at VSS once handed off), and the load is the reference's current (iref)
+.param vout_level = {vreg}
+.param iref = 200n
 vin vin 0 {vdd}
-vout vout 0 {vreg}
+vout vout 0 {vout_level}
 vready ready_n 0 0
 xmux vin vout ready_n vsw 0 supply_mux
-
-* the reference's current, with margin over its 130 nA budget
-iref vsw 0 200n
+iref vsw 0 {iref}
 
 .control
 op
