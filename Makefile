@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 LEAVES := ibias vref supply_mux ldo uvlo ovp ctrl
 NETLISTS := $(LEAVES:%=build/%.spice) build/ldo_tian.spice build/orasis_tian.spice build/ovp_tian.spice build/orasis_ovp_loop.spice
 
-.PHONY: all netlists layout extracted pictures coldstart signoff robustness crossings records psrr noise inrush plots model_fit slow_ramp efficiency quiescent clean
+.PHONY: all netlists layout extracted pictures coldstart signoff robustness mismatch crossings records psrr noise inrush plots model_fit slow_ramp efficiency quiescent clean
 all: netlists layout extracted
 
 netlists: $(NETLISTS)
@@ -135,9 +135,13 @@ $(MODEL_CARDS) &: model/orasis.va benches/model_fit.tcl benches/fit.tcl $(NETLIS
 slow_ramp efficiency quiescent: $(MODEL_CARDS)
 	tclsh scripts/model_records.tcl $@
 
-# Transient figures rerun with half the step limit and a wider save list (minutes)
-robustness: netlists
+# Transient figures rerun with the step limit halved and abstol and chgtol a decade either way (hours)
+robustness: netlists layout extracted
 	tclsh scripts/robustness.tcl
+
+# Cold start with 100 mismatch samples at slow, its peak and every stop recorded (about 20 minutes)
+mismatch: netlists layout extracted
+	tclsh scripts/mismatch.tcl
 
 clean:
 	rm -rf build

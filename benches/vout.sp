@@ -30,6 +30,10 @@ iload vout 0 pwl(0 0 10.6m 0 11.6m 200u)
 .csparam plot_save = {plot_save}
 .csparam vin_top = {vin_dc}
 
+* make mismatch runs the cold start alone (sweep = 0) with many samples and reads its peak
+.param sweep = 1
+.csparam sweep = {sweep}
+
 .param step_scale = 1
 .csparam step_scale = {step_scale}
 .tran {17m / 10000 * step_scale} 17m
@@ -44,33 +48,41 @@ if plot_save
   set wr_vecnames
   wrdata plot_vout.dat v(vin) v(vout)
 else
-  run
+  if sweep
+    run
+  else
+    let tstep = 6.3m / 10000 * step_scale
+    tran $&tstep 6.3m
+  end
 end
-let check_end = 17m + plot_save * 28.3m
-
-* state over the sweep: handed off (vsw on VOUT, ready_n low) and the bias up
-let vsw_error = abs(v(xdut.vsw) - v(vout))
-meas tran vsw_error_max max vsw_error from=6.2m to=$&check_end
-meas tran rs_min min v(xdut.xibias.rs) from=6.2m to=$&check_end
-let ready_margin = v(xdut.ready_n) - v(vin) / 2
-meas tran ready_max max ready_margin from=6.2m to=$&check_end
-let state_ok = vsw_error_max lt 0.01 and rs_min gt 5m and ready_max lt 0
-echo "state_ok = $&state_ok"
 
 * highest VOUT of the cold start, before the sweep begins
 if plot_save eq 0
   meas tran startup_peak_v max v(vout) from=0 to=6.3m
 end
 
-if state_ok and plot_save eq 0
-  meas tran low_unloaded min v(vout) from=6.3m to=10.6m
-  meas tran high_unloaded max v(vout) from=6.3m to=10.6m
-  meas tran low_loaded min v(vout) from=13m to=17m
-  meas tran high_loaded max v(vout) from=13m to=17m
-  let vout_min_v = min(low_unloaded, low_loaded)
-  let vout_max_v = max(high_unloaded, high_loaded)
-  echo "vout_min_v = $&vout_min_v"
-  echo "vout_max_v = $&vout_max_v"
+if sweep
+  let check_end = 17m + plot_save * 28.3m
+
+* state over the sweep: handed off (vsw on VOUT, ready_n low) and the bias up
+  let vsw_error = abs(v(xdut.vsw) - v(vout))
+  meas tran vsw_error_max max vsw_error from=6.2m to=$&check_end
+  meas tran rs_min min v(xdut.xibias.rs) from=6.2m to=$&check_end
+  let ready_margin = v(xdut.ready_n) - v(vin) / 2
+  meas tran ready_max max ready_margin from=6.2m to=$&check_end
+  let state_ok = vsw_error_max lt 0.01 and rs_min gt 5m and ready_max lt 0
+  echo "state_ok = $&state_ok"
+
+  if state_ok and plot_save eq 0
+    meas tran low_unloaded min v(vout) from=6.3m to=10.6m
+    meas tran high_unloaded max v(vout) from=6.3m to=10.6m
+    meas tran low_loaded min v(vout) from=13m to=17m
+    meas tran high_loaded max v(vout) from=13m to=17m
+    let vout_min_v = min(low_unloaded, low_loaded)
+    let vout_max_v = max(high_unloaded, high_loaded)
+    echo "vout_min_v = $&vout_min_v"
+    echo "vout_max_v = $&vout_max_v"
+  end
 end
 .endc
 .end

@@ -1,98 +1,161 @@
-# Robustness of the transient figures against the step limit and the save list
+# Robustness of the transient figures against the solver practice
 
-set figures {coldstart {vout_v vsw_offset_mv} load_step {undershoot_mv} short {recover_ms}}
-set runs {
-    base   {}
-    halved {--at step_scale=0.5 --at plot_save=1}
+set benches {coldstart startup iq load_step short overload release_step open_sense slow_ramp ovp uvlo iref_start line_transient bias_static}
+set corners tt,slow,fast
+set limit 0.005
+
+# Each variant is the sign-off configuration with one setting moved
+set variants {
+    base         {}
+    step_halved  {--at step_scale=0.5}
+    abstol_1e-14 {abstol 1e-14}
+    abstol_1e-16 {abstol 1e-16}
+    chgtol_1e-17 {chgtol 1e-17}
+    chgtol_1e-19 {chgtol 1e-19}
 }
-file mkdir build
+file mkdir build/robustness
 
-# Run both sets at every corner (unless --compare) and keep each run's summary line
-foreach {name extra} $runs {
-    puts "robustness: $name run of [dict keys $figures]"
-    set out build/signoff/robustness_$name
-    if {"--compare" ni $argv} {
-        catch {exec signoff sim signoff/orasis.toml {*}[dict keys $figures] --corner tt,slow,fast -j 4 {*}$extra --out $out 2>@1} output
-        set handle [open build/robustness_$name.log w]
-        puts $handle $output
-        close $handle
+# Write a copy of the configuration with one option replaced, and check that it was
+proc variant_config {name option value} {
+    set handle [open signoff/orasis.toml]
+    set text [read $handle]
+    close $handle
+    set count [regsub "\\m$option=\[0-9.e+-\]+" $text $option=$value text]
+    if {$count != 1} {
+        puts "robustness: no single $option in signoff/orasis.toml"
+        exit 1
     }
-    set handle [open build/robustness_$name.log]
+    set path build/robustness/$name.toml
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Run every variant at every corner (unless --compare) and keep each run's summary lines
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 6}]
+foreach {name setting} $variants {
+    set config signoff/orasis.toml
+    set extra {}
+    if {[string match --at* $setting]} {
+        set extra $setting
+    } elseif {$setting ne ""} {
+        set config [variant_config $name {*}$setting]
+    }
+    set log build/robustness/$name.log
+    if {"--compare" ni $argv} {
+        puts "robustness: $name run of $benches"
+        catch {exec signoff sim $config {*}$benches --corner $corners --samples 0 -j $jobs {*}$extra --out build/robustness/$name >$log 2>@1}
+    }
+    set handle [open $log]
     set output [read $handle]
     close $handle
 
     # A summary line reads "BENCH PLACE: name=value, ..." or "BENCH PLACE: ngspice: error"
+    set result($name) [dict create]
+    set stopped($name) [dict create]
     foreach line [split $output \n] {
-        if {![regexp {^(\w+) ([^:]+): (.*)$} $line -> bench place rest] || ![dict exists $figures $bench]} {
+        if {![regexp {^(\w+) ([^:]+): (.*)$} $line -> bench place rest] || $bench ni $benches} {
             continue
         }
-        set place [join [lsearch -all -inline -not -regexp [split $place] {^(step_scale|plot_save)=}]]
-        foreach figure [dict get $figures $bench] {
-            set value none
-            regexp "(?:^|, )$figure=(\[^,\]+)" $rest -> value
-            dict set result($name) "$bench.$figure $place" $value
+        set place [join [lsearch -all -inline -not -regexp [split $place] {^step_scale=}]]
+        if {[string match ngspice:* $rest] || ![regexp {^\w+=} $rest]} {
+            dict set stopped($name) "$bench $place" $rest
+            continue
+        }
+        foreach pair [split $rest ,] {
+            if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> figure value]} {
+                dict set result($name) "$bench.$figure $place" $value
+            }
         }
     }
 }
 
-# Compare: a figure missing from either set, or moved by more than 2% plus 0.05 of its unit, fails
-set failures 0
-set keys [lsort [dict keys [dict merge $result(base) $result(halved)]]]
-set table [open build/robustness.txt w]
-puts $table [format "%-26s %-12s %12s %12s" figure place base halved]
-foreach key $keys {
-    set figure [lindex $key 0]
-    set place [lrange $key 1 end]
-    foreach name {base halved} {
-        set found($name) [expr {[dict exists $result($name) $key] ? [dict get $result($name) $key] : "none"}]
-    }
+# Compare each variant with the base run
+set names [dict keys $variants]
+set failures {}
+set rows {}
+set seen [dict create]
+foreach name $names {
+    foreach key [dict keys $result($name)] { dict set seen $key 1 }
+}
+foreach key [lsort [dict keys $seen]] {
+    set row [list [lindex $key 0] [lrange $key 1 end]]
     set verdict same
-    if {![string is double -strict $found(base)] || ![string is double -strict $found(halved)]} {
-        set verdict missing
-        incr failures
-    } elseif {abs($found(base) - $found(halved)) > 0.02 * max(abs($found(base)), abs($found(halved))) + 0.05} {
-        set verdict moved
-        incr failures
+    set base [expr {[dict exists $result(base) $key] ? [dict get $result(base) $key] : "none"}]
+    foreach name $names {
+        set value [expr {[dict exists $result($name) $key] ? [dict get $result($name) $key] : "none"}]
+        lappend row $value
+        if {$name eq "base"} { continue }
+        if {![string is double -strict $base] || ![string is double -strict $value]} {
+            set verdict missing
+        } elseif {abs($value - $base) > $limit * max(abs($value), abs($base)) && $verdict ne "missing"} {
+            set verdict "moved ($name)"
+        }
     }
-    puts $table [format "%-26s %-12s %12s %12s  %s" $figure $place $found(base) $found(halved) $verdict]
+    lappend row $verdict
+    lappend rows $row
+    if {$verdict ne "same"} { lappend failures "$key $verdict" }
+}
+set stops {}
+foreach name $names {
+    dict for {case message} $stopped($name) {
+        lappend stops [list $name $case $message]
+    }
+}
+
+# Print the table
+set table [open build/robustness.txt w]
+set layout "%-28s %-22s[string repeat { %12s} [llength $names]]  %s"
+puts $table [format $layout figure place {*}$names verdict]
+foreach row $rows {
+    puts $table [format $layout {*}$row]
+}
+foreach stop $stops {
+    puts $table "stopped: [lindex $stop 0] [lindex $stop 1]: [lindex $stop 2]"
 }
 close $table
 puts [exec cat build/robustness.txt]
 
-# The record in doc/: generated here, from the two logs above
+# Write the record in doc/, generated here from the logs above
 set doc [open doc/robustness.rst w]
 puts $doc "Robustness of the transient figures"
 puts $doc "==================================="
 puts $doc ""
-puts $doc ".. Generated by scripts/robustness.tcl (make robustness); do not edit by hand."
+puts $doc ".. Generated by scripts/robustness.tcl (make robustness) from its runs; do not edit by hand."
 puts $doc ""
 puts $doc "Runs of [clock format [clock seconds] -format %Y-%m-%d -gmt 1]: ``signoff sim signoff/orasis.toml\
-    [dict keys $figures] --corner tt,slow,fast``, once as configured (base) and once with the\
-    step limit halved and every node of the cold-start plot saved (halved). The reference and the\
-    supply multiplexer are their extracted layouts (parasitic capacitance), as in the sign-off\
-    configuration; the other blocks are schematics. A figure moved by more than 2% plus 0.05 of its\
-    unit, or missing from either run, counts as a failure."
+    $benches --corner $corners --samples 0``, once with the sign-off's solver practice (base), once\
+    with the step limit of every transient halved (step_halved), once each with abstol a decade\
+    either side of the practice's 1e-15 A (abstol_1e-14, abstol_1e-16) and once each with chgtol a\
+    decade either side of its 1e-18 C (chgtol_1e-17, chgtol_1e-19). The reference and the supply\
+    multiplexer are their extracted layouts (parasitic capacitance), as in the sign-off\
+    configuration, and the other blocks are schematics, at the nominal sample. A figure that moves\
+    by more than [expr {$limit * 100}]% of its value from the base run, or that a run does not give,\
+    is listed as a failure, and so is every run that stops."
 puts $doc ""
 puts $doc ".. list-table::"
 puts $doc "   :header-rows: 1"
 puts $doc ""
-puts $doc "   * - Figure"
-puts $doc "     - Place"
-puts $doc "     - Base"
-puts $doc "     - Halved"
+puts $doc "   * - Figure\n     - Place"
+foreach name $names { puts $doc "     - $name" }
 puts $doc "     - Verdict"
-set handle [open build/robustness.txt]
-gets $handle
-while {[gets $handle line] >= 0} {
-    set verdict [lindex $line end]
-    set halved [lindex $line end-1]
-    set base [lindex $line end-2]
-    set place [lrange $line 1 end-3]
-    puts $doc "   * - [lindex $line 0]\n     - $place\n     - $base\n     - $halved\n     - $verdict"
+foreach row $rows {
+    puts $doc "   * - [lindex $row 0]\n     - [lindex $row 1]"
+    foreach value [lrange $row 2 end] { puts $doc "     - $value" }
 }
-close $handle
 puts $doc ""
-puts $doc "[llength $keys] figures compared, $failures missing or moved."
+if {[llength $stops] == 0} {
+    puts $doc "No run stopped."
+} else {
+    puts $doc "Runs that stopped:"
+    puts $doc ""
+    foreach stop $stops {
+        puts $doc "- [lindex $stop 0], [lindex $stop 1]: [lindex $stop 2]"
+    }
+}
+puts $doc ""
+puts $doc "[llength $rows] figures compared, [llength $failures] missing or moved, [llength $stops] runs stopped."
 close $doc
-puts "robustness: [llength $keys] figures compared, $failures missing or moved"
-exit [expr {$failures > 0 || [llength $keys] < 21}]
+puts "robustness: [llength $rows] figures compared, [llength $failures] missing or moved, [llength $stops] runs stopped"
+exit [expr {[llength $failures] > 0 || [llength $stops] > 0 || [llength $rows] == 0}]
