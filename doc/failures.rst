@@ -115,6 +115,11 @@ Extracted reference stopped the simulator
 
 With the extracted reference and ``selft=0`` put back, the sign-off run inside CI stopped with "timestep too small" in an npn13G2 at slow (the cold start at 2.77 ms, as ea_flag rose) and in the slow ramp at tt; the overload at slow stopped at 7.695 ms, where ready_n was just beginning to rise. The same decks with the schematic reference, or with the extracted reference's wire capacitances left out, ran through the short at tt, 3.3 V, so the drawn reference's small nodes take part; the overload stopped with the schematic reference too, later. Option sweeps on the stopped decks (sign-off decks rerun one at a time on 2026-12-23) found no single change that cleared every case: abstol 1e-12 A cleared the cold start but stopped eight more runs, trap integration or a 0.1 fF floor on every node cleared some and not others, and each change moved the stop rather than removing it. Two changes together cleared every stopped case: gmin 1e-15 S, the value ngspice's own VBIC Gummel example uses, and a 1 fF floor from every netlist node to ground (``cshunt``), which is of the order of the smallest drawn wire. Where both ran through, the figures agree to within 0.2% (short recovery at tt, 3.3 V: 1.3236 ms at abstol 1e-12 without them, 1.3220 ms with them).
 
+Stops from the step control's floors
+------------------------------------
+
+The options above carried the sign-off's own decks through, but decks that differed a little still stopped: a cold start at slow with 30 samples of another seed stopped in 4 of 30, and a 1 s supply ramp stopped at tt, slow and fast. Each stop came at a regenerative flip (the UVLO comparator in the 100 ms ramp at tt, the saturation detector's node in the 1 s ramp at tt), while the step stayed at its largest value. ngspice bounds a capacitor's truncation error by the larger of abstol plus reltol times its current and reltol times the larger of its charge and chgtol, divided by the step. With abstol 1e-13 A and the default chgtol of 1e-14 C both floors lie far above the fA currents and aC charges of the fF nodes in this nA circuit, so the step control never saw the flip coming, the Newton iterate went to NaN and the OSDI devices could not recover from it. With abstol 1e-15 A and the step limit below, the 1 s ramp at tt still stopped at 0.408 s, because the charge floor (1e-18 C over a 100 us step, 1e-14 A) still hid the node. abstol 1e-15 A with chgtol 1e-18 C and a step limit of a ten-thousandth of the stop time in every transient bench carried every stopped case through, and gmin, the node floor and the per-bench step limits were dropped (1 s ramps ``signoff sim signoff/orasis.toml slow_ramp --at ramp=1`` at the three corners, 30 samples of seed 2 at slow, 2026-12-24). ``make robustness`` reruns the transient benches with the step limit halved and with abstol and chgtol a decade either way.
+
 Vout bench started from a solver's guess
 ----------------------------------------
 
@@ -325,7 +330,7 @@ The first plot run of the Vout bench drew its 10 uA from a current source at tim
 Model fault stopped the transistor sweep
 ----------------------------------------
 
-The first planted model fault drew the divider's lowest segment 20 um short, so that the transistors aimed at 1.35 V. Their cold start in the fit drew the 10 uA from time zero on an ideal source, and the run stopped with "timestep too small" in an npn13G2, so model_vout gave no value and the fault was not caught. The fit's sweep now takes VIN through 10 Ohm and ramps the 10 uA in after the hand-off, as the sign-off's cold-start bench does. With that, the short fault runs through at tt and fast (model VOUT 1.349 and 1.351 V, a miss), but at slow the faulty transistor sweep still stops in the npn13G2 at 1.15 ms, so signoff does not count the fault as caught. It stays in the sign-off as a listed miss. A second fault, the same resistor RD4 drawn at 120.82 um, aims low (1.10 V), runs through at every corner and is caught (fit runs of 2026-12-23). With the refitted model the same slow run stops at 1.151 ms with the bench's 10 us step limit and with 1 us, and runs through with 5 us and 20 us (model VOUT 1.354 V, a miss), so the stop is a convergence event of the VBIC model and not of the fit. The bench keeps its step limit, because a limit chosen to pass one case would not hold for the next (reruns of the fit's transistor deck on a patched copy, 2026-12-24).
+The first planted model fault drew the divider's lowest segment 20 um short, so that the transistors aimed at 1.35 V. Their cold start in the fit drew the 10 uA from time zero on an ideal source, and the run stopped with "timestep too small" in an npn13G2, so model_vout gave no value and the fault was not caught. The fit's sweep now takes VIN through 10 Ohm and ramps the 10 uA in after the hand-off, as the sign-off's cold-start bench does. With that, the short fault runs through at tt and fast (model VOUT 1.349 and 1.351 V, a miss), but at slow the faulty transistor sweep still stops in the npn13G2 at 1.15 ms, so signoff does not count the fault as caught. It stays in the sign-off as a listed miss. A second fault, the same resistor RD4 drawn at 120.82 um, aims low (1.10 V), runs through at every corner and is caught (fit runs of 2026-12-23). With the refitted model the same slow run stops at 1.151 ms with the bench's 10 us step limit and with 1 us, and runs through with 5 us and 20 us (model VOUT 1.354 V, a miss), so the stop is a convergence event of the VBIC model and not of the fit. The bench keeps its step limit, because a limit chosen to pass one case would not hold for the next (reruns of the fit's transistor deck on a patched copy, 2026-12-24). With the solver practice of the section Stops from the step control's floors the faulty sweep at slow runs through, the model's VOUT reads 1.354 V and the fault is caught (``signoff sim signoff/orasis.toml model_fit --corner slow`` on a patched copy, 2026-12-24).
 
 Log-domain error amplifier in the model
 ---------------------------------------

@@ -10,29 +10,28 @@ if {"--compare" ni $argv} {
     puts "mismatch: cold start of the vout bench, $samples samples at slow"
     catch {exec signoff sim signoff/orasis.toml vout --corner slow --samples $samples --at sweep=0 -j $jobs --out build/signoff/mismatch >$log 2>@1}
 }
-set handle [open $log]
-set output [read $handle]
-close $handle
 
-# Read each sample's summary line: "vout slow sample N ...: startup_peak_v=V, ..." or a stop
+# Read each sample's run log: "startup_peak_v = V at= T", or a stop
+set folders [lsort -dictionary [glob -nocomplain -type d build/signoff/mismatch/spec/vout/slow_*_sample_*]]
 set peaks [dict create]
 set stops [dict create]
-foreach line [split $output \n] {
-    if {![regexp {^vout slow sample (\d+)[^:]*: (.*)$} $line -> sample rest]} {
-        continue
+foreach folder $folders {
+    regexp {sample_(\d+)$} $folder -> sample
+    set text ""
+    if {[file exists $folder/run.log]} {
+        set handle [open $folder/run.log]
+        set text [read $handle]
+        close $handle
     }
-    if {[regexp {(?:^|, )startup_peak_v=([^,]+)} $rest -> value] && [string is double -strict $value]} {
+    if {[regexp {startup_peak_v\s*=\s*(\S+)} $text -> value] && [string is double -strict $value]} {
         dict set peaks $sample $value
+    } elseif {[regexp -line {^.*(timestep too small|[Ee]rror).*$} $text message]} {
+        dict set stops $sample [string trim $message]
     } else {
-        dict set stops $sample $rest
+        dict set stops $sample "no startup_peak_v in its run log"
     }
 }
-set missing {}
-for {set sample 1} {$sample <= $samples} {incr sample} {
-    if {![dict exists $peaks $sample] && ![dict exists $stops $sample]} {
-        lappend missing $sample
-    }
-}
+set missing [expr {$samples - [llength $folders]}]
 if {[dict size $peaks] == 0} {
     puts "mismatch: no sample gave a peak"
     exit 1
@@ -63,9 +62,9 @@ puts $doc ".. list-table::"
 puts $doc "   :header-rows: 1"
 puts $doc ""
 puts $doc "   * - Samples run\n     - Peaks read\n     - Lowest peak\n     - Highest peak\n     - Above 1.26 V\n     - Stopped or no value"
-puts $doc "   * - $samples\n     - [dict size $peaks]\n     - [format %.4f $lowest] V\n     - [format %.4f $highest] V (sample $worst)\n     - $above\n     - [expr {[dict size $stops] + [llength $missing]}]"
+puts $doc "   * - $samples\n     - [dict size $peaks]\n     - [format %.4f $lowest] V\n     - [format %.4f $highest] V (sample $worst)\n     - $above\n     - [expr {[dict size $stops] + $missing}]"
 puts $doc ""
-if {[dict size $stops] == 0 && [llength $missing] == 0} {
+if {[dict size $stops] == 0 && $missing == 0} {
     puts $doc "Every sample ran through."
 } else {
     puts $doc "Samples that stopped or gave no value:"
@@ -73,10 +72,10 @@ if {[dict size $stops] == 0 && [llength $missing] == 0} {
     dict for {sample message} $stops {
         puts $doc "- sample $sample: $message"
     }
-    foreach sample $missing {
-        puts $doc "- sample $sample: no summary line in the log"
+    if {$missing > 0} {
+        puts $doc "- $missing samples have no run folder"
     }
 }
 close $doc
-puts "mismatch: [dict size $peaks] peaks from [format %.4f $lowest] to [format %.4f $highest] V (sample $worst), $above above 1.26 V, [dict size $stops] stopped, [llength $missing] missing"
-exit [expr {$above > 0 || [dict size $stops] > 0 || [llength $missing] > 0}]
+puts "mismatch: [dict size $peaks] peaks from [format %.4f $lowest] to [format %.4f $highest] V (sample $worst), $above above 1.26 V, [dict size $stops] stopped or without a value, $missing without a run folder"
+exit [expr {$above > 0 || [dict size $stops] > 0 || $missing > 0}]
