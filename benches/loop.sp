@@ -152,6 +152,12 @@ if state_ok
     echo "follower_pm_deg = $&follower_margin"
     echo "follower_crossover_hz = $&follower_f_cross"
   end
+
+* A follower loop whose gain stays below unity at every frequency (heavy load, where the pass
+* device's output conductance holds VSENSE) cannot ring, and is given the full 180 degrees.
+  if follower_crossings eq 0 and follower_dc_gain_db lt 0
+    echo "follower_pm_deg = 180"
+  end
   echo "opened_stable = $&opened_stable"
 
 * report the margin only for a stable opened circuit and a loop gain that starts near zero phase

@@ -57,13 +57,13 @@ C {lab_pin.sym} 820 210 0 1 {name=l27 lab=bon}
 C {lab_pin.sym} 780 180 0 0 {name=l28 lab=nob}
 C {lab_pin.sym} 820 150 0 1 {name=l29 lab=VIN}
 C {lab_pin.sym} 820 180 0 1 {name=l30 lab=VIN}
-T {W/L 0.5u/2u: inverter, bon high when biased} 860 170 0 0 0.2 0.2 {}
+T {W/L 0.5u/2u: NAND of nob and ea_okb, bon high when biased or once ea_ok is high} 860 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 340 0 0 {name=MK4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 310 0 1 {name=l31 lab=bon}
 C {lab_pin.sym} 780 340 0 0 {name=l32 lab=nob}
-C {lab_pin.sym} 820 370 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 820 370 0 1 {name=l33 lab=nand_s}
 C {lab_pin.sym} 820 340 0 1 {name=l34 lab=VSS}
-T {W/L 0.5u/2u: inverter pull-down} 860 330 0 0 0.2 0.2 {}
+T {W/L 0.5u/2u: NAND pull-down} 860 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -300 0 0 {name=MA1 l=6u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 1 {name=l35 lab=ea_m}
 C {lab_pin.sym} 1380 -300 0 0 {name=l36 lab=vref}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1400 850 0 0 {name=l62 lab=VSS}
 T {4 x 71u x 71u: 30 pF, slow integrator} 1460 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 980 0 0 {name=MA7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 950 0 1 {name=l63 lab=ea_out}
-C {lab_pin.sym} 1380 980 0 0 {name=l64 lab=nob}
+C {lab_pin.sym} 1380 980 0 0 {name=l64 lab=nobq}
 C {lab_pin.sym} 1420 1010 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 1420 980 0 1 {name=l66 lab=VSS}
 T {W/L 1u/1u: holds ea_out at VSS without bias} 1460 970 0 0 0.2 0.2 {}
@@ -152,13 +152,13 @@ C {lab_pin.sym} 2020 -270 0 1 {name=l75 lab=fold}
 C {lab_pin.sym} 1980 -300 0 0 {name=l76 lab=ea_out}
 C {lab_pin.sym} 2020 -330 0 1 {name=l77 lab=VSENSE}
 C {lab_pin.sym} 2020 -300 0 1 {name=l78 lab=VSENSE}
-T {W/L 1u/4u: follower, low gm, about 80 nA at balance} 2060 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -140 0 0 {name=MF2 l=4u w=11u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 1u/4u: follower, low gm, about 130 nA at balance} 2060 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -140 0 0 {name=MF2 l=4u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -170 0 1 {name=l79 lab=fold}
 C {lab_pin.sym} 1980 -140 0 0 {name=l80 lab=nbias}
 C {lab_pin.sym} 2020 -110 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 2020 -140 0 1 {name=l82 lab=VSS}
-T {W/L 11u/4u: 110 nA sink, eleven units} 2060 -150 0 0 0.2 0.2 {}
+T {W/L 16u/4u: 160 nA sink, twice the 80 nA of MF4 and MF7, which gain about a third on their drain voltage at slow, 1.6 V, so fold collapses whenever the follower is cut off} 2060 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 20 0 0 {name=MF3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -10 0 1 {name=l83 lab=pg}
 C {lab_pin.sym} 1980 20 0 0 {name=l84 lab=vcas}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 3220 980 0 1 {name=l152 lab=VIN}
 T {W/L 2u/4u: mirror output, near full rail} 3260 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1140 0 0 {name=MC6 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1110 0 1 {name=l153 lab=cmp_out}
-C {lab_pin.sym} 3180 1140 0 0 {name=l154 lab=nob}
+C {lab_pin.sym} 3180 1140 0 0 {name=l154 lab=nobq}
 C {lab_pin.sym} 3220 1170 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 3220 1140 0 1 {name=l156 lab=VSS}
 T {W/L 1u/1u: holds the flag low without bias} 3260 1130 0 0 0.2 0.2 {}
@@ -335,3 +335,75 @@ C {sg13g2_pr/cap_cpara.sym} 3800 980 0 0 {name=CW9 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 3800 950 0 0 {name=l9001 lab=ea_flag}
 C {lab_pin.sym} 3800 1010 0 0 {name=l9002 lab=VSS}
 T {5 fF on ea_flag: the run to the control block} 3860 970 0 0 0.2 0.2 {}
+T {Follower damping: a weak follower amplifier pulls ea_out toward a replica of the follower's gate,
+so that the EA and the follower do not form two bare integrators while the pass gate is pinned.
+Its tail of about 0.1 nA gives some 2 nS, and it can never move ea_out by more than that current.} 4000 -420 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -300 0 0 {name=MR1 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -270 0 1 {name=l9101 lab=rep}
+C {lab_pin.sym} 3980 -300 0 0 {name=l9102 lab=rep}
+C {lab_pin.sym} 4020 -330 0 1 {name=l9103 lab=VSENSE}
+C {lab_pin.sym} 4020 -300 0 1 {name=l9104 lab=VSENSE}
+T {W/L 1u/40u: follower replica at a tenth of its current, rep sits at the follower's gate} 4060 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 -140 0 0 {name=MR2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -170 0 1 {name=l9105 lab=rep}
+C {lab_pin.sym} 3980 -140 0 0 {name=l9106 lab=nbias}
+C {lab_pin.sym} 4020 -110 0 1 {name=l9107 lab=VSS}
+C {lab_pin.sym} 4020 -140 0 1 {name=l9108 lab=VSS}
+T {W/L 1u/4u: 10 nA replica sink} 4060 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 20 0 0 {name=MZ5 l=80u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 50 0 1 {name=l9109 lab=zs}
+C {lab_pin.sym} 3980 20 0 0 {name=l9110 lab=ib_ldo}
+C {lab_pin.sym} 4020 -10 0 1 {name=l9111 lab=VIN}
+C {lab_pin.sym} 4020 20 0 1 {name=l9112 lab=VIN}
+T {W/L 0.5u/80u: tail, about a hundredth of a unit} 4060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 180 0 0 {name=MZ1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 210 0 1 {name=l9113 lab=ea_out}
+C {lab_pin.sym} 3980 180 0 0 {name=l9114 lab=ea_out}
+C {lab_pin.sym} 4020 150 0 1 {name=l9115 lab=zs}
+C {lab_pin.sym} 4020 180 0 1 {name=l9116 lab=zs}
+T {W/L 1u/4u: input on ea_out, also its output} 4060 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 340 0 0 {name=MZ2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 370 0 1 {name=l9117 lab=zd}
+C {lab_pin.sym} 3980 340 0 0 {name=l9118 lab=rep}
+C {lab_pin.sym} 4020 310 0 1 {name=l9119 lab=zs}
+C {lab_pin.sym} 4020 340 0 1 {name=l9120 lab=zs}
+T {W/L 1u/4u: input on the replica} 4060 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 500 0 0 {name=MZ3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 470 0 1 {name=l9121 lab=zd}
+C {lab_pin.sym} 3980 500 0 0 {name=l9122 lab=zd}
+C {lab_pin.sym} 4020 530 0 1 {name=l9123 lab=VSS}
+C {lab_pin.sym} 4020 500 0 1 {name=l9124 lab=VSS}
+T {W/L 1u/4u: mirror diode} 4060 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 660 0 0 {name=MZ4 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 630 0 1 {name=l9125 lab=ea_out}
+C {lab_pin.sym} 3980 660 0 0 {name=l9126 lab=zd}
+C {lab_pin.sym} 4020 690 0 1 {name=l9127 lab=VSS}
+C {lab_pin.sym} 4020 660 0 1 {name=l9128 lab=VSS}
+T {W/L 1u/4u: mirror output on ea_out} 4060 650 0 0 0.2 0.2 {}
+T {Bias-missing resets: nob alone follows every fast VIN edge through CK1, so its resets are ignored while
+ea_ok is high. ea_ok can only be high after the bias and the flag have come up, and a fall of uvlo_ok
+clears it, so the resets still hold the EA, the flag and the pass device off whenever the bias is missing.} 800 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=MK5 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 530 0 1 {name=l9201 lab=bon}
+C {lab_pin.sym} 780 500 0 0 {name=l9202 lab=ea_okb}
+C {lab_pin.sym} 820 470 0 1 {name=l9203 lab=VIN}
+C {lab_pin.sym} 820 500 0 1 {name=l9204 lab=VIN}
+T {W/L 0.5u/2u: NAND pull-up on ea_okb} 860 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 660 0 0 {name=MK6 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 630 0 1 {name=l9205 lab=nand_s}
+C {lab_pin.sym} 780 660 0 0 {name=l9206 lab=ea_okb}
+C {lab_pin.sym} 820 690 0 1 {name=l9207 lab=VSS}
+C {lab_pin.sym} 820 660 0 1 {name=l9208 lab=VSS}
+T {W/L 0.5u/2u: NAND pull-down on ea_okb} 860 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 820 0 0 {name=MK7 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 850 0 1 {name=l9209 lab=nobq}
+C {lab_pin.sym} 780 820 0 0 {name=l9210 lab=bon}
+C {lab_pin.sym} 820 790 0 1 {name=l9211 lab=VIN}
+C {lab_pin.sym} 820 820 0 1 {name=l9212 lab=VIN}
+T {W/L 0.5u/2u: inverter, nobq high only for a qualified reset} 860 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 980 0 0 {name=MK8 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 950 0 1 {name=l9213 lab=nobq}
+C {lab_pin.sym} 780 980 0 0 {name=l9214 lab=bon}
+C {lab_pin.sym} 820 1010 0 1 {name=l9215 lab=VSS}
+C {lab_pin.sym} 820 980 0 1 {name=l9216 lab=VSS}
+T {W/L 0.5u/2u: inverter pull-down} 860 970 0 0 0.2 0.2 {}

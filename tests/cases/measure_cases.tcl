@@ -25,8 +25,9 @@ case line_ready_high line ready_high {vdd 2.5} {line_mv absent}
 case line_weak_driver line weak_ready_high {vdd 2.5} {line_mv absent}
 case vout_weak_driver vout weak_ready_high {vdd 2.5} {vout_min_v absent vout_max_v absent}
 
-# gm / (s C (1 + s / wp)): 51.83 deg at wp = 1000 rad/s, 72.37 deg at 3000 rad/s
-case loop_1000 loop loop_1000_gate {vdd 2.5 iload 1u esr 10m} {pm_deg 51.83}
+# gm / (s C (1 + s / wp)): 51.83 deg at wp = 1000 rad/s, 72.37 deg at 3000 rad/s; the follower break never
+# reaches unity gain and gets 180 deg
+case loop_1000 loop loop_1000_gate {vdd 2.5 iload 1u esr 10m} {pm_deg 51.83 follower_pm_deg 180}
 case loop_3000 loop loop_3000_gate {vdd 2.5 iload 1u esr 0.5} {pm_deg 72.37}
 case loop_dead_bias loop dead_bias_gate {vdd 2.5 iload 1u esr 10m} {pm_deg absent}
 # an opened circuit that is itself unstable gives no margin at the pass gate
@@ -35,6 +36,13 @@ case loop_unstable_opened loop unstable_follower_gate {vdd 2.5 iload 1u esr 10m}
 # ready_n edges: the worst run is the sag in one case and the load ramp in the other
 case edges_sag overload edges_sag {vdd 1.6} {ready_edges 3}
 case edges_load overload edges_load {vdd 1.6} {ready_edges 3}
+
+# VIN edges 1.6 to 3.3 V and back: 1.2 V + 5 mV/V (VIN - 2.5) - 100 Ohm x (Iload + 100 nA of divider)
+case line_transient_10u line_transient line_droop {vdd 2.5 iload 10u} {vout_min_v 1.19449 vout_max_v 1.20299 ready_edges 0}
+case line_transient_200u line_transient line_droop {vdd 2.5 iload 200u} {vout_min_v 1.17549 vout_max_v 1.18399 ready_edges 0}
+case line_transient_on_vin line_transient stuck_on_vin {vdd 2.5 iload 10u} {vout_min_v absent ready_edges absent}
+# two pulses inside the window count, the one before it does not
+case line_transient_edges line_transient edges_late {vdd 2.5 iload 10u} {ready_edges 4}
 
 # recovery through 200 Ohm after a 1 Ohm short: tau ln(0.995 / 0.02)
 case short_200 short stiff_200 {vdd 2.5} {recover_ms 0.781}

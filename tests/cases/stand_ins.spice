@@ -129,6 +129,17 @@ bready ready_n VSS v='V(VIN) * (V(VIN) > 1.55 && ((time > 1m && time < 1.2m) || 
 xibias VSS probe_ibias
 .ends edges_load
 
+* ready_n: a pulse at 3 ms, before the line bench's window, and pulses at 8 and 11 ms inside it
+.subckt edges_late VIN VOUT VSENSE VSS
+xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
+rdiv VSENSE VSS 12meg
+vset drive VSS 1.2
+rout drive VOUT 1
+vtie vsw VOUT 0
+bready ready_n VSS v='V(VIN) * (((time > 3m && time < 3.2m) || (time > 8m && time < 8.2m) || (time > 11m && time < 11.2m)) ? 1 : 0)'
+xibias VSS probe_ibias
+.ends edges_late
+
 * ideal 1.2 V behind 200 Ohm that comes back at 1.4 V once a short has pulled VOUT down
 .subckt short_overshoot VIN VOUT VSENSE VSS
 xnets ea_ok uvlo_ok ea_flag vref ready_n VSS state_nets
