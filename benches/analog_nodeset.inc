@@ -8,3 +8,4 @@
 .nodeset v(xdut.xvref.mid1)=0.40 v(xdut.xvref.mid2)=0.50 v(xdut.xvref.nbias)=0.44
 .nodeset v(xdut.xldo.ea_out)=0.43 v(xdut.xldo.pg)={vin_dc - 0.62} v(xdut.xldo.fold)=0.44
 .nodeset v(xdut.xldo.fb)=0.6 v(xdut.xuvlo.gd)=0.05
+.nodeset v(xdut.xldo.rep)=0.40 v(xdut.xldo.zs)=0.81 v(xdut.xldo.zd)=0.33

@@ -22,6 +22,7 @@ bhold_xldo_ea_okb xdut.xldo.ea_okb hold_low i=(v(xdut.xldo.ea_okb) - v(hold_low)
 bhold_xldo_cmp_n xdut.xldo.cmp_n hold_low i=(v(xdut.xldo.cmp_n) - v(hold_low)) * hold_g()
 bhold_xldo_nob xdut.xldo.nob hold_low i=(v(xdut.xldo.nob) - v(hold_low)) * hold_g()
 bhold_xldo_bon xdut.xldo.bon hold_high i=(v(xdut.xldo.bon) - v(hold_high)) * hold_g()
+bhold_xldo_nobq xdut.xldo.nobq hold_low i=(v(xdut.xldo.nobq) - v(hold_low)) * hold_g()
 bhold_xctrl_flag_n xdut.xctrl.flag_n hold_low i=(v(xdut.xctrl.flag_n) - v(hold_low)) * hold_g()
 bhold_xctrl_uvlo_n xdut.xctrl.uvlo_n hold_low i=(v(xdut.xctrl.uvlo_n) - v(hold_low)) * hold_g()
 bhold_xctrl_sn xdut.xctrl.sn hold_low i=(v(xdut.xctrl.sn) - v(hold_low)) * hold_g()
@@ -46,6 +47,7 @@ bcheck_xldo_ea_okb 0 disagree i=u(abs(v(xdut.xldo.ea_okb) - v(hold_low)) - v(vin
 bcheck_xldo_cmp_n 0 disagree i=u(abs(v(xdut.xldo.cmp_n) - v(hold_low)) - v(vin) / 2)
 bcheck_xldo_nob 0 disagree i=u(abs(v(xdut.xldo.nob) - v(hold_low)) - v(vin) / 2)
 bcheck_xldo_bon 0 disagree i=u(abs(v(xdut.xldo.bon) - v(hold_high)) - v(vin) / 2)
+bcheck_xldo_nobq 0 disagree i=u(abs(v(xdut.xldo.nobq) - v(hold_low)) - v(vin) / 2)
 bcheck_xctrl_flag_n 0 disagree i=u(abs(v(xdut.xctrl.flag_n) - v(hold_low)) - v(vin) / 2)
 bcheck_xctrl_uvlo_n 0 disagree i=u(abs(v(xdut.xctrl.uvlo_n) - v(hold_low)) - v(vin) / 2)
 bcheck_xctrl_sn 0 disagree i=u(abs(v(xdut.xctrl.sn) - v(hold_low)) - v(vin) / 2)
