@@ -40,7 +40,7 @@ C {sg13g2_pr/rhigh.sym} 120 20 0 0 {name=R1 w=0.5e-6 l=91.5e-6 model=rhigh body=
 C {lab_pin.sym} 120 -10 0 0 {name=l17 lab=rs}
 C {lab_pin.sym} 120 50 0 0 {name=l18 lab=VSS}
 T {5.4 MOhm: 54 mV / 10 nA} 140 10 0 0 0.2 0.2 {}
-T {start-up: vsw couples st up through C1 and M5 turns the mirror on, M6 then holds st at VSS} 0 120 0 0 0.3 0.3 {}
+T {start-up: the M7 string pulls st up while the core is off and M5 turns the mirror on, M6 then holds st at VSS} 0 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 250 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 220 0 1 {name=l19 lab=n2}
 C {lab_pin.sym} 80 250 0 0 {name=l20 lab=st}
@@ -52,17 +52,107 @@ C {lab_pin.sym} 420 220 0 1 {name=l23 lab=st}
 C {lab_pin.sym} 380 250 0 0 {name=l24 lab=n1}
 C {lab_pin.sym} 420 280 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 420 250 0 1 {name=l26 lab=VSS}
-T {4u/1u: about 4 x core current discharges st} 430 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 250 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 220 0 1 {name=l27 lab=vsw}
-C {lab_pin.sym} 680 250 0 0 {name=l28 lab=vsw}
-C {lab_pin.sym} 720 280 0 1 {name=l29 lab=st}
-C {lab_pin.sym} 720 250 0 1 {name=l30 lab=vsw}
-T {off-state leak: keeps st up after a slow ramp} 730 200 0 0 0.2 0.2 {}
+T {4u/1u: about 4 x core current, many times the string current} 430 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 250 0 0 {name=M7A l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l57 lab=vsw}
+C {lab_pin.sym} 1180 250 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 1220 280 0 1 {name=l59 lab=chain1}
+C {lab_pin.sym} 1220 250 0 1 {name=l60 lab=vsw}
+T {0.3u/600u, gate on VSS: 16 in series pass about 2 nA at 3.3 V} 1230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 250 0 0 {name=M7B l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 220 0 1 {name=l61 lab=chain1}
+C {lab_pin.sym} 1430 250 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 1470 280 0 1 {name=l63 lab=chain2}
+C {lab_pin.sym} 1470 250 0 1 {name=l64 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 1480 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 250 0 0 {name=M7C l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 220 0 1 {name=l65 lab=chain2}
+C {lab_pin.sym} 1680 250 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 1720 280 0 1 {name=l67 lab=chain3}
+C {lab_pin.sym} 1720 250 0 1 {name=l68 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 1730 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1950 250 0 0 {name=M7D l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 220 0 1 {name=l69 lab=chain3}
+C {lab_pin.sym} 1930 250 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 1970 280 0 1 {name=l71 lab=chain4}
+C {lab_pin.sym} 1970 250 0 1 {name=l72 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 1980 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 250 0 0 {name=M7E l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 220 0 1 {name=l73 lab=chain4}
+C {lab_pin.sym} 2180 250 0 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 2220 280 0 1 {name=l75 lab=chain5}
+C {lab_pin.sym} 2220 250 0 1 {name=l76 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 2230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2450 250 0 0 {name=M7F l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 220 0 1 {name=l77 lab=chain5}
+C {lab_pin.sym} 2430 250 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 2470 280 0 1 {name=l79 lab=chain6}
+C {lab_pin.sym} 2470 250 0 1 {name=l80 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 2480 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 250 0 0 {name=M7G l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 220 0 1 {name=l81 lab=chain6}
+C {lab_pin.sym} 2680 250 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 2720 280 0 1 {name=l83 lab=chain7}
+C {lab_pin.sym} 2720 250 0 1 {name=l84 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 2730 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 250 0 0 {name=M7H l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2970 220 0 1 {name=l85 lab=chain7}
+C {lab_pin.sym} 2930 250 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 2970 280 0 1 {name=l87 lab=chain8}
+C {lab_pin.sym} 2970 250 0 1 {name=l88 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 2980 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=M7I l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l89 lab=chain8}
+C {lab_pin.sym} 1180 500 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 1220 530 0 1 {name=l91 lab=chain9}
+C {lab_pin.sym} 1220 500 0 1 {name=l92 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 1230 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 500 0 0 {name=M7J l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 470 0 1 {name=l93 lab=chain9}
+C {lab_pin.sym} 1430 500 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1470 530 0 1 {name=l95 lab=chain10}
+C {lab_pin.sym} 1470 500 0 1 {name=l96 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 1480 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 500 0 0 {name=M7K l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 470 0 1 {name=l97 lab=chain10}
+C {lab_pin.sym} 1680 500 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 1720 530 0 1 {name=l99 lab=chain11}
+C {lab_pin.sym} 1720 500 0 1 {name=l100 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 1730 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1950 500 0 0 {name=M7L l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 470 0 1 {name=l101 lab=chain11}
+C {lab_pin.sym} 1930 500 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 1970 530 0 1 {name=l103 lab=chain12}
+C {lab_pin.sym} 1970 500 0 1 {name=l104 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 1980 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 500 0 0 {name=M7M l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 470 0 1 {name=l105 lab=chain12}
+C {lab_pin.sym} 2180 500 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 2220 530 0 1 {name=l107 lab=chain13}
+C {lab_pin.sym} 2220 500 0 1 {name=l108 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 2230 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2450 500 0 0 {name=M7N l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 470 0 1 {name=l109 lab=chain13}
+C {lab_pin.sym} 2430 500 0 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 2470 530 0 1 {name=l111 lab=chain14}
+C {lab_pin.sym} 2470 500 0 1 {name=l112 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 2480 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 500 0 0 {name=M7O l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 470 0 1 {name=l113 lab=chain14}
+C {lab_pin.sym} 2680 500 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 2720 530 0 1 {name=l115 lab=chain15}
+C {lab_pin.sym} 2720 500 0 1 {name=l116 lab=vsw}
+T {0.3u/600u: one of the 16 in series} 2730 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 500 0 0 {name=M7P l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2970 470 0 1 {name=l117 lab=chain15}
+C {lab_pin.sym} 2930 500 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 2970 530 0 1 {name=l119 lab=st}
+C {lab_pin.sym} 2970 500 0 1 {name=l120 lab=vsw}
+T {0.3u/600u: last of the string, drain on st} 2980 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=C1 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 220 0 0 {name=l31 lab=vsw}
 C {lab_pin.sym} 900 280 0 0 {name=l32 lab=st}
-T {8u x 8u, about 100 fF: many times the gate load on st} 920 240 0 0 0.2 0.2 {}
+T {8u x 8u, about 100 fF: lifts st on a fast ramp, before the string conducts} 920 240 0 0 0.2 0.2 {}
 T {outputs: one sink a consumer, each a copy of M1} 0 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 500 0 0 {name=M8 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l33 lab=ib_vref}
