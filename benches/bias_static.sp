@@ -17,10 +17,6 @@ xload_ovp o_ovp o_ovp vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 * The operating point is solved with these four nodes held, so every other node (the string, the
 * outputs and the models' internal nodes) starts consistent. uic would start those at 0 V, and C1's
 * internal plate alone then throws st to 1.48 V in the first 10 ns.
-.ic finds every other node (string, outputs, the devices' internal
-* nodes, C1's plate), so no capacitor kicks at t = 0. uic is not used because it starts every node
-* without an .ic at 0 V: the kit's MOS and MIM models have internal nodes, and with uic C1's plate
-* alone threw st from VSS to 1.48 V in the first 10 ns.
 .ic v(xbias.n1)=0 v(xbias.rs)=0 v(xbias.n2)={supply} v(xbias.st)=0
 
 .param step_scale = 1
