@@ -14,8 +14,8 @@ rload vout 0 120k
 
 * Zero-current state. No operating point of the unbiased regulator converges at every corner, so
 * VIN is brought up while bench holds keep the bias core at its rails (n1 at VSS, n2 at VIN) and
-* the three nodes that a capacitor couples to VIN (st, the guard node gd and nob) at VSS, their
-* worst level with VIN static: the start-up off, the guard open and nob reading a bias. The holds
+* three nodes that a ramp would lift (st, the guard node gd and nob) at VSS, their worst level
+* with VIN static: the start-up off, the guard open and nob reading a bias. The holds
 * conduct 100 uS and open to 0.1 nS over 1 us at release, 1 ms after VIN has settled.
 .param release = 2m
 .func hold_g() {100u * (1 - min(max((time - release) / 1u, 0), 1)) + 0.1n}
@@ -48,9 +48,13 @@ echo "vsw_offset_mv = $&vsw_offset_mv"
 meas tran vout_max_v max v(vout) from=2m to=12m
 meas tran ready_end_v find v(xdut.ready_n) at=12m
 
-* guard: uvlo_ok above half of VIN while vref is still below 0.5 V; shunt gate after the release
-let early = v(xdut.uvlo_ok) gt (v(vin) / 2) and v(xdut.vref) lt 0.5 and time gt 2m
+* guard: uvlo_ok above half of VIN while the bias runs and vref is still below 0.5 V
+* The held guard node leaves uvlo_ok high with no bias at the release, which arms nothing, so only
+* the time after the core carries current (rs above 10 mV) counts.
+let early = v(xdut.uvlo_ok) gt (v(vin) / 2) and v(xdut.vref) lt 0.5 and v(xdut.xibias.rs) gt 10m and time gt 2m
 meas tran uvlo_before_vref max early
+
+* shunt gate after the release
 meas tran drive_max_v max v(xdut.xovp.drive) from=2m to=12m
 meas tran gd_end_v find v(xdut.xuvlo.gd) at=12m
 meas tran nob_end_v find v(xdut.xldo.nob) at=12m

@@ -41,12 +41,12 @@ C {lab_pin.sym} 120 -10 0 0 {name=l17 lab=rs}
 C {lab_pin.sym} 120 50 0 0 {name=l18 lab=VSS}
 T {5.4 MOhm: 54 mV / 10 nA} 140 10 0 0 0.2 0.2 {}
 T {start-up: the M7 string pulls st up while the core is off and M5 turns the mirror on, M6 then holds st at VSS} 0 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 250 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 250 0 0 {name=M5 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 220 0 1 {name=l19 lab=n2}
 C {lab_pin.sym} 80 250 0 0 {name=l20 lab=st}
 C {lab_pin.sym} 120 280 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 120 250 0 1 {name=l22 lab=VSS}
-T {1u/1u: pulls n2 down only while st is high} 130 200 0 0 0.2 0.2 {}
+T {0.3u/4u: pulls n2 down only while st is high, weak so that M12 leads it} 130 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l23 lab=st}
 C {lab_pin.sym} 380 250 0 0 {name=l24 lab=n1}
@@ -178,6 +178,12 @@ C {lab_pin.sym} 680 500 0 0 {name=l46 lab=n1}
 C {lab_pin.sym} 720 530 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 720 500 0 1 {name=l48 lab=VSS}
 T {4u/4u: copy of M1} 730 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 500 0 0 {name=M12 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 470 0 1 {name=l121 lab=ib_uvlo}
+C {lab_pin.sym} 930 500 0 0 {name=l122 lab=st}
+C {lab_pin.sym} 970 530 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 970 500 0 1 {name=l124 lab=VSS}
+T {4u/1u, gate on st: biases the UVLO while the core is off, so its guard is invalid before the core runs; 50 x M5 so it leads at any st} 980 450 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 100 700 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 100 670 0 0 {name=l49 lab=n1}
