@@ -53,102 +53,198 @@ C {lab_pin.sym} 380 250 0 0 {name=l24 lab=n1}
 C {lab_pin.sym} 420 280 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 420 250 0 1 {name=l26 lab=VSS}
 T {4u/1u: about 4 x core current, many times the string current} 430 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 250 0 0 {name=M7A l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 1 {name=l57 lab=vsw}
-C {lab_pin.sym} 1180 250 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 1220 280 0 1 {name=l59 lab=chain1}
-C {lab_pin.sym} 1220 250 0 1 {name=l60 lab=vsw}
-T {0.3u/600u, gate on VSS: 16 in series pass about 2 nA at 3.3 V} 1230 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1450 250 0 0 {name=M7B l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 220 0 1 {name=l61 lab=chain1}
-C {lab_pin.sym} 1430 250 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 1470 280 0 1 {name=l63 lab=chain2}
-C {lab_pin.sym} 1470 250 0 1 {name=l64 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 1480 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 250 0 0 {name=M7C l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 220 0 1 {name=l65 lab=chain2}
-C {lab_pin.sym} 1680 250 0 0 {name=l66 lab=VSS}
-C {lab_pin.sym} 1720 280 0 1 {name=l67 lab=chain3}
-C {lab_pin.sym} 1720 250 0 1 {name=l68 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 1730 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1950 250 0 0 {name=M7D l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1970 220 0 1 {name=l69 lab=chain3}
-C {lab_pin.sym} 1930 250 0 0 {name=l70 lab=VSS}
-C {lab_pin.sym} 1970 280 0 1 {name=l71 lab=chain4}
-C {lab_pin.sym} 1970 250 0 1 {name=l72 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 1980 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 250 0 0 {name=M7E l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 220 0 1 {name=l73 lab=chain4}
-C {lab_pin.sym} 2180 250 0 0 {name=l74 lab=VSS}
-C {lab_pin.sym} 2220 280 0 1 {name=l75 lab=chain5}
-C {lab_pin.sym} 2220 250 0 1 {name=l76 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 2230 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2450 250 0 0 {name=M7F l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2470 220 0 1 {name=l77 lab=chain5}
-C {lab_pin.sym} 2430 250 0 0 {name=l78 lab=VSS}
-C {lab_pin.sym} 2470 280 0 1 {name=l79 lab=chain6}
-C {lab_pin.sym} 2470 250 0 1 {name=l80 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 2480 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 250 0 0 {name=M7G l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 220 0 1 {name=l81 lab=chain6}
-C {lab_pin.sym} 2680 250 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 2720 280 0 1 {name=l83 lab=chain7}
-C {lab_pin.sym} 2720 250 0 1 {name=l84 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 2730 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2950 250 0 0 {name=M7H l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2970 220 0 1 {name=l85 lab=chain7}
-C {lab_pin.sym} 2930 250 0 0 {name=l86 lab=VSS}
-C {lab_pin.sym} 2970 280 0 1 {name=l87 lab=chain8}
-C {lab_pin.sym} 2970 250 0 1 {name=l88 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 2980 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=M7I l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 1 {name=l89 lab=chain8}
-C {lab_pin.sym} 1180 500 0 0 {name=l90 lab=VSS}
-C {lab_pin.sym} 1220 530 0 1 {name=l91 lab=chain9}
-C {lab_pin.sym} 1220 500 0 1 {name=l92 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 1230 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1450 500 0 0 {name=M7J l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 470 0 1 {name=l93 lab=chain9}
-C {lab_pin.sym} 1430 500 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 1470 530 0 1 {name=l95 lab=chain10}
-C {lab_pin.sym} 1470 500 0 1 {name=l96 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 1480 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 500 0 0 {name=M7K l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 470 0 1 {name=l97 lab=chain10}
-C {lab_pin.sym} 1680 500 0 0 {name=l98 lab=VSS}
-C {lab_pin.sym} 1720 530 0 1 {name=l99 lab=chain11}
-C {lab_pin.sym} 1720 500 0 1 {name=l100 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 1730 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1950 500 0 0 {name=M7L l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1970 470 0 1 {name=l101 lab=chain11}
-C {lab_pin.sym} 1930 500 0 0 {name=l102 lab=VSS}
-C {lab_pin.sym} 1970 530 0 1 {name=l103 lab=chain12}
-C {lab_pin.sym} 1970 500 0 1 {name=l104 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 1980 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 500 0 0 {name=M7M l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 470 0 1 {name=l105 lab=chain12}
-C {lab_pin.sym} 2180 500 0 0 {name=l106 lab=VSS}
-C {lab_pin.sym} 2220 530 0 1 {name=l107 lab=chain13}
-C {lab_pin.sym} 2220 500 0 1 {name=l108 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 2230 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2450 500 0 0 {name=M7N l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2470 470 0 1 {name=l109 lab=chain13}
-C {lab_pin.sym} 2430 500 0 0 {name=l110 lab=VSS}
-C {lab_pin.sym} 2470 530 0 1 {name=l111 lab=chain14}
-C {lab_pin.sym} 2470 500 0 1 {name=l112 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 2480 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 500 0 0 {name=M7O l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 470 0 1 {name=l113 lab=chain14}
-C {lab_pin.sym} 2680 500 0 0 {name=l114 lab=VSS}
-C {lab_pin.sym} 2720 530 0 1 {name=l115 lab=chain15}
-C {lab_pin.sym} 2720 500 0 1 {name=l116 lab=vsw}
-T {0.3u/600u: one of the 16 in series} 2730 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2950 500 0 0 {name=M7P l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2970 470 0 1 {name=l117 lab=chain15}
-C {lab_pin.sym} 2930 500 0 0 {name=l118 lab=VSS}
-C {lab_pin.sym} 2970 530 0 1 {name=l119 lab=st}
-C {lab_pin.sym} 2970 500 0 1 {name=l120 lab=vsw}
-T {0.3u/600u: last of the string, drain on st} 2980 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 250 0 0 {name=M7_1 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l200 lab=vsw}
+C {lab_pin.sym} 1180 250 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 1220 280 0 1 {name=l202 lab=chain1}
+C {lab_pin.sym} 1220 250 0 1 {name=l203 lab=vsw}
+T {0.3u/300u, gate on VSS: 32 in series pass about 2 nA at 3.3 V; no longer than 300u, because the inner nodes of a 600u string ran below VSS in transients} 1230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 250 0 0 {name=M7_2 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 220 0 1 {name=l204 lab=chain1}
+C {lab_pin.sym} 1430 250 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 1470 280 0 1 {name=l206 lab=chain2}
+C {lab_pin.sym} 1470 250 0 1 {name=l207 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1480 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 250 0 0 {name=M7_3 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 220 0 1 {name=l208 lab=chain2}
+C {lab_pin.sym} 1680 250 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 1720 280 0 1 {name=l210 lab=chain3}
+C {lab_pin.sym} 1720 250 0 1 {name=l211 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1730 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1950 250 0 0 {name=M7_4 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 220 0 1 {name=l212 lab=chain3}
+C {lab_pin.sym} 1930 250 0 0 {name=l213 lab=VSS}
+C {lab_pin.sym} 1970 280 0 1 {name=l214 lab=chain4}
+C {lab_pin.sym} 1970 250 0 1 {name=l215 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1980 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 250 0 0 {name=M7_5 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 220 0 1 {name=l216 lab=chain4}
+C {lab_pin.sym} 2180 250 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 2220 280 0 1 {name=l218 lab=chain5}
+C {lab_pin.sym} 2220 250 0 1 {name=l219 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2450 250 0 0 {name=M7_6 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 220 0 1 {name=l220 lab=chain5}
+C {lab_pin.sym} 2430 250 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 2470 280 0 1 {name=l222 lab=chain6}
+C {lab_pin.sym} 2470 250 0 1 {name=l223 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2480 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 250 0 0 {name=M7_7 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 220 0 1 {name=l224 lab=chain6}
+C {lab_pin.sym} 2680 250 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 2720 280 0 1 {name=l226 lab=chain7}
+C {lab_pin.sym} 2720 250 0 1 {name=l227 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2730 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 250 0 0 {name=M7_8 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2970 220 0 1 {name=l228 lab=chain7}
+C {lab_pin.sym} 2930 250 0 0 {name=l229 lab=VSS}
+C {lab_pin.sym} 2970 280 0 1 {name=l230 lab=chain8}
+C {lab_pin.sym} 2970 250 0 1 {name=l231 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2980 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=M7_9 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l232 lab=chain8}
+C {lab_pin.sym} 1180 500 0 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 1220 530 0 1 {name=l234 lab=chain9}
+C {lab_pin.sym} 1220 500 0 1 {name=l235 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1230 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 500 0 0 {name=M7_10 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 470 0 1 {name=l236 lab=chain9}
+C {lab_pin.sym} 1430 500 0 0 {name=l237 lab=VSS}
+C {lab_pin.sym} 1470 530 0 1 {name=l238 lab=chain10}
+C {lab_pin.sym} 1470 500 0 1 {name=l239 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1480 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 500 0 0 {name=M7_11 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 470 0 1 {name=l240 lab=chain10}
+C {lab_pin.sym} 1680 500 0 0 {name=l241 lab=VSS}
+C {lab_pin.sym} 1720 530 0 1 {name=l242 lab=chain11}
+C {lab_pin.sym} 1720 500 0 1 {name=l243 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1730 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1950 500 0 0 {name=M7_12 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 470 0 1 {name=l244 lab=chain11}
+C {lab_pin.sym} 1930 500 0 0 {name=l245 lab=VSS}
+C {lab_pin.sym} 1970 530 0 1 {name=l246 lab=chain12}
+C {lab_pin.sym} 1970 500 0 1 {name=l247 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1980 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 500 0 0 {name=M7_13 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 470 0 1 {name=l248 lab=chain12}
+C {lab_pin.sym} 2180 500 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} 2220 530 0 1 {name=l250 lab=chain13}
+C {lab_pin.sym} 2220 500 0 1 {name=l251 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2230 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2450 500 0 0 {name=M7_14 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 470 0 1 {name=l252 lab=chain13}
+C {lab_pin.sym} 2430 500 0 0 {name=l253 lab=VSS}
+C {lab_pin.sym} 2470 530 0 1 {name=l254 lab=chain14}
+C {lab_pin.sym} 2470 500 0 1 {name=l255 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2480 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 500 0 0 {name=M7_15 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 470 0 1 {name=l256 lab=chain14}
+C {lab_pin.sym} 2680 500 0 0 {name=l257 lab=VSS}
+C {lab_pin.sym} 2720 530 0 1 {name=l258 lab=chain15}
+C {lab_pin.sym} 2720 500 0 1 {name=l259 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2730 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 500 0 0 {name=M7_16 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2970 470 0 1 {name=l260 lab=chain15}
+C {lab_pin.sym} 2930 500 0 0 {name=l261 lab=VSS}
+C {lab_pin.sym} 2970 530 0 1 {name=l262 lab=chain16}
+C {lab_pin.sym} 2970 500 0 1 {name=l263 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2980 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=M7_17 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 1 {name=l264 lab=chain16}
+C {lab_pin.sym} 1180 750 0 0 {name=l265 lab=VSS}
+C {lab_pin.sym} 1220 780 0 1 {name=l266 lab=chain17}
+C {lab_pin.sym} 1220 750 0 1 {name=l267 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1230 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 750 0 0 {name=M7_18 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 720 0 1 {name=l268 lab=chain17}
+C {lab_pin.sym} 1430 750 0 0 {name=l269 lab=VSS}
+C {lab_pin.sym} 1470 780 0 1 {name=l270 lab=chain18}
+C {lab_pin.sym} 1470 750 0 1 {name=l271 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1480 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 750 0 0 {name=M7_19 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 720 0 1 {name=l272 lab=chain18}
+C {lab_pin.sym} 1680 750 0 0 {name=l273 lab=VSS}
+C {lab_pin.sym} 1720 780 0 1 {name=l274 lab=chain19}
+C {lab_pin.sym} 1720 750 0 1 {name=l275 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1730 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1950 750 0 0 {name=M7_20 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 720 0 1 {name=l276 lab=chain19}
+C {lab_pin.sym} 1930 750 0 0 {name=l277 lab=VSS}
+C {lab_pin.sym} 1970 780 0 1 {name=l278 lab=chain20}
+C {lab_pin.sym} 1970 750 0 1 {name=l279 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1980 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 750 0 0 {name=M7_21 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 720 0 1 {name=l280 lab=chain20}
+C {lab_pin.sym} 2180 750 0 0 {name=l281 lab=VSS}
+C {lab_pin.sym} 2220 780 0 1 {name=l282 lab=chain21}
+C {lab_pin.sym} 2220 750 0 1 {name=l283 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2230 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2450 750 0 0 {name=M7_22 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 720 0 1 {name=l284 lab=chain21}
+C {lab_pin.sym} 2430 750 0 0 {name=l285 lab=VSS}
+C {lab_pin.sym} 2470 780 0 1 {name=l286 lab=chain22}
+C {lab_pin.sym} 2470 750 0 1 {name=l287 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2480 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 750 0 0 {name=M7_23 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 720 0 1 {name=l288 lab=chain22}
+C {lab_pin.sym} 2680 750 0 0 {name=l289 lab=VSS}
+C {lab_pin.sym} 2720 780 0 1 {name=l290 lab=chain23}
+C {lab_pin.sym} 2720 750 0 1 {name=l291 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2730 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 750 0 0 {name=M7_24 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2970 720 0 1 {name=l292 lab=chain23}
+C {lab_pin.sym} 2930 750 0 0 {name=l293 lab=VSS}
+C {lab_pin.sym} 2970 780 0 1 {name=l294 lab=chain24}
+C {lab_pin.sym} 2970 750 0 1 {name=l295 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2980 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=M7_25 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l296 lab=chain24}
+C {lab_pin.sym} 1180 1000 0 0 {name=l297 lab=VSS}
+C {lab_pin.sym} 1220 1030 0 1 {name=l298 lab=chain25}
+C {lab_pin.sym} 1220 1000 0 1 {name=l299 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1230 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 1000 0 0 {name=M7_26 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 970 0 1 {name=l300 lab=chain25}
+C {lab_pin.sym} 1430 1000 0 0 {name=l301 lab=VSS}
+C {lab_pin.sym} 1470 1030 0 1 {name=l302 lab=chain26}
+C {lab_pin.sym} 1470 1000 0 1 {name=l303 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1480 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1000 0 0 {name=M7_27 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 970 0 1 {name=l304 lab=chain26}
+C {lab_pin.sym} 1680 1000 0 0 {name=l305 lab=VSS}
+C {lab_pin.sym} 1720 1030 0 1 {name=l306 lab=chain27}
+C {lab_pin.sym} 1720 1000 0 1 {name=l307 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1730 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1950 1000 0 0 {name=M7_28 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 970 0 1 {name=l308 lab=chain27}
+C {lab_pin.sym} 1930 1000 0 0 {name=l309 lab=VSS}
+C {lab_pin.sym} 1970 1030 0 1 {name=l310 lab=chain28}
+C {lab_pin.sym} 1970 1000 0 1 {name=l311 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 1980 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1000 0 0 {name=M7_29 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 970 0 1 {name=l312 lab=chain28}
+C {lab_pin.sym} 2180 1000 0 0 {name=l313 lab=VSS}
+C {lab_pin.sym} 2220 1030 0 1 {name=l314 lab=chain29}
+C {lab_pin.sym} 2220 1000 0 1 {name=l315 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2230 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2450 1000 0 0 {name=M7_30 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 970 0 1 {name=l316 lab=chain29}
+C {lab_pin.sym} 2430 1000 0 0 {name=l317 lab=VSS}
+C {lab_pin.sym} 2470 1030 0 1 {name=l318 lab=chain30}
+C {lab_pin.sym} 2470 1000 0 1 {name=l319 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2480 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1000 0 0 {name=M7_31 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 970 0 1 {name=l320 lab=chain30}
+C {lab_pin.sym} 2680 1000 0 0 {name=l321 lab=VSS}
+C {lab_pin.sym} 2720 1030 0 1 {name=l322 lab=chain31}
+C {lab_pin.sym} 2720 1000 0 1 {name=l323 lab=vsw}
+T {0.3u/300u: one of the 32 in series} 2730 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 1000 0 0 {name=M7_32 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2970 970 0 1 {name=l324 lab=chain31}
+C {lab_pin.sym} 2930 1000 0 0 {name=l325 lab=VSS}
+C {lab_pin.sym} 2970 1030 0 1 {name=l326 lab=st}
+C {lab_pin.sym} 2970 1000 0 1 {name=l327 lab=vsw}
+T {0.3u/300u: last of the string, drain on st} 2980 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=C1 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 220 0 0 {name=l31 lab=vsw}
 C {lab_pin.sym} 900 280 0 0 {name=l32 lab=st}
