@@ -58,7 +58,7 @@ C {lab_pin.sym} 1220 220 0 1 {name=l200 lab=vsw}
 C {lab_pin.sym} 1180 250 0 0 {name=l201 lab=VSS}
 C {lab_pin.sym} 1220 280 0 1 {name=l202 lab=chain1}
 C {lab_pin.sym} 1220 250 0 1 {name=l203 lab=vsw}
-T {0.3u/300u, gate on VSS: 32 in series pass about 2 nA at 3.3 V; no longer than 300u, because the inner nodes of a 600u string ran below VSS in transients} 1230 200 0 0 0.2 0.2 {}
+T {0.3u/300u, gate on VSS: 32 in series pass about 3 nA at 3.3 V once st is low; no longer than 300u, because the inner nodes of a 600u string ran below VSS in transients} 1230 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1450 250 0 0 {name=M7_2 l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1470 220 0 1 {name=l204 lab=chain1}
 C {lab_pin.sym} 1430 250 0 0 {name=l205 lab=VSS}
