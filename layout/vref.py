@@ -25,15 +25,15 @@ UNITS = [Unit(*entry) for entry in [
     ("MS2", 8, "nmosHV", 4.0, 10.0, "mid2 nbias VSS", "sink", 1, False),
     ("MS3", 6, "nmosHV", 4.0, 10.0, "vref nbias VSS", "sink", 1, False),
     ("MST", 8, "nmosHV", 4.0, 10.0, "tap nbias VSS", "sink", 1, False),
-    ("MN1", 6, "nmos", 2.0, 4.0, "gate1 gate1 tap", "ptat1", 1, True),
-    ("MW1", 20, "nmos", 2.0, 4.0, "rail gate1 mid1", "ptat1", 1, False),
-    ("MN2", 6, "nmos", 2.0, 4.0, "gate2 gate2 mid1", "ptat2", 1, True),
-    ("MW2", 20, "nmos", 2.0, 4.0, "rail gate2 mid2", "ptat2", 1, False),
-    ("MN3", 6, "nmos", 2.0, 4.0, "gate3 gate3 mid2", "ptat3", 1, True),
-    ("MW3", 20, "nmos", 2.0, 4.0, "rail gate3 vref", "ptat3", 1, False),
+    ("MN1", 9, "nmos", 2.0, 4.0, "gate1 gate1 tap", "ptat1", 1, True),
+    ("MW1", 13, "nmos", 2.0, 4.0, "rail gate1 mid1", "ptat1", 1, False),
+    ("MN2", 9, "nmos", 2.0, 4.0, "gate2 gate2 mid1", "ptat2", 1, True),
+    ("MW2", 13, "nmos", 2.0, 4.0, "rail gate2 mid2", "ptat2", 1, False),
+    ("MN3", 9, "nmos", 2.0, 4.0, "gate3 gate3 mid2", "ptat3", 1, True),
+    ("MW3", 12, "nmos", 2.0, 4.0, "rail gate3 vref", "ptat3", 1, False),
     ("Q", 4, "npn13G2", 0.07, 0.9, "vbe vbe VSS", "npn", 1, False),
-    ("R1", 24, "rhigh", 0.5, 121.33, "vbe - tap", "divider", 1, True),
-    ("R2", 24, "rhigh", 0.5, 147.71, "tap - VSS", "divider", 1, True),
+    ("R1", 24, "rhigh", 0.5, 120.45, "vbe - tap", "divider", 1, True),
+    ("R2", 24, "rhigh", 0.5, 148.59, "tap - VSS", "divider", 1, True),
 ]]
 
 # Rows from the bottom: name, body net, n-well net
