@@ -281,13 +281,88 @@ The figures below are from ``make crossings`` run on 2026-12-23 with ngspice 45 
 
 Every run gave its figures, and the cold start at fast_cold, which stopped the simulator in the first run, runs through. The rows missed are ref_drift at the three corners with ff transistors (a stretch row that the sign-off judges at tt only) and ovp_ripple, which is open at every corner. The ref_drift misses stay listed under ``crossings`` in ``signoff/pending``.
 
+Run with the denser reference
+-----------------------------
+
+The figures below are from ``signoff sim signoff/crossings/orasis.toml`` runs of 2026-12-24 under the present solver practice (abstol 1e-15 A, chgtol 1e-18 C, a step limit of a ten-thousandth of the stop time), with the reference and the multiplexer as their drawn layouts with extracted capacitance and the reference's PTAT diodes made denser (nine units in series, 13 follower units, 12 in cell 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - slow_hot
+     - fast_cold
+     - fast_hot_low
+     - ss_bcs_passives
+     - ff_wcs_passives
+   * - ref_drift (ppm/C)
+     - at most 50
+     - 22.9
+     - 19.8
+     - 22.5
+     - 23.3
+     - 21.6
+   * - iref_startup (nA)
+     - at least 1
+     - 9.30
+     - 10.64
+     - 15.74
+     - 12.34
+     - 7.40
+   * - mux_drop (mV)
+     - at most 3
+     - 1.058
+     - 0.577
+     - 0.754
+     - 0.919
+     - 0.654
+   * - uvlo_rise (V)
+     - 1.35 to 1.55
+     - 1.465
+     - 1.452
+     - 1.453
+     - 1.470
+     - 1.450
+   * - ovp (V)
+     - at most 3.6
+     - 3.554
+     - 3.503
+     - 3.497
+     - 3.545
+     - 3.524
+   * - function (V)
+     - 1.14 to 1.26
+     - 1.2029
+     - 1.1970
+     - 1.1960
+     - 1.2113
+     - 1.1902
+   * - handoff (mV)
+     - at most 10
+     - 0.589
+     - 0.490
+     - 0.727
+     - 0.771
+     - 0.345
+   * - line (mV)
+     - at most 12
+     - 2.42
+     - no value
+     - 2.59
+     - not run
+     - not run
+
+Every row that got a value is met, and ovp_ripple stays open (537 to 904 mV). The line bench gives no value at fast_cold. Its DC sweep fails Newton's method, gmin stepping and source stepping at most points, and ngspice falls back to a transient operating point each time. Two of these stop with "timestep too small" (at VIN 2.4 and 3.3 V, naming an npn13G2 of the reference), which voids the sweep. The previous reference stops in the same way at 3.05 and 3.3 V. The fallback writes no waveform, so the node that flips was not found. The same sweep gives no value at tt in the sign-off (Design failures, Denser cells under the present solver practice), so it was not run at the two corners that start from 2.5 V.
+
 Failures
 --------
 
 Reference drift at fast MOS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ref_drift is missed at every corner with ff transistors. In the first run: 77.2 and 83.3 ppm/C with bcs passives and 155.7 ppm/C with wcs passives, against 10.7 and 17.5 ppm/C at the ss corners. From 0 to 70 C the divider tap falls by 67.5 mV at both ff_wcs_passives and ss_bcs_passives, but the three PTAT cells above it add 74.0 mV at ff against 67.4 mV at ss, and their gain grows with temperature at ff. vref rises by 1.2 mV from 0 to 40 C and by 5.3 mV from 40 to 70 C there. The PTAT gain of the cells therefore depends on the MOS corner, and the balance holds only near tt and ss. The sign-off's own fast corner gives the same 77.2 ppm/C as fast_cold, because ref_tc sweeps its own temperature. The sign-off does not show it, because the row runs at tt alone. The row is a stretch goal. The matched reference of the drawn core narrows the miss to 60.0, 63.9 and 79.9 ppm/C at the same three corners. The cause is the PTAT cells' diodes: at ff and 70 C they keep only 78 to 108 mV between drain and source, below 4 kT/q, so they need more gate voltage than a saturated device and the cells add more than a PTAT voltage at the hot end. Denser diodes mend it at every crossing corner (19.8 to 23.3 ppm/C on the extracted layout), but in three recorded attempts the whole regulator's slow transients stopped in the reference's npn13G2 with the changed drawn cell, so the miss stays listed (Design failures, Reference drift at fast MOS and the two sections after it).
+ref_drift is missed at every corner with ff transistors. In the first run: 77.2 and 83.3 ppm/C with bcs passives and 155.7 ppm/C with wcs passives, against 10.7 and 17.5 ppm/C at the ss corners. From 0 to 70 C the divider tap falls by 67.5 mV at both ff_wcs_passives and ss_bcs_passives, but the three PTAT cells above it add 74.0 mV at ff against 67.4 mV at ss, and their gain grows with temperature at ff. vref rises by 1.2 mV from 0 to 40 C and by 5.3 mV from 40 to 70 C there. The PTAT gain of the cells therefore depends on the MOS corner, and the balance holds only near tt and ss. The sign-off's own fast corner gives the same 77.2 ppm/C as fast_cold, because ref_tc sweeps its own temperature. The sign-off does not show it, because the row runs at tt alone. The row is a stretch goal. The matched reference of the drawn core narrows the miss to 60.0, 63.9 and 79.9 ppm/C at the same three corners. The cause is the PTAT cells' diodes: at ff and 70 C they keep only 78 to 108 mV between drain and source, below 4 kT/q, so they need more gate voltage than a saturated device and the cells add more than a PTAT voltage at the hot end. Denser diodes mend it. With nine diode units in series and 13 follower units in each cell (12 in cell 3), the extracted reference reads 19.8 to 23.3 ppm/C at the five crossing corners. The three attempts that first tried this cell were dropped because the whole regulator's slow transients stopped in the reference's npn13G2, and under the present solver practice those transients run through, so the cell is kept (Design failures, Reference drift at fast MOS and the sections after it).
 
 Cold start stops at fast_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

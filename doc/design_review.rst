@@ -117,8 +117,8 @@ This table keeps the faults found in the plan before design work, in the first c
      - ``make quiescent``, ``make model_fit``
    * - Crossing corners: the stretch row ref_drift is missed at the three corners with ff transistors (60.0 to 79.9 ppm/C, limit 50), because the PTAT cells' diodes fall below 4 kT/q of VDS at ff and 70 C.
      - minor (stretch)
-     - Open after three recorded attempts. Denser diodes meet the row at every crossing corner (19.8 to 23.3 ppm/C, extracted) and pass the reference's own sign-off, but with each changed drawn cell the whole regulator's slow transients stop in the reference's npn13G2, so none was kept.
-     - ``make crossings`` (listed in the pending file)
+     - Denser diodes: nine diode units in series and 13 follower units in each cell (12 in cell 3), with the divider tap at 55.2% of VBE. The extracted reference reads 19.8 to 23.3 ppm/C at every crossing corner and passes its own sign-off. Under the present solver practice the whole regulator's transients run through with the drawn cell, which three earlier attempts with the same cell did not.
+     - ``make crossings``, row ref_drift
    * - Model fit: on a 1 ms ramp the model regulated at 1.02 ms against the transistors' 2.11 ms (tt). Its bias lag, shunt slope and the start of its pass current kept design values, and its EA lifted VOUT at the full charge current as soon as the reference was up.
      - moderate
      - The model now carries the EA output's image on VOUT, which starts at the follower's floor (``vfloor``) and settles with ``tau_ea``, and a fully-on pass current that grows with VIN above ``von`` and lags it by ``tau_gate``. The bias lag and the shunt's full current are fitted too. The model now regulates at 1.96, 2.31 and 1.48 ms against 2.11, 2.66 and 1.62 ms (tt, slow, fast), and VOUT still agrees within 1.14 to 1.36 mV.

@@ -470,3 +470,86 @@ First denser cells with refreshed nodesets (not kept)
 -----------------------------------------------------
 
 The third attempt takes the cell of the first one and tests whether its failed operating point came from the benches' nodesets, which still held the previous cell's node voltages. They were refreshed from the end of a cold start at tt, 3.3 V with the new cell (for example gate3 0.69 V instead of 0.66 V and nbias 0.41 V instead of 0.44 V). At slow, the loop bench now finds its operating point at 200 uA as well, and phase_margin reads 65.3 to 74.2 deg over its four cases. The transient stops stay: slow sample 3 of the Vout bench stops in the npn13G2 at 1.109 ms as before, since that bench starts cold and no nodeset reaches it, and the overload at slow stops at 9.887 ms instead of 7.705 ms, so vout_low, vout_high and one_handoff still lose values. The change was not kept. After three attempts the ref_drift misses at the ff crossing corners stay listed: each cell meets the stretch row at every crossing corner, but the whole regulator's transients do not yet hold with a changed drawn reference (``signoff sim signoff/orasis.toml vout loop overload --corner slow`` in a working copy, 2026-12-24, extracted core; its folder was not kept in the project).
+
+Denser cells under the present solver practice (kept)
+-----------------------------------------------------
+
+The three attempts above were judged under the earlier solver options (gmin 1e-15 S and a 1 fF floor on every node), whose verdicts moved when the floor moved by 1%. The cell of the third attempt (nine diode units in series, 13 follower units, 12 in cell 3, R1 120.45 um, R2 148.59 um, nodesets from a cold start with this cell) was run again under the present practice (abstol 1e-15 A, chgtol 1e-18 C, a step limit of a ten-thousandth of the stop time) with the extracted core, and it is kept.
+
+Every transient of the whole regulator runs through at tt, slow and fast with this reference, with no "timestep too small": the Vout bench with ten samples a corner, the cold start, the 1 ms ramps, the load step, the short at 1.6 and 3.3 V, the overload, the release step after 5, 30 and 100 ms, the quiescent current, the clamp and the UVLO ramp. Slow sample 3 of the Vout bench, which stopped in the earlier attempts, now gives 1.2108 to 1.2164 V, and the overload at slow, which stopped too, gives one ready_n edge each way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - ref_drift (ppm/C)
+     - 18.96
+     - 22.93
+     - 19.85
+   * - function (V)
+     - 1.1997
+     - 1.2052
+     - 1.1986
+   * - handoff (mV)
+     - 0.501
+     - 0.398
+     - 0.744
+   * - uvlo_early (V)
+     - 1.647
+     - 1.600
+     - 1.615
+   * - vout_low, vout_high, 10 samples (V)
+     - 1.1893 to 1.2165
+     - 1.1963 to 1.2192
+     - 1.1883 to 1.2120
+   * - startup, 3.3 V (ms)
+     - 1.97
+     - 1.95
+     - 1.61
+   * - startup_corner_vin (ms)
+     - 2.10
+     - 2.69
+     - 1.61
+   * - line (mV)
+     - no value
+     - 2.23
+     - 2.59
+   * - load_step (mV)
+     - 22.1
+     - 30.5
+     - 14.7
+   * - short_recovery, 1.6 and 3.3 V (ms)
+     - 1.72, 1.31
+     - 1.73, 1.17
+     - 1.31, 1.05
+   * - one_handoff (edges)
+     - 1
+     - 1
+     - 1
+   * - release_step, 5, 30 and 100 ms (mV)
+     - 54.0, 50.9, 22.1
+     - 61.3, 58.7, 52.3
+     - 51.9, 42.8, 14.7
+   * - quiescent (uA)
+     - 0.543
+     - 0.382
+     - 0.880
+   * - ovp (V)
+     - 3.530
+     - 3.577
+     - 3.497
+   * - uvlo_rise (V)
+     - 1.458
+     - 1.469
+     - 1.453
+
+At the five crossing corners the extracted reference reads 19.8 to 23.3 ppm/C, and the other crossing rows hold: iref_startup 7.40 to 15.7 nA, mux_drop at most 1.06 mV, uvlo_rise 1.450 to 1.470 V, ovp at most 3.554 V, function 1.190 to 1.211 V and handoff at most 0.771 mV. The reference's own configuration passes (DRC, LVS, vref_window 0.5818 to 0.6059 V over 60 runs, and its planted fault).
+
+The line bench gives no value at tt. Its DC sweep fails Newton's method, dynamic and true gmin stepping and source stepping at the steered point (2.5 V) and at every point from 2.3 V down, so ngspice falls back to a transient operating point for each of them and the run reaches the sign-off's 30 minute limit. The same happens with the previous reference, whose line run at tt reaches the limit too (run ``base_line_tt``). A copy of the sign-off deck with an operating point and a sweep from 2.5 to 2.3 V shows the fallback's state: VOUT is 1.1997 V at 2.35 V, and at 2.3 V the transient fallback settles with VOUT at -0.77 V and vref at 0.12 V. With the previous extracted reference and its nodesets the same deck gives 1.2016 V and then the same -0.77 V and 0.12 V. The fault comes with the line bench's DC sweep under the present practice, not with the reference, and it is not mended here.
+
+No Vout sample now winds up at slow (1.2192 V at most, sample 7). The mismatch draws of the other blocks can move when the reference gains devices, so slow sample 4 need not be the sample that wound up, and the wind-up is not shown to be mended.
+
+The runs named here are ``signoff sim`` and ``signoff run`` runs of 2026-12-24 in a working copy that held this change (``base_line_tt`` held the previous cell). Their folders were not kept in the project.
