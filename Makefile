@@ -135,7 +135,7 @@ $(MODEL_CARDS) &: model/orasis.va benches/model_fit.tcl benches/fit.tcl $(NETLIS
 slow_ramp efficiency quiescent: $(MODEL_CARDS)
 	tclsh scripts/model_records.tcl $@
 
-# Transient figures rerun with the step limit halved and abstol and chgtol a decade either way (hours)
+# Transient figures rerun with the step limit halved and abstol a decade either way (about an hour on 6 jobs)
 robustness: netlists layout extracted
 	tclsh scripts/robustness.tcl
 

@@ -558,3 +558,28 @@ The line bench gives no value at tt. Its DC sweep fails Newton's method, dynamic
 No Vout sample now winds up at slow (1.2192 V at most, sample 7). The mismatch draws of the other blocks can move when the reference gains devices, so slow sample 4 need not be the sample that wound up, and the wind-up is not shown to be mended.
 
 The runs named here are ``signoff sim`` and ``signoff run`` runs of 2026-12-24 in a working copy that held this change (``base_line_tt`` held the previous cell). Their folders were not kept in the project.
+
+Start-up wind-up closed by the fold sink
+----------------------------------------
+
+The wind-up at slow was not a matter of mismatch alone. At slow and 1.6 V the pass gate's pull-ups MF4 and MF7 gain about a third of their current from their large drain voltage, so in sample 4 they delivered 50.8 nA, exactly what the eleven-unit fold sink MF2 drew, and the fold node stalled at 0.467 V above the saturation detector's trip. Sample 1 stalled the same way at 0.39 V. MF2 now has 16 units, the fold node falls to 0.03 V whenever the pass gate is bottomed, the detector trips, and the EA output is held at the follower's level. Sample 4's cold-start peak fell from 1.568 to 1.2075 V (rerun of the sign-off deck). The follower carries about 130 nA in regulation instead of 80 nA, about 60 nA more quiescent current. The EA and follower loop with the pass gate held was two integrators with 5.6 deg of margin at slow and 1 uA. A damping amplifier (a follower replica MR1 at 10 nA and a pair with a tail of about 0.1 nA, about 2 nS from the replica's level to the EA output) makes it one integrator and a pole, with 55.2 deg at worst. Its tail bounds what it can do to the EA output, so it has no large-signal effect. With a loop gain that never reaches unity (the 200 uA places at slow) the loop bench prints 180 deg. Figures: vout_high 1.2200 V at slow with ten samples, startup_peak at most 1.2171 V over 30 slow samples (``signoff sim signoff/orasis.toml vout loop --corner slow`` in a working copy, 2026-12-24, extracted core).
+
+Steered operating point lost after the follower change
+------------------------------------------------------
+
+With the damping amplifier and the qualified nob reset in, the short bench at slow, 1.6 V found no operating point. Dynamic gmin, true gmin and source stepping failed, and the transient fallback settled in the unstarted state (vref 0.19 V, VOUT at -6 mV), which the state check voided. The new nodes (rep, zs, zd, nobq and the NAND's stack node) had no nodesets. Nodesets for rep, zs and zd from a tt operating point, initial values for nobq and the stack node, and a hold on nobq in the DC and AC benches let the point converge by dynamic gmin stepping, and the short then recovered in 1.79 ms. The circuit was not changed for this.
+
+Line edges reset the regulator
+------------------------------
+
+A 1.6 to 3.3 V VIN edge in 1 us after the hand-off took VOUT to 1.135 V at 200 uA and raised ready_n at every corner. The bias-missing detector nob is lifted by 74 fF from VIN and cleared by 10 nA, so it fired on any edge faster than about 0.13 V/us, reset the EA and the flag and handed the reference back to VIN. Its resets are now qualified by ea_ok: a NAND of nob and the inverted ea_ok drives nobq, which gates the EA and flag resets, so before the hand-off, and whenever a fall of uvlo_ok clears ea_ok, the detector acts as before. On the 10 us edges of the line_transient bench VOUT then stayed within 1.1773 to 1.2405 V at every corner and load, but at slow ready_n still rose twice. The UVLO guard's capacitor CG, 100 fF from VIN to the guard node gd, lifted gd from 0.04 to 0.71 V during the rising edge, the guard tripped about 40 us later, uvlo_ok fell and cleared ea_ok. CG hung from vsw instead of VIN (vsw follows VIN until the hand-off and sits on VOUT after it) cleared the edges at slow (no ready_n edge, VOUT 1.1756 to 1.2362 V at 200 uA), but the cold start at slow then raised uvlo_ok at VIN 0.600 V (0.628 V at 3.3 V) against the row uvlo_early's 1.35 V, because below about 0.6 V the multiplexer's switch does not yet carry vsw up with VIN, so CG no longer held the guard there (``signoff sim signoff/orasis.toml line_transient coldstart overload --corner slow --samples 0`` in a working copy, 2026-12-24). CG stays on VIN, and line_edge_ready at slow is open.
+
+Guard valid before the bias started
+-----------------------------------
+
+A start with VIN held static found the UVLO guard already valid when the bias started. Before the bias runs, gd is held invalid only by CG, a dV/dt path, and by the bias-free pull-up MG7, which passes 45 pA at 3.3 V but 2 fA at 1.6 V at slow. uvlo_ok was high as the bias came up, the OVP was armed on a reference that was still rising and pulled VIN down with about 20 mA. The bias start-up now also feeds the UVLO's bias through M12 (4u/1u, gate on the start-up node st) while the core is off, so MG6 pulls gd high before any consumer is biased, and M5 is weakened to 0.3u/4u so that M12 leads it at any level of st. A first try with M12 at 1u/1u beside the old M5 failed because both turned on together and the core ignited before gd rose (the shunt gate reached 3.1 V). Removing CG instead cleared the static start at tt but missed uvlo_early at fast (1.0855 V): on a 1 ms ramp the reference lags VIN, and the guard clears at vref of about 0.39 V at fast, so CG's 0.33 nA had been covering that case. CG stays.
+
+Start-up string below VSS
+-------------------------
+
+The zero-current detector's pull-up on the start-up node is a string of long PMOS devices with their gates on VSS. As 16 devices of 0.3u/600u and then 32 of 0.3u/300u, runs stopped with "timestep too small" naming the reference's npn13G2 (the uvlo bench at fast, 3.32 ms; the static start at 3.3 V at tt and slow). Saving every node showed that the string's inner nodes dived one after another to 3.7 to 5.1 V below VSS and came back at up to 0.5 V/us, and the stop came on one of them. No junction clamps an inner node of a string below VSS, so this is taken as an artefact of the models of very long devices. 64 devices of 0.3u/150u keep the lowest node within 6 mV of VSS on the same ramp, and all three stopped cases run through. The string draws about 3 nA at 3.3 V once the bias runs.
