@@ -101,8 +101,8 @@ This table keeps the faults found in the plan before design work, in the first c
      - row vref_window of signoff/vref.toml (extracted layout), rows vout_low, vout_high
    * - Start-up wind-up at slow, 1.6 V, mismatch sample 4: the EA output winds up to 1.52 V while the pass device charges the 1 uF at its limit, the saturation detector does not trip (fold node 0.467 V, just above its trip), and VOUT overshoots to 1.595 V.
      - serious
-     - Open after three recorded attempts. The detector's trip lies too close to the fold node's floor at slow, and raising it risks false trips at 200 uA and 1.6 V. A follower trip (a replica of the follower, in series with the detector or on a node of its own) met vout_high at slow in each attempt (1.235 to 1.246 V) but broke the short, Vout or release benches at slow, so none was kept. Found on 2026-12-23 once the Vout bench started cold.
-     - row vout_high (open)
+     - Three follower trips failed (Design failures). Closed by the stronger fold sink of item 21 below.
+     - row vout_high
    * - The extracted reference and multiplexer replace the schematic ones in every row.
      - moderate
      - Both are drawn by one KLayout script each, with zero DRC errors and a clean LVS in their own configurations (signoff/vref.toml, signoff/supply_mux.toml), and a planted layout fault (an opened PTAT source) caught by LVS.
@@ -123,3 +123,58 @@ This table keeps the faults found in the plan before design work, in the first c
      - moderate
      - The model now carries the EA output's image on VOUT, which starts at the follower's floor (``vfloor``) and settles with ``tau_ea``, and a fully-on pass current that grows with VIN above ``von`` and lags it by ``tau_gate``. The bias lag and the shunt's full current are fitted too. The model now regulates at 1.96, 2.31 and 1.48 ms against 2.11, 2.66 and 1.62 ms (tt, slow, fast), and VOUT still agrees within 1.14 to 1.36 mV.
      - figures model_startup_ms and transistors_startup_ms of the bench model_fit (no row)
+
+Review of the complete regulator as built
+-----------------------------------------
+
+The second review read the complete regulator for faults that would stop a tape-out. Its items are numbered as in that review. Figures marked CI are from the sign-off run of the fresh-clone CI run named in the README, on the extracted core, and the others from the ``signoff sim`` runs named in Design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 36 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 21
+     - Start-up wind-up: at slow the fold node stalls near 0.47 V because the pass gate's pull-ups match the fold sink, the saturation detector never trips, and VOUT rises to VIN in one sample.
+     - serious
+     - The fold sink MF2 has 16 units instead of 11, so the fold node falls to about 0.03 V whenever the pass gate is bottomed and the EA output is held at the follower's level. A damping amplifier from a follower replica keeps the follower loop's margin.
+     - rows vout_high and startup_peak (10 samples a corner), startup_peak_cold (30 samples at slow), ``make mismatch`` (100 samples at slow, Cold-start peak with mismatch)
+   * - 22
+     - A 1.6 to 3.3 V VIN edge after the hand-off fires the bias-missing detector nob, resets the EA and the flag and hands the reference back.
+     - serious
+     - nob's resets are qualified by ea_ok, so after the hand-off an edge no longer resets the EA or the flag. At slow the UVLO guard's capacitor from VIN still trips the guard on the rising edge and ready_n rises twice. Moving that capacitor to vsw cleared the edges but broke uvlo_early, so it is open.
+     - rows line_edge_low, line_edge_high, line_edge_ready (open at slow, signoff/pending)
+   * - 23
+     - The bias start-up, the UVLO guard and nob start from the supply ramp's dV/dt, which is femtoamperes on a ramp of seconds.
+     - serious
+     - A zero-current detector: a string of 64 long PMOS devices lifts the start-up node while the core carries no current, and a 4x mirror of the core pulls it down once it runs (about 3 nA at 3.3 V). The same node feeds the UVLO bias while the core is off, so the guard reads invalid before any consumer is biased. nob keeps its dV/dt lift, so with VIN static it does not report a missing bias (it ends near 0 V in the static start); the regulator still starts, because the bias itself now starts statically, and nob was left as it is.
+     - rows bias_static (VIN held at 1.6 and 3.3 V), slow_ramp_1s and slow_ramp_1s_handoff, iref_startup; bench static_start
+   * - 24
+     - Verdicts that follow the solver: runs stopped or went through as the 1 fF node floor moved by 1%, and fixes were dropped for stops.
+     - serious (verification)
+     - The stops came from the step control's floors (Design failures, Stops from the step control's floors). abstol 1e-15 A, chgtol 1e-18 C and a step limit of a ten-thousandth of the stop time replace gmin and the node floor. The fixes dropped for stops were judged again: the denser reference and the divider-short fault now run through.
+     - ``make robustness`` (Robustness of the transient figures), fault ldo_divider_short
+   * - 25
+     - The follower loop (EA and follower with the pass gate held) has 5 to 80 degrees of margin, and no row holds it.
+     - moderate
+     - The damping amplifier of item 21 turns the two integrators into one integrator and a pole.
+     - row follower_margin
+   * - 26
+     - Benches that break the bench rules: ideal VIN sources, iref_start on the regulated rail, ideal neighbours in vref_vreg and mux_drop.
+     - moderate
+     - vout, line, loop, psrr and iq take VIN through 10 Ohm, iref_start ramps VIN to the corner's VIN over 10 ms, and vref_vreg and mux_drop run at both ends of their neighbours' spread (bias 6.24 and 15.8 nA; VOUT 1.14 and 1.26 V, reference current 80 and 200 nA).
+     - rows iref_startup, vref_window (signoff/vref.toml), mux_drop (signoff/supply_mux.toml)
+   * - 27
+     - Quiescent current with mismatch reads up to 1.08 uA at fast, 70 C and 3.3 V, and the datasheet gave the nominal sample's figure.
+     - moderate
+     - The own row quiescent_mismatch holds ten samples a corner to 1 uA. The fold sink of item 21 adds about 100 nA at fast, so the row is open there, and the datasheet gives the maximum with mismatch.
+     - row quiescent_mismatch (open at fast, signoff/pending)
+   * - 28
+     - The OVP trip has only about 7 mV of margin at 3.3 V at its lowest, and no row bounds the trip from below.
+     - serious
+     - Left for the clamp's redesign as a linear shunt regulator, with rows on its lowest trip and its current at 3.3 V. The static start shows the shunt gate reaching 0.53 V at fast, 3.3 V while the guard clears.
+     - rows ovp_ripple, ovp_margin, ovp_mismatch (open, signoff/pending)
