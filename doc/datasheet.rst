@@ -88,7 +88,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C), slow (ss, 1.6 V, 0 C, worst-case passives) and fast (ff, 3.3 V, 70 C, best-case passives). Typical is the tt figure, and minimum and maximum are the extremes over the three corners, with the corner that gave them. Unless the table says otherwise, a figure comes from the transistor-level schematics with the reference and the multiplexer as their extracted layouts (the extracted core), in the release run of 2026-12-23 (``signoff run signoff/orasis.toml --release`` on commit acf03e1). The load is 10 uA, the capacitor 1 uF, and VIN comes through 10 Ohm.
+The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C), slow (ss, 1.6 V, 0 C, worst-case passives) and fast (ff, 3.3 V, 70 C, best-case passives). Typical is the tt figure, and minimum and maximum are the extremes over the three corners, with the corner that gave them. Unless the table says otherwise, a figure comes from the transistor-level schematics with the reference and the multiplexer as their extracted layouts (the extracted core), in the release run of 2026-12-23 (``signoff run signoff/orasis.toml --release`` on commit acf03e1). The load is 10 uA, the capacitor 1 uF, and VIN comes through 10 Ohm. These figures are of the earlier design. The present design (a stronger fold sink against start-up wind-up, a damped follower loop, a static bias start-up and a reference with denser PTAT diodes) has not yet completed a sign-off run, so its figures are not in this table. In the run folders of its fresh-clone CI run that had finished (commit 3da7ccb, 2026-12-24, extracted core), VOUT with mismatch lies within 1.1797 to 1.2181 V, the cold start's highest VOUT is 1.2139 V, and the quiescent current at tt is 0.608 uA.
 
 .. list-table::
    :header-rows: 1
@@ -311,9 +311,10 @@ Connect VIN to the supercapacitor. The clamp holds VIN at 3.51 to 3.58 V with 1 
 Known limitations
 -----------------
 
-These rows of the specification are not met in the release run of 2026-12-23, and ``signoff run --release`` ends in SIGNOFF FAIL because of them:
+These rows are open for the present design (``signoff/pending``):
 
-- At the slow corner one mismatch sample of the ten (sample 4) overshoots to 1.5955 V after the cold start. The error amplifier winds up while the pass device charges the output at its limit, and the saturation detector does not trip. The other 29 samples lie between 1.1863 and 1.2189 V. Three attempts at a detector that also trips on the follower's current each held this sample below 1.25 V but broke another bench, so none was kept (Design failures, Start-up wind-up at slow, 1.6 V).
-- The VIN clamp does not settle. It holds VIN below 3.6 V at 1 mA, but as a relaxation oscillator, with 544 to 898 mV of ripple against the 20 mV of the own row. Because of that, the clamp loop has no operating point at which its phase margin can be measured, and with mismatch four of the 29 slow samples that ran exceed 3.6 V (3.625 V highest) while one sample stopped the simulator.
+- The VIN clamp does not settle. It holds VIN below 3.6 V at 1 mA at the nominal sample, but as a relaxation oscillator, with 544 to 898 mV of ripple against the 20 mV of the own row. The clamp loop therefore has no operating point at which its phase margin can be measured, and with mismatch four of the ten slow samples exceed 3.6 V (3.624 V highest).
+- At slow, a VIN edge from 1.6 to 3.3 V in 10 us after the hand-off raises ready_n twice, because the UVLO guard's capacitor from VIN trips the guard. VOUT stays within 1.1773 to 1.2405 V, but the reference returns to VIN for a moment.
+- With mismatch, the quiescent current at fast, 70 C and 3.3 V is expected above 1 uA (0.984 uA at the nominal sample).
 
-The reference's drift at the corners with ff transistors crossed with other temperatures and passives reaches 60.0 to 79.9 ppm/C (``make crossings``, drawn core), above the stretch goal of 50 ppm/C, which the specification sets at typical only.
+With the denser reference, the drift at the crossing corners is 19.8 to 23.3 ppm/C (``signoff sim signoff/crossings/orasis.toml ref_tc``, extracted core, 2026-12-24), within the stretch goal of 50 ppm/C.
