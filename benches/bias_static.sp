@@ -20,7 +20,7 @@ xload_ovp o_ovp o_ovp vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 .ic v(xbias.n1)=0 v(xbias.rs)=0 v(xbias.n2)={supply} v(xbias.st)=0
 
 .param step_scale = 1
-.tran {5m / 10000 * step_scale} 5m
+.tran {5m / 2000 * step_scale} 5m
 .control
 save i(vmeas) i(vsrc) v(xbias.st)
 run

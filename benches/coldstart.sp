@@ -17,7 +17,7 @@ rload vout 0 120k
 .csparam plot_save = {plot_save}
 
 .csparam ramp_top = {vdd}
-.tran {6m / 10000 * step_scale} 6m
+.tran {6m / 2000 * step_scale} 6m
 .control
 if plot_save
   save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.ready_n) v(xdut.uvlo_ok) v(xdut.ea_ok) v(xdut.ea_flag) v(xdut.xldo.ea_out) v(xdut.xldo.pg) v(xdut.xibias.rs)

@@ -14,7 +14,7 @@ rsrc src vin 10
 .include benches/logic_ic.inc
 
 .param step_scale = 1
-.tran {2m / 10000 * step_scale} 2m
+.tran {2m / 2000 * step_scale} 2m
 .control
 save v(vout) v(xdut.vsw) v(xdut.xibias.rs) i(vsrc) i(vpin_out) i(vpin_sense)
 run

@@ -14,7 +14,7 @@ xload_uvlo o_uvlo o_uvlo vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 xload_ovp o_ovp o_ovp vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 
 .param step_scale = 1
-.tran {11m / 10000 * step_scale} 11m
+.tran {11m / 2000 * step_scale} 11m
 .control
 save v(vin) i(vmeas)
 run

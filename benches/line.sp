@@ -52,7 +52,7 @@ end
 * release the holds at the steered point, after the sweeps: every held net must stay at its level by itself
 * (reset restores the steered supply and starts the operating point afresh, not from the sweep's end)
 reset
-let tstep = 100u / 10000 * step_scale
+let tstep = 100u / 2000 * step_scale
 tran $&tstep 100u
 meas tran held_wrong find v(disagree) at=100u
 meas tran release_vsw find v(xdut.vsw) at=100u

@@ -16,7 +16,7 @@ iload vout 0 pwl(0 0 5m 0 5.5m {iload})
 
 .param step_scale = 1
 .csparam step_scale = {step_scale}
-.tran {13m / 10000 * step_scale} 13m
+.tran {13m / 2000 * step_scale} 13m
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.xibias.rs) v(xdut.ready_n)
 run

@@ -22,12 +22,12 @@ iload vout 0 pwl(0 1u 0.3m 1u 0.301m 200u)
 .csparam plot_save = {plot_save}
 .csparam step_scale = {step_scale}
 
-.tran {1.3m / 10000 * step_scale} 1.3m
+.tran {1.3m / 2000 * step_scale} 1.3m
 .control
 if plot_save
   save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.ready_n) v(xdut.uvlo_ok) v(xdut.ea_ok) v(xdut.ea_flag) v(xdut.xldo.ea_out) v(xdut.xldo.pg) v(xdut.xibias.rs) i(vpin_out) i(vpin_sense) @iload[current]
   alter @iload[pwl] = [ 0 1u 0.3m 1u 0.301m 200u 4.3m 200u 4.301m 1u ]
-  let plot_step = 8.3m / 10000 * step_scale
+  let plot_step = 8.3m / 2000 * step_scale
   tran $&plot_step 8.3m
 else
   save v(vout) v(xdut.vsw) v(xdut.xibias.rs) i(vpin_out) i(vpin_sense)

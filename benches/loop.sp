@@ -128,7 +128,7 @@ if $op_state
   let pass_ok = opened_stable and pass_crossings gt 0 and pass_dc_gain_db gt 0 and abs(pass_dc_phase_deg) lt 90
   set loop_plot = $curplot
   reset
-  let tstep = 100u / 10000 * step_scale
+  let tstep = 100u / 2000 * step_scale
   tran $&tstep 100u
   meas tran held_wrong find v(disagree) at=100u
   meas tran release_vsw find v(xdut.vsw) at=100u

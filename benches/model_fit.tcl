@@ -188,7 +188,7 @@ xref vsw 0 ib_vref vref vref
 vmeter ib_ldo ib_meter 0
 xload_ldo ib_meter ib_meter vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 [loads {uvlo ovp}]
-.tran {14m / 10000} 14m
+.tran {14m / 2000} 14m
 .control
 run
 let ibias = abs(i(vmeter))
@@ -222,7 +222,7 @@ xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
 vmeter ib_ldo ib_meter 0
 xload_ldo ib_meter ib_meter vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 [loads {vref uvlo ovp}]
-.tran {1m / 10000} 1m
+.tran {1m / 2000} 1m
 .control
 run
 let ibias = abs(i(vmeter))
@@ -237,6 +237,8 @@ dict set start t_bias_step [dict get [figures bias_step $log t_bias_step] t_bias
 # Pass current into a VOUT held at 0.3 V at 1.9 and 1.6 V of VIN: the fully-on pass device that
 # charges the output capacitor at start-up, and how it grows with its gate drive
 # Both points lie at the bottom of the VIN range, where the cold start leaves the output's floor.
+# VIN is swept down from 1.9 V, so every point starts from a running bias; below about 1 V the bias
+# string's nodes float and a sweep from there fails every operating-point method at slow.
 set log [simulate limit "ORASIS model fit: current limit
 $regulator_block
 vin vin 0 1.9
@@ -247,7 +249,7 @@ let charge_top = i(vforce)
 [prints charge_top]alter vin dc = 1.6
 op
 let charge_low = i(vforce)
-[prints charge_low]dc vin 0.5 1.9 5m
+[prints charge_low]dc vin 1.9 1.0 -5m
 let ipass = i(vforce)
 meas dc vin_pass when ipass=1m cross=1
 [prints vin_pass].endc
@@ -261,7 +263,7 @@ vsrc src 0 pwl(0 0 1m {vdd} 3m {vdd})
 rsrc src vin 10
 cout vout cesr 1u
 resr cesr 0 0.1
-.tran {3m / 10000} 3m
+.tran {3m / 2000} 3m
 .control
 run
 let ipass = -i(vsrc)
@@ -281,7 +283,7 @@ rsrc src vin 10
 cout vout cesr 1u
 resr cesr 0 0.1
 iload vout 0 pwl(0 0 0.5m 0 0.6m 10u)
-.tran {6m / 10000} 6m
+.tran {6m / 2000} 6m
 .control
 run
 meas tran vfloor find v(vout) at=0.99m
@@ -297,18 +299,23 @@ set start [dict merge $start [figures lift $log {vfloor vout_lifted t_quarter t_
 
 # Regulation flag on a rising VOUT forced at 2.5 V of VIN, with ea_ok low so that the divider's
 # rising tap is selected, as during a cold start
-# The sweep follows the regulated VOUT, so that a circuit aiming far off still shows its flag.
+# The ramp follows the regulated VOUT, so that a circuit aiming far off still shows its flag. It is a
+# slow transient ramp, not a DC sweep: the flag comparator is regenerative, and a DC sweep through its
+# flip fails every operating-point method at slow. At 0.05 V/ms its delay of some tens of us is a few mV.
 set vout_mid [dict get $regulator_figures vout_mid]
 set sweep_from [format %.4f [expr {0.85 * $vout_mid}]]
 set sweep_to [format %.4f [expr {1.02 * $vout_mid}]]
+set sweep_time 4e-3
 set log [simulate flag "ORASIS model fit: regulation flag
 [string map {{vin flag ldo} {0 flag ldo}} $regulator_block]
 vin vin 0 2.5
-vforce vout 0 $sweep_from
+vforce vout 0 pwl(0 $sweep_from $sweep_time $sweep_to)
+.tran {$sweep_time / 2000} $sweep_time
 .control
-dc vforce $sweep_from $sweep_to 0.5m
+run
 let above = v(flag) - v(vin) / 2
-meas dc vout_flag when above=0 rise=1
+meas tran t_flag when above=0 rise=1
+let vout_flag = $sweep_from + ($sweep_to - $sweep_from) * t_flag / $sweep_time
 echo \"vout_flag = \$&vout_flag\"
 .endc
 .end"]
@@ -322,7 +329,7 @@ vin vin 0 {vdd}
 cout vout cesr 1u
 resr cesr 0 0.1
 iload vout 0 pwl(0 10u 1m 10u 1.001m 200u)
-.tran {3m / 10000} 3m
+.tran {3m / 2000} 3m
 .control
 run
 let slope = deriv(v(vout))
@@ -348,7 +355,7 @@ xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
 xref vin 0 ib_vref vref vref
 xuvlo vin 0 vin vref ib_uvlo uvlo_ok ovp_tap uvlo
 [loads {ldo ovp}]
-.tran {12m / 10000} 12m
+.tran {12m / 2000} 12m
 .control
 run
 let above = v(uvlo_ok) - v(vin) / 2
@@ -361,11 +368,9 @@ meas tran uvlo_fall find v(vin) at=t_fall
 set uvlo [fit_uvlo [figures uvlo $log {uvlo_rise uvlo_fall}]]
 
 # UVLO and OVP on their bias at 2.5 V of VIN, against a second bias cell alone on its own source,
-# then VIN swept up through the OVP clamp
+# then VIN ramped up through the OVP clamp
 # Every mirror output of both bias cells is loaded, so the difference is the two blocks' own current.
-set log [simulate guard "ORASIS model fit: UVLO and OVP current
-$common
-vin vin 0 2.5
+set guard_block "$common
 vbase base 0 2.5
 vsw vsw 0 $vreg
 vref vref 0 $vref0
@@ -378,23 +383,38 @@ xload_base_vref base_vref base_vref base base sg13_hv_pmos w=2u l=4u ng=1 m=1
 xload_base_ldo base_ldo base_ldo base base sg13_hv_pmos w=2u l=4u ng=1 m=1
 xload_base_uvlo base_uvlo base_uvlo base base sg13_hv_pmos w=2u l=4u ng=1 m=1
 xload_base_ovp base_ovp base_ovp base base sg13_hv_pmos w=2u l=4u ng=1 m=1
-.nodeset v(uvlo_ok)=2.5
+.nodeset v(uvlo_ok)=2.5"
+set log [simulate guard "ORASIS model fit: UVLO and OVP current
+$guard_block
+vin vin 0 2.5
 .control
 op
 let iin_guard = -i(vin)
 let iin_bias = -i(vbase)
 let uvlo_state = v(uvlo_ok) / 2.5
-[prints {iin_guard iin_bias uvlo_state}]dc vin 3.3 3.8 2m
-let ishunt = -i(vin)
-meas dc vin_10u when ishunt=10u cross=1
-meas dc vin_1ma when ishunt=1m cross=1
-meas dc ishunt_full find ishunt at=3.6
-[prints {vin_10u vin_1ma ishunt_full}].endc
+[prints {iin_guard iin_bias uvlo_state}].endc
 .end"]
 set guard [fit_guard [figures guard $log {iin_guard iin_bias uvlo_state}]]
 
-# OVP shunt from the same deck
-set shunt [fit_shunt [dict merge [figures guard $log {vin_10u vin_1ma ishunt_full}] [dict create vref0 $vref0]] 1e-3]
+# OVP shunt on the same blocks: VIN ramped slowly from 3.3 to 3.8 V in a transient, not a DC sweep,
+# because the clamp's comparator is regenerative and a DC sweep through its flip lands on either side.
+# The relaxing clamp can disarm itself once it has fired (uvlo_ok fell 0.3 ms after it fired at slow),
+# so its full current is the largest it passes before VIN reaches 3.6 V.
+set log [simulate shunt "ORASIS model fit: OVP shunt
+$guard_block
+vin vin 0 pwl(0 3.3 5m 3.8)
+.tran {5m / 2000} 5m
+.control
+run
+let ishunt = -i(vin)
+meas tran t_10u when ishunt=10u cross=1
+meas tran t_1ma when ishunt=1m cross=1
+meas tran ishunt_full max ishunt from=0 to=3m
+let vin_10u = 3.3 + 0.5 * t_10u / 5m
+let vin_1ma = 3.3 + 0.5 * t_1ma / 5m
+[prints {vin_10u vin_1ma ishunt_full}].endc
+.end"]
+set shunt [fit_shunt [dict merge [figures shunt $log {vin_10u vin_1ma ishunt_full}] [dict create vref0 $vref0]] 1e-3]
 
 # Model parameters from the block figures, and the corner they were taken at
 set parameters [dict merge $reference $regulator $startup $uvlo $flag $guard $shunt [dict create vsupply0 $vreg t_ref $celsius vin0 2.5]]
@@ -422,7 +442,7 @@ rsrc src vin 10
 cout vout cesr 1u
 resr cesr 0 0.1
 iload vout 0 pwl(0 0 6m 0 6.3m 10u)
-.tran {11.5m / 10000} 11.5m"
+.tran {11.5m / 2000} 11.5m"
 set readout ".control\nrun\n"
 foreach point $points {
     set time [expr {7.8e-3 + ($point - 1.6) / 1.7 * 3.4e-3}]

@@ -37,7 +37,7 @@ set total_uv = $&value
 * The save list is set only here, because one set before the noise run leaves it no vectors.
 reset
 save v(vout) v(xdut.vsw) v(disagree)
-let tstep = 100u / 10000 * step_scale
+let tstep = 100u / 2000 * step_scale
 tran $&tstep 100u
 meas tran held_wrong find v(disagree) at=100u
 meas tran release_vsw find v(xdut.vsw) at=100u

@@ -12,7 +12,7 @@ resr cesr 0 0.1
 rload vout 0 120k
 
 .param step_scale = 1
-.tran {6m / 10000 * step_scale} 6m
+.tran {6m / 2000 * step_scale} 6m
 .control
 save v(vout) v(vsense)
 run

@@ -16,14 +16,14 @@ iload vout 0 pwl(0 200u 0.5m 200u 10.5m {200u + (1 - sag) * 800u})
 
 .param step_scale = 1
 .csparam step_scale = {step_scale}
-.tran {11m / 10000 * step_scale} 11m
+.tran {11m / 2000 * step_scale} 11m
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.ready_n)
 set edges = ( )
 foreach run 0 1
   alterparam sag = $run
   reset
-  let tstep = 11m / 10000 * step_scale
+  let tstep = 11m / 2000 * step_scale
   tran $&tstep 11m
   meas tran chk_vout avg v(vout) from=0.2m to=0.5m
   meas tran chk_vsw avg v(xdut.vsw) from=0.2m to=0.5m

@@ -16,7 +16,7 @@ rload vout 0 120k
 .include benches/logic_ic.inc
 
 .param step_scale = 1
-.tran {4m / 10000 * step_scale} 4m
+.tran {4m / 2000 * step_scale} 4m
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.ovp_tap) v(xdut.vref)
 run

@@ -127,7 +127,7 @@ if $op_state
 * Release the holds from the steered point once the AC runs are done: every held net must stay
 * at its level by itself, and VIN must stay clamped.
   set loop_plot = $curplot
-  let tstep = 100u / 10000 * step_scale
+  let tstep = 100u / 2000 * step_scale
   tran $&tstep 100u
   meas tran held_wrong find v(disagree) at=100u
   meas tran release_vsw find v(xdut.vsw) at=100u

@@ -44,7 +44,7 @@ foreach microamps 10 200
 
 * release the holds at the steered point: every held net must stay at its level by itself
   reset
-  let tstep = 100u / 10000 * step_scale
+  let tstep = 100u / 2000 * step_scale
   tran $&tstep 100u
   meas tran held_wrong find v(disagree) at=100u
   meas tran release_vsw find v(xdut.vsw) at=100u

@@ -16,7 +16,7 @@ rsrc src vin 10
 iload vout 0 pwl(0 200u 0.5m 200u 0.501m 0 {0.5m + wait} 0 {0.501m + wait} 1u {1m + wait} 1u {1.001m + wait} 200u)
 
 .param step_scale = 1
-.tran {(2m + wait) / 10000 * step_scale} {2m + wait}
+.tran {(2m + wait) / 2000 * step_scale} {2m + wait}
 
 * the wait as a source value, for the control script
 vwait wait_value 0 {wait}

@@ -21,7 +21,7 @@ bshort vout 0 i=v(vout) * v(gate)
 .param plot_save = 0
 .csparam plot_save = {plot_save}
 
-.tran {4.8m / 10000 * step_scale} 4.8m
+.tran {4.8m / 2000 * step_scale} 4.8m
 .control
 if plot_save
   save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.ready_n) v(xdut.uvlo_ok) v(xdut.ea_ok) v(xdut.ea_flag) v(xdut.xldo.ea_out) v(xdut.xldo.pg) v(xdut.xibias.rs)

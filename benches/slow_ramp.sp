@@ -15,7 +15,7 @@ rload vout 0 120k
 .param step_scale = 1
 .param settle_end = {ramp + 30m}
 .csparam settle_end = {settle_end}
-.tran {settle_end / 10000 * step_scale} {settle_end}
+.tran {settle_end / 2000 * step_scale} {settle_end}
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.uvlo_ok) v(xdut.ready_n)
 run

@@ -27,7 +27,7 @@ bhold_gd xdut.xuvlo.gd hold_low i=(v(xdut.xuvlo.gd) - v(hold_low)) * hold_g()
 bhold_nob xdut.xldo.nob hold_low i=(v(xdut.xldo.nob) - v(hold_low)) * hold_g()
 
 .param step_scale = 1
-.tran {12m / 10000 * step_scale} 12m
+.tran {12m / 2000 * step_scale} 12m
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.vref) v(xdut.ready_n) v(xdut.uvlo_ok) v(xdut.ea_ok) v(xdut.xibias.rs) v(xdut.xuvlo.gd) v(xdut.xldo.nob) v(xdut.xovp.drive)
 run

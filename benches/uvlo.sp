@@ -16,7 +16,7 @@ xload_ldo ib_ldo ib_ldo vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 xload_ovp ib_ovp ib_ovp vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 
 .param step_scale = 1
-.tran {(2 * top - 2m) / 10000 * step_scale} {2 * top - 2m}
+.tran {(2 * top - 2m) / 2000 * step_scale} {2 * top - 2m}
 .control
 save v(vin) v(uvlo_ok)
 run

@@ -36,13 +36,13 @@ iload vout 0 pwl(0 0 10.6m 0 11.6m 200u)
 
 .param step_scale = 1
 .csparam step_scale = {step_scale}
-.tran {17m / 10000 * step_scale} 17m
+.tran {17m / 2000 * step_scale} 17m
 .control
 save v(vin) v(vout) v(xdut.vsw) v(xdut.xibias.rs) v(xdut.ready_n)
 if plot_save
   alter @vsrc[pwl] = [ 0 0 1m $&vin_top 6.3m $&vin_top 7.3m 1.6 11.3m 1.6 45.3m 3.3 ]
   alter @iload[pwl] = [ 0 0 5.3m 0 6.3m 10u ]
-  let tstep = 45.3m / 10000 * step_scale
+  let tstep = 45.3m / 2000 * step_scale
   tran $&tstep 45.3m
   set wr_singlescale
   set wr_vecnames
@@ -51,7 +51,7 @@ else
   if sweep
     run
   else
-    let tstep = 6.3m / 10000 * step_scale
+    let tstep = 6.3m / 2000 * step_scale
     tran $&tstep 6.3m
   end
 end

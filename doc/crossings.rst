@@ -284,7 +284,7 @@ Every run gave its figures, and the cold start at fast_cold, which stopped the s
 Run with the denser reference
 -----------------------------
 
-The figures below are from ``signoff sim signoff/crossings/orasis.toml`` runs of 2026-12-24 under the present solver practice (abstol 1e-15 A, chgtol 1e-18 C, a step limit of a ten-thousandth of the stop time), with the reference and the multiplexer as their drawn layouts with extracted capacitance and the reference's PTAT diodes made denser (nine units in series, 13 follower units, 12 in cell 3).
+The figures below are from ``signoff sim signoff/crossings/orasis.toml`` runs of 2026-12-24 under the solver practice of that day (abstol 1e-15 A, chgtol 1e-18 C, a step limit of a ten-thousandth of the stop time, ngspice's Sparse solver; they were not rerun with the present KLU solver and two-thousandth step limit), with the reference and the multiplexer as their drawn layouts with extracted capacitance and the reference's PTAT diodes made denser (nine units in series, 13 follower units, 12 in cell 3).
 
 .. list-table::
    :header-rows: 1

@@ -156,7 +156,7 @@ The second review read the complete regulator for faults that would stop a tape-
    * - 24
      - Verdicts that follow the solver: runs stopped or went through as the 1 fF node floor moved by 1%, and fixes were dropped for stops.
      - serious (verification)
-     - The stops came from the step control's floors (Design failures, Stops from the step control's floors). abstol 1e-15 A, chgtol 1e-18 C and a step limit of a ten-thousandth of the stop time replace gmin and the node floor. The fixes dropped for stops were judged again: the denser reference and the divider-short fault now run through.
+     - The stops came from the step control's floors (Design failures, Stops from the step control's floors). abstol 1e-15 A, chgtol 1e-18 C and a step limit in every transient bench (a two-thousandth of the stop time, with the KLU solver, since Design failures, Sign-off over CI's time limit) replace gmin and the node floor. The fixes dropped for stops were judged again: the denser reference and the divider-short fault now run through.
      - ``make robustness`` (Robustness of the transient figures), fault ldo_divider_short
    * - 25
      - The follower loop (EA and follower with the pass gate held) has 5 to 80 degrees of margin, and no row holds it.

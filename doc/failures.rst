@@ -118,7 +118,7 @@ With the extracted reference and ``selft=0`` put back, the sign-off run inside C
 Stops from the step control's floors
 ------------------------------------
 
-The options above carried the sign-off's own decks through, but decks that differed a little still stopped: a cold start at slow with 30 samples of another seed stopped in 4 of 30, and a 1 s supply ramp stopped at tt, slow and fast. Each stop came at a regenerative flip (the UVLO comparator in the 100 ms ramp at tt, the saturation detector's node in the 1 s ramp at tt), while the step stayed at its largest value. ngspice bounds a capacitor's truncation error by the larger of abstol plus reltol times its current and reltol times the larger of its charge and chgtol, divided by the step. With abstol 1e-13 A and the default chgtol of 1e-14 C both floors lie far above the fA currents and aC charges of the fF nodes in this nA circuit, so the step control never saw the flip coming, the Newton iterate went to NaN and the OSDI devices could not recover from it. With abstol 1e-15 A and the step limit below, the 1 s ramp at tt still stopped at 0.408 s, because the charge floor (1e-18 C over a 100 us step, 1e-14 A) still hid the node. abstol 1e-15 A with chgtol 1e-18 C and a step limit of a ten-thousandth of the stop time in every transient bench carried every stopped case through, and gmin, the node floor and the per-bench step limits were dropped (1 s ramps ``signoff sim signoff/orasis.toml slow_ramp --at ramp=1`` at the three corners, 30 samples of seed 2 at slow, 2026-12-24). ``make robustness`` reruns the transient benches with the step limit halved and with abstol and chgtol a decade either way.
+The options above carried the sign-off's own decks through, but decks that differed a little still stopped: a cold start at slow with 30 samples of another seed stopped in 4 of 30, and a 1 s supply ramp stopped at tt, slow and fast. Each stop came at a regenerative flip (the UVLO comparator in the 100 ms ramp at tt, the saturation detector's node in the 1 s ramp at tt), while the step stayed at its largest value. ngspice bounds a capacitor's truncation error by the larger of abstol plus reltol times its current and reltol times the larger of its charge and chgtol, divided by the step. With abstol 1e-13 A and the default chgtol of 1e-14 C both floors lie far above the fA currents and aC charges of the fF nodes in this nA circuit, so the step control never saw the flip coming, the Newton iterate went to NaN and the OSDI devices could not recover from it. With abstol 1e-15 A and the step limit below, the 1 s ramp at tt still stopped at 0.408 s, because the charge floor (1e-18 C over a 100 us step, 1e-14 A) still hid the node. abstol 1e-15 A with chgtol 1e-18 C and a step limit of a ten-thousandth of the stop time in every transient bench carried every stopped case through, and gmin, the node floor and the per-bench step limits were dropped (1 s ramps ``signoff sim signoff/orasis.toml slow_ramp --at ramp=1`` at the three corners, 30 samples of seed 2 at slow, 2026-12-24). ``make robustness`` reruns the transient benches with the step limit halved and with abstol a decade either way. The step limit later became a two-thousandth of the stop time, with the KLU solver (Sign-off over CI's time limit).
 
 Vout bench started from a solver's guess
 ----------------------------------------
@@ -582,4 +582,16 @@ A start with VIN held static found the UVLO guard already valid when the bias st
 Start-up string below VSS
 -------------------------
 
-The zero-current detector's pull-up on the start-up node is a string of long PMOS devices with their gates on VSS. As 16 devices of 0.3u/600u and then 32 of 0.3u/300u, runs stopped with "timestep too small" naming the reference's npn13G2 (the uvlo bench at fast, 3.32 ms; the static start at 3.3 V at tt and slow). Saving every node showed that the string's inner nodes dived one after another to 3.7 to 5.1 V below VSS and came back at up to 0.5 V/us, and the stop came on one of them. No junction clamps an inner node of a string below VSS, so this is taken as an artefact of the models of very long devices. 64 devices of 0.3u/150u keep the lowest node within 6 mV of VSS on the same ramp, and all three stopped cases run through. The string draws about 3 nA at 3.3 V once the bias runs.
+The zero-current detector's pull-up on the start-up node is a string of long PMOS devices with their gates on VSS. As 16 devices of 0.3u/600u and then 32 of 0.3u/300u, runs stopped with "timestep too small" naming the reference's npn13G2 (the uvlo bench at fast, 3.32 ms; the static start at 3.3 V at tt and slow). Saving every node showed that the string's inner nodes dived one after another to 3.7 to 5.1 V below VSS and came back at up to 0.5 V/us, and the stop came on one of them. No junction clamps an inner node of a string below VSS, so this is taken as an artefact of the models of very long devices: as each device's channel forms, the quasi-static charge partition draws part of its charge from the inner node, which has almost no capacitance of its own.
+
+64 devices of 0.3u/150u kept the lowest node within 6 mV of VSS on a 1 ms ramp, but the model fit's lift bench ramps VIN from zero in 0.1 ms, and there the string dived again and stopped the bench at tt and fast (at 79.6 us and 148 us, naming xbias.n2), so model_agreement and model_vout gave no value in CI. A string alone on the kit's models, with VIN from zero to 2.5 V, showed that the dive grows with the device length and the ramp rate: 64 of 150u dive to 1.4 V below VSS on a 0.5 ms ramp and to 6.7 V on 0.1 ms; 1 fF on every inner node, or the kit's non-quasi-static variant (rfmode=1), still left dives of 3.7 and 1.3 V on 0.1 ms. 96 devices of 0.3u/50u stay at or above VSS on a 0.1 ms ramp (25 V/ms, eight times the 1 ms start-up ramp to 3.3 V), and the lift bench runs through at tt. With half the squares of the 150u string, it passes about 6 nA at 3.3 V once the bias runs, against M6's 25 nA or more.
+
+Sign-off over CI's time limit
+-----------------------------
+
+With the solver practice of the section Stops from the step control's floors, the new rows and the sign-off's mismatch samples, the CI run of the sign-off did not finish within CI's two hours (its spec check was cut off at 7182 s), and a local run on 8 cores had not finished after 83 minutes. A cold start at tt on its own took 211 s: 13,791 accepted time points, 36,512 Newton iterations, and of the time, 109 s loading the devices and 100 s factoring the matrix with ngspice's default Sparse solver (``rusage all``). The same deck with KLU took 103 s (7.5 s factoring), with the step limit at a two-thousandth of the stop time 164 s, and with both 64 s, each with the same figures (VOUT 1.2004 V, vsw offset 0.5 mV). KLU had stopped a 1 s ramp in the trial that led to the practice, before chgtol was lowered; with chgtol 1e-18 C, KLU and the two-thousandth step limit, the 1 s ramps at tt, slow and fast run through with the same figures as before (1.2005, 1.2057 and 1.1997 V; 0.5, 0.398 and 0.743 mV), as do the ten OVP samples at slow. The practice is now KLU with a step limit of a two-thousandth of the stop time. The row startup_peak_cold (30 cold starts at slow) is out of the sign-off: the row startup_peak judges the same peak on the vout bench's ten samples a corner at no extra run, and ``make mismatch`` runs that cold start with 100 samples at slow.
+
+Model-fit sweeps through a flip
+-------------------------------
+
+Under the same practice the fit's block benches stopped at slow where a DC sweep crossed a regenerative flip or a dead bias: the current-limit sweep of VIN up from 0.5 V failed every operating-point method at each point and stopped at 0.77 V in the bias string; the flag sweep stopped at VOUT 1.206 V as the flag comparator flipped; and the OVP sweep of VIN from 3.3 V stayed on the unfired side of the clamp's comparator (0.15 uA at 3.6 V), so the 10 uA point was not found. The current-limit sweep now runs down from 1.9 V, where the bias runs, to 1.0 V; the flag and the shunt are read from slow transient ramps (0.05 V/ms on VOUT, 0.1 V/ms on VIN). On the ramp at slow the clamp fired at 3.48 V with 21 mA and then disarmed itself, uvlo_ok falling 0.3 ms later, so the shunt's full current is now the largest before VIN reaches 3.6 V. At tt the ramp puts the flag 4.5 mV above the DC sweep's 1.1707 V. The fit runs through at the three corners, with model_agreement 1.7, 1.47 and 1.62 mV at tt, slow and fast (``signoff sim signoff/orasis.toml model_fit``, 2026-12-24).
