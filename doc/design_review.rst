@@ -142,16 +142,16 @@ The second review read the complete regulator for faults that would stop a tape-
      - Start-up wind-up: at slow the fold node stalls near 0.47 V because the pass gate's pull-ups match the fold sink, the saturation detector never trips, and VOUT rises to VIN in one sample.
      - serious
      - The fold sink MF2 has 16 units instead of 11, so the fold node falls to about 0.03 V whenever the pass gate is bottomed and the EA output is held at the follower's level. A damping amplifier from a follower replica keeps the follower loop's margin.
-     - rows vout_high and startup_peak (10 samples a corner), startup_peak_cold (30 samples at slow), ``make mismatch`` (100 samples at slow, Cold-start peak with mismatch)
+     - rows vout_high and startup_peak (10 samples a corner), ``make mismatch`` (100 samples at slow on commit af43b73: peaks 1.1895 to 1.2257 V, no stop; Cold-start peak with mismatch)
    * - 22
      - A 1.6 to 3.3 V VIN edge after the hand-off fires the bias-missing detector nob, resets the EA and the flag and hands the reference back.
      - serious
-     - nob's resets are qualified by ea_ok, so after the hand-off an edge no longer resets the EA or the flag. At slow the UVLO guard's capacitor from VIN still trips the guard on the rising edge and ready_n rises twice. Moving that capacitor to vsw cleared the edges but broke uvlo_early, so it is open.
+     - nob's resets are qualified by ea_ok, so after the hand-off an edge no longer resets the EA or the flag. At slow the UVLO guard's capacitor from VIN still trips the guard on the rising edge and ready_n rises twice. Moving that capacitor to vsw cleared the edges but broke uvlo_early; a bias-scaled hold on the guard node cleared them in a working copy but was not taken in before its other rows were run, so it is open after two attempts.
      - rows line_edge_low, line_edge_high, line_edge_ready (open at slow, signoff/pending)
    * - 23
      - The bias start-up, the UVLO guard and nob start from the supply ramp's dV/dt, which is femtoamperes on a ramp of seconds.
      - serious
-     - A zero-current detector: a string of 64 long PMOS devices lifts the start-up node while the core carries no current, and a 4x mirror of the core pulls it down once it runs (about 3 nA at 3.3 V). The same node feeds the UVLO bias while the core is off, so the guard reads invalid before any consumer is biased. nob keeps its dV/dt lift, so with VIN static it does not report a missing bias (it ends near 0 V in the static start); the regulator still starts, because the bias itself now starts statically, and nob was left as it is.
+     - A zero-current detector: a string of 96 long PMOS devices (0.3u/50u, gates on VSS) lifts the start-up node while the core carries no current, and a 4x mirror of the core pulls it down once it runs (about 6 nA at 3.3 V). Longer devices let the string's inner nodes dive below VSS in the models on fast ramps from zero (Design failures, Start-up string below VSS). The same node feeds the UVLO bias while the core is off, so the guard reads invalid before any consumer is biased. nob keeps its dV/dt lift, so with VIN static it does not report a missing bias (it ends near 0 V in the static start); the regulator still starts, because the bias itself now starts statically, and nob was left as it is.
      - rows bias_static (VIN held at 1.6 and 3.3 V), slow_ramp_1s and slow_ramp_1s_handoff, iref_startup; bench static_start
    * - 24
      - Verdicts that follow the solver: runs stopped or went through as the 1 fF node floor moved by 1%, and fixes were dropped for stops.

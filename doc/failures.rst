@@ -572,7 +572,7 @@ With the damping amplifier and the qualified nob reset in, the short bench at sl
 Line edges reset the regulator
 ------------------------------
 
-A 1.6 to 3.3 V VIN edge in 1 us after the hand-off took VOUT to 1.135 V at 200 uA and raised ready_n at every corner. The bias-missing detector nob is lifted by 74 fF from VIN and cleared by 10 nA, so it fired on any edge faster than about 0.13 V/us, reset the EA and the flag and handed the reference back to VIN. Its resets are now qualified by ea_ok: a NAND of nob and the inverted ea_ok drives nobq, which gates the EA and flag resets, so before the hand-off, and whenever a fall of uvlo_ok clears ea_ok, the detector acts as before. On the 10 us edges of the line_transient bench VOUT then stayed within 1.1773 to 1.2405 V at every corner and load, but at slow ready_n still rose twice. The UVLO guard's capacitor CG, 100 fF from VIN to the guard node gd, lifted gd from 0.04 to 0.71 V during the rising edge, the guard tripped about 40 us later, uvlo_ok fell and cleared ea_ok. CG hung from vsw instead of VIN (vsw follows VIN until the hand-off and sits on VOUT after it) cleared the edges at slow (no ready_n edge, VOUT 1.1756 to 1.2362 V at 200 uA), but the cold start at slow then raised uvlo_ok at VIN 0.600 V (0.628 V at 3.3 V) against the row uvlo_early's 1.35 V, because below about 0.6 V the multiplexer's switch does not yet carry vsw up with VIN, so CG no longer held the guard there (``signoff sim signoff/orasis.toml line_transient coldstart overload --corner slow --samples 0`` in a working copy, 2026-12-24). CG stays on VIN, and line_edge_ready at slow is open.
+A 1.6 to 3.3 V VIN edge in 1 us after the hand-off took VOUT to 1.135 V at 200 uA and raised ready_n at every corner. The bias-missing detector nob is lifted by 74 fF from VIN and cleared by 10 nA, so it fired on any edge faster than about 0.13 V/us, reset the EA and the flag and handed the reference back to VIN. Its resets are now qualified by ea_ok: a NAND of nob and the inverted ea_ok drives nobq, which gates the EA and flag resets, so before the hand-off, and whenever a fall of uvlo_ok clears ea_ok, the detector acts as before. On the 10 us edges of the line_transient bench VOUT then stayed within 1.1773 to 1.2405 V at every corner and load, but at slow ready_n still rose twice. The UVLO guard's capacitor CG, 100 fF from VIN to the guard node gd, lifted gd from 0.04 to 0.71 V during the rising edge, the guard tripped about 40 us later, uvlo_ok fell and cleared ea_ok. CG hung from vsw instead of VIN (vsw follows VIN until the hand-off and sits on VOUT after it) cleared the edges at slow (no ready_n edge, VOUT 1.1756 to 1.2362 V at 200 uA), but the cold start at slow then raised uvlo_ok at VIN 0.600 V (0.628 V at 3.3 V) against the row uvlo_early's 1.35 V, because below about 0.6 V the multiplexer's switch does not yet carry vsw up with VIN, so CG no longer held the guard there (``signoff sim signoff/orasis.toml line_transient coldstart overload --corner slow --samples 0`` in a working copy, 2026-12-24). CG stays on VIN, and line_edge_ready at slow is open. A second attempt kept CG on VIN and added a hold on gd: while uvlo_ok is high, a sink of 24 times the UVLO's bias diode (about 60 nA nominal, 38 nA at slow, against the 17 nA that CG passes on a 10 us edge to 3.3 V), switched by uvlo_ok and in series with a device gated by vref, so that it lets go with the bias or the reference. In a working copy the line edges then gave no ready_n edge at slow (VOUT 1.1730 to 1.2375 V) or at fast, and the cold start at slow (uvlo_early 1.6 V), the UVLO thresholds at slow (1.4689 and 1.3455 V) and the short recoveries at slow (1.785 ms at 1.6 V, 1.247 ms at 3.3 V) held. The overload bench at slow could not be judged with it, because its steered operating point failed under KLU with or without the hold (Sign-off over CI's time limit), and the hold was not taken into this release, whose other rows (one_handoff, uvlo_early at tt and fast, the static start) were not run with it. line_edge_ready at slow stays open after two attempts.
 
 Guard valid before the bias started
 -----------------------------------
@@ -589,7 +589,7 @@ The zero-current detector's pull-up on the start-up node is a string of long PMO
 Sign-off over CI's time limit
 -----------------------------
 
-With the solver practice of the section Stops from the step control's floors, the new rows and the sign-off's mismatch samples, the CI run of the sign-off did not finish within CI's two hours (its spec check was cut off at 7182 s), and a local run on 8 cores had not finished after 83 minutes. A cold start at tt on its own took 211 s: 13,791 accepted time points, 36,512 Newton iterations, and of the time, 109 s loading the devices and 100 s factoring the matrix with ngspice's default Sparse solver (``rusage all``). The same deck with KLU took 103 s (7.5 s factoring), with the step limit at a two-thousandth of the stop time 164 s, and with both 64 s, each with the same figures (VOUT 1.2004 V, vsw offset 0.5 mV). KLU had stopped a 1 s ramp in the trial that led to the practice, before chgtol was lowered; with chgtol 1e-18 C, KLU and the two-thousandth step limit, the 1 s ramps at tt, slow and fast run through with the same figures as before (1.2005, 1.2057 and 1.1997 V; 0.5, 0.398 and 0.743 mV), as do the ten OVP samples at slow. The practice is now KLU with a step limit of a two-thousandth of the stop time. The row startup_peak_cold (30 cold starts at slow) is out of the sign-off: the row startup_peak judges the same peak on the vout bench's ten samples a corner at no extra run, and ``make mismatch`` runs that cold start with 100 samples at slow.
+With the solver practice of the section Stops from the step control's floors, the new rows and the sign-off's mismatch samples, the CI run of the sign-off did not finish within CI's two hours (its spec check was cut off at 7182 s), and a local run on 8 cores had not finished after 83 minutes. A cold start at tt on its own took 211 s: 13,791 accepted time points, 36,512 Newton iterations, and of the time, 109 s loading the devices and 100 s factoring the matrix with ngspice's default Sparse solver (``rusage all``). The same deck with KLU took 103 s (7.5 s factoring), with the step limit at a two-thousandth of the stop time 164 s, and with both 64 s, each with the same figures (VOUT 1.2004 V, vsw offset 0.5 mV). KLU had stopped a 1 s ramp in the trial that led to the practice, before chgtol was lowered; with chgtol 1e-18 C, KLU and the two-thousandth step limit, the 1 s ramps at tt, slow and fast run through with the same figures as before (1.2005, 1.2057 and 1.1997 V; 0.5, 0.398 and 0.743 mV), as do the ten OVP samples at slow. The practice is now KLU with a step limit of a two-thousandth of the stop time. KLU does not serve every steered operating point, though: in the first pass of ``make robustness`` under it, the benches overload, release_step and short (which start from the handed-off state by .ic, at 200 uA or through the short's switch) failed dynamic gmin stepping, true gmin stepping and source stepping at slow or tt, warned of singular matrices at internal nodes of the PSP devices, fell back to a transient operating point, and two release_step runs at slow stopped. The same operating point of the overload bench converged by dynamic gmin stepping with Sparse, with either bias string, and a ``.option sparse`` after the configuration's options restored it. Those three benches now use Sparse; the iq, ovp, load_step and loop benches converge under KLU and keep it. The row startup_peak_cold (30 cold starts at slow) is out of the sign-off: the row startup_peak judges the same peak on the vout bench's ten samples a corner at no extra run, and ``make mismatch`` runs that cold start with 100 samples at slow.
 
 Model-fit sweeps through a flip
 -------------------------------
