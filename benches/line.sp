@@ -11,6 +11,10 @@ rsrc src vin 10
 * steer the operating point onto the handed-off branch and hold its logic
 .include benches/analog_nodeset.inc
 .include benches/logic_hold.inc
+* ngspice's Sparse solver, not the configuration's KLU, under which this DC sweep through the steered
+* state falls back to transient operating points and fails its state check (Design failures, Sign-off
+* over CI's time limit)
+.option sparse
 iload vout 0 10u
 
 .param step_scale = 1

@@ -10,10 +10,6 @@ rsrc src vin 10
 * start from the handed-off state: logic held for the operating point, analog nets steered
 .include benches/analog_nodeset.inc
 .include benches/logic_ic.inc
-* ngspice's Sparse solver, not the configuration's KLU: with KLU the gmin stepping of this steered
-* operating point fails at slow or tt and falls back to a transient one (Design failures, Sign-off over
-* CI's time limit)
-.option sparse
 
 * 200 uA at the operating point, released at 0.5 ms,
 * then 1 uA after the wait and a step to 200 uA 0.5 ms later

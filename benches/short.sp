@@ -10,10 +10,6 @@ rsrc src vin 10
 * start from the handed-off state: logic held for the operating point, analog nets steered
 .include benches/analog_nodeset.inc
 .include benches/logic_ic.inc
-* ngspice's Sparse solver, not the configuration's KLU: with KLU the gmin stepping of this steered
-* operating point fails at slow or tt and falls back to a transient one (Design failures, Sign-off over
-* CI's time limit)
-.option sparse
 iload vout 0 10u
 
 * 1 Ohm short from 0.3 ms to 0.8 ms

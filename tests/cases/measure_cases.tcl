@@ -33,9 +33,9 @@ case loop_dead_bias loop dead_bias_gate {vdd 2.5 iload 1u esr 10m} {pm_deg absen
 # an opened circuit that is itself unstable gives no margin at the pass gate
 case loop_unstable_opened loop unstable_follower_gate {vdd 2.5 iload 1u esr 10m} {pm_deg absent}
 
-# ready_n edges: the worst run is the sag in one case and the load ramp in the other
-case edges_sag overload edges_sag {vdd 1.6} {ready_edges 3}
-case edges_load overload edges_load {vdd 1.6} {ready_edges 3}
+# ready_n edges of the sag run and of the load-ramp run
+case edges_sag overload edges_sag {vdd 1.6 sag 1} {ready_edges 3}
+case edges_load overload edges_load {vdd 1.6 sag 0} {ready_edges 3}
 
 # VIN edges 1.6 to 3.3 V and back: 1.2 V + 5 mV/V (VIN - 2.5) - 100 Ohm x (Iload + 100 nA of divider)
 case line_transient_10u line_transient line_droop {vdd 2.5 iload 10u} {vout_min_v 1.19449 vout_max_v 1.20299 ready_edges 0}
