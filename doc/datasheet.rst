@@ -88,7 +88,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C), slow (ss, 1.6 V, 0 C, worst-case passives) and fast (ff, 3.3 V, 70 C, best-case passives). Typical is the tt figure, and minimum and maximum are the extremes over the three corners, with the corner that gave them. Unless the table says otherwise, a figure comes from the transistor-level schematics with the reference and the multiplexer as their extracted layouts (the extracted core), in the release run of 2026-12-23 (``signoff run signoff/orasis.toml --release`` on commit acf03e1). The load is 10 uA, the capacitor 1 uF, and VIN comes through 10 Ohm. These figures are of the earlier design. The present design (a stronger fold sink against start-up wind-up, a damped follower loop, a static bias start-up and a reference with denser PTAT diodes) has not yet completed a sign-off run, so its figures are not in this table. In the run folders of its fresh-clone CI run that had finished (commit 3da7ccb, 2026-12-24, extracted core), VOUT with mismatch lies within 1.1797 to 1.2181 V, the cold start's highest VOUT is 1.2139 V, and the quiescent current at tt is 0.608 uA.
+The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C), slow (ss, 1.6 V, 0 C, worst-case passives) and fast (ff, 3.3 V, 70 C, best-case passives). Typical is the tt figure, and minimum and maximum are the extremes over the three corners, with the corner that gave them. Unless the table says otherwise, a figure comes from the transistor-level schematics with the reference and the multiplexer as their extracted layouts (the extracted core), in the release run of 2026-12-23 (``signoff run signoff/orasis.toml --release`` on commit acf03e1). The load is 10 uA, the capacitor 1 uF, and VIN comes through 10 Ohm. These figures are of the earlier design. The present design (a stronger fold sink against start-up wind-up, a damped follower loop, a static bias start-up and a reference with denser PTAT diodes) has no finished sign-off run yet, so its figures are not in this table. In the runs that its last CI run (fresh clone of commit 5ce6032, 2026-12-24, extracted core) had finished when this page was written, VOUT with mismatch lies within 1.18326 to 1.22556 V over 29 of the 30 samples (slow sample 1 did not finish), the cold start's highest VOUT is 1.2212 V, the quiescent current at tt is 0.612 uA, and with mismatch at fast it reaches 1.1349 uA.
 
 .. list-table::
    :header-rows: 1
@@ -313,8 +313,9 @@ Known limitations
 
 These rows are open for the present design (``signoff/pending``):
 
-- The VIN clamp does not settle. It holds VIN below 3.6 V at 1 mA at the nominal sample, but as a relaxation oscillator, with 544 to 898 mV of ripple against the 20 mV of the own row. The clamp loop therefore has no operating point at which its phase margin can be measured, and with mismatch four of the ten slow samples exceed 3.6 V (3.624 V highest).
-- At slow, a VIN edge from 1.6 to 3.3 V in 10 us after the hand-off raises ready_n twice, because the UVLO guard's capacitor from VIN trips the guard. VOUT stays within 1.1773 to 1.2405 V, but the reference returns to VIN for a moment.
-- With mismatch, the quiescent current at fast, 70 C and 3.3 V is expected above 1 uA (0.984 uA at the nominal sample).
+- The VIN clamp does not settle. It holds VIN below 3.6 V at 1 mA at the nominal sample, but it does so as a relaxation oscillator, with 537 to 889 mV of ripple against the 20 mV of the own row. The clamp loop therefore has no operating point at which its phase margin can be measured. With mismatch, two of the ten slow samples exceed 3.6 V (3.614 V highest).
+- At slow, a VIN edge from 1.6 to 3.3 V in 10 us after the hand-off raises ready_n twice, because the UVLO guard's capacitor from VIN trips the guard. VOUT stays within 1.1729 to 1.2377 V, but the reference returns to VIN for a moment.
+- With mismatch, the quiescent current at fast, 70 C and 3.3 V exceeds 1 uA in four of ten samples (1.1349 uA highest).
+- At slow with mismatch, the bias start-up string of the present cells leaves the steered start of the iq bench unsettled, and one sample of the vout bench does not finish in the sign-off's time. It is not yet known whether the circuit or its models cause this, and until it is resolved the slow corner's quiescent current with mismatch and one sample of the output-voltage rows are not judged.
 
 With the denser reference, the drift at the crossing corners is 19.8 to 23.3 ppm/C (``signoff sim signoff/crossings/orasis.toml ref_tc``, extracted core, 2026-12-24), within the stretch goal of 50 ppm/C.

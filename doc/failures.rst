@@ -595,3 +595,8 @@ Model-fit sweeps through a flip
 -------------------------------
 
 Under the same practice the fit's block benches stopped at slow where a DC sweep crossed a regenerative flip or a dead bias: the current-limit sweep of VIN up from 0.5 V failed every operating-point method at each point and stopped at 0.77 V in the bias string; the flag sweep stopped at VOUT 1.206 V as the flag comparator flipped; and the OVP sweep of VIN from 3.3 V stayed on the unfired side of the clamp's comparator (0.15 uA at 3.6 V), so the 10 uA point was not found. The current-limit sweep now runs down from 1.9 V, where the bias runs, to 1.0 V; the flag and the shunt are read from slow transient ramps (0.05 V/ms on VOUT, 0.1 V/ms on VIN). On the ramp at slow the clamp fired at 3.48 V with 21 mA and then disarmed itself, uvlo_ok falling 0.3 ms later, so the shunt's full current is now the largest before VIN reaches 3.6 V. At tt the ramp puts the flag 4.5 mV above the DC sweep's 1.1707 V. The fit runs through at the three corners, with model_agreement 1.7, 1.47 and 1.62 mV at tt, slow and fast (``signoff sim signoff/orasis.toml model_fit``, 2026-12-24).
+
+Bias string of 96 unsettles the steered start at slow (open)
+------------------------------------------------------------
+
+The CI runs of commits feed279 and 5ce6032 (2026-12-24) showed the 96-device string of the section Start-up string below VSS breaking two benches at slow with mismatch, under KLU and under Sparse alike. Nine of the ten slow samples of the iq bench failed their state check (0.44 uA delivered into VOUT against 0.21 uA drawn at 0.1 to 0.2 ms), and the vout bench's slow sample 1 had not finished after the sign-off's 30 minutes. The same iq deck of slow sample 2 with the 64-device string of 0.3u/150u passes its state check (0.468 uA), and with the 96-device string it fails again (reruns of the CI run's deck, 2026-12-24). So the cause is the string, not the solver, and moving the iq and vout benches to Sparse was not needed for these two failures. The 64-device string, however, stops the model fit's lift bench, which ramps VIN from zero in 0.1 ms. A string that is clean on that ramp and leaves the steered state settled at slow has not yet been found, and the present cells keep the 96-device string.

@@ -29,7 +29,7 @@ The leaves are xschem schematics in `cells/` (ibias, vref, supply_mux, ldo, uvlo
 
 ## Results
 
-The table below is of the earlier design, before the fold sink, the follower damping, the qualified nob reset, the static bias start-up and the denser reference went in, and before the present solver practice. The present design has no complete sign-off yet: its fresh-clone CI run (commit 3da7ccb, 2026-12-24) had not finished when this README was last written. From the run folders that it had finished then (extracted core), vout_high reads at most 1.2181 V and vout_low at least 1.1797 V over ten samples a corner, startup_peak at most 1.2139 V, follower_margin at least 55.07 deg, and quiescent 0.608 uA at tt. The present design's rows and what is still open are in `signoff/pending`, and the work that made them is in `doc/failures.rst` and `doc/design_review.rst`.
+The table below is of the earlier design (sign-off run of 2026-12-23 on commit acf03e1), before the fold sink, the follower damping, the qualified nob reset, the static bias start-up and the denser reference went in, and before the present solver practice. The present design has no finished sign-off run yet. Its last CI run (fresh clone of commit 5ce6032, 2026-12-24, extracted core) had not finished when this README was written, after more than 75 minutes on 8 cores, and it is not green: the vout bench's slow mismatch sample 1 did not finish within the sign-off's 30 minutes, so vout_low, vout_high and startup_peak lack one of their 30 values (see `signoff/pending`). From its finished runs, the other 29 vout samples read 1.18326 to 1.22556 V, and their start-up peaks are at most 1.2212 V. Quiescent current reads 0.612 uA at tt, line 2.27 to 2.68 mV, load_step at most 22.2 mV, one_handoff 1 edge for each of its two cases, and the line-edge rows hold VOUT within 1.1729 to 1.2377 V. The model fit runs at every corner (model_agreement 1.47 to 1.70 mV), and the divider-short fault is caught at every corner (model VOUT 1.347 to 1.353 V, `signoff sim` on a patched copy).
 
 Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml --release -j 6` on commit acf03e1, fixed seeds): the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the rows model_agreement and model_vout, whose figures come from the model fitted in the same run (bench model_fit). Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). 25 of the 29 rows are met (two of them stretch rows), the lock passes, and four of the five planted faults are caught. The fifth, ldo_divider_short, is a listed miss: the faulty transistor sweep stops in the reference's npn13G2 at slow, so the model row gives no value there (see `signoff/pending`). `.ci/run` on a fresh clone of commit e9a60b9 (2026-12-24), with an empty HOME, printed the same figures, with the model refitted for its start-up (model_agreement 1.36, 1.14 and 1.32 mV; on the 1 ms ramp the model regulates at 1.96, 2.31 and 1.48 ms against the transistors' 2.11, 2.66 and 1.62 ms at tt, slow and fast), and passed: SIGNOFF OPEN for orasis (spec and faults open only under `signoff/pending`), SIGNOFF PASS for vref and supply_mux, make test 54 passed, 597 s of wall time on 8 cores.
 
@@ -69,7 +69,7 @@ The release bars were tried once, with `signoff run signoff/orasis.toml --releas
 
 The drawn blocks are signed off on their own as well (`signoff/vref.toml`, `signoff/supply_mux.toml`): zero DRC errors, LVS clean, and one row each on the extracted layout (vref on vreg within 0.5775 to 0.6225 V with 30 samples; drop from VOUT to vsw at most 3 mV, 1.02 mV). Both end in SIGNOFF PASS. Their layouts are in `doc/layout_vref.png` and `doc/layout_supply_mux.png`.
 
-The transistor records that CI does not make (PSRR, output noise and cold-start inrush, `make records`, or one at a time with `make psrr`, `make noise` and `make inrush`) are in `doc/records.rst`, and the records that use the fitted model (`make slow_ramp`, `make efficiency`, `make quiescent`) are in `doc/record_slow_ramp.rst`, `doc/record_efficiency.rst` and `doc/record_quiescent.rst`. The datasheet (`doc/datasheet.rst`) collects them with the electrical characteristics, and its plots are drawn by `make plots` (Datasheet plots, `doc/plots.rst`). `make robustness` reruns the transient benches with the step limit halved and with abstol a decade either way and writes the comparison (Robustness of the transient figures, `doc/robustness.rst`), and `make mismatch` runs the cold start with 100 samples at slow (Cold-start peak with mismatch, `doc/record_mismatch.rst`). Neither has been made for the present design: the record in `doc/robustness.rst` is of the earlier design and solver options, and `signoff/pending` says why.
+The transistor records that CI does not make (PSRR, output noise and cold-start inrush, `make records`, or one at a time with `make psrr`, `make noise` and `make inrush`) are in `doc/records.rst`, and the records that use the fitted model (`make slow_ramp`, `make efficiency`, `make quiescent`) are in `doc/record_slow_ramp.rst`, `doc/record_efficiency.rst` and `doc/record_quiescent.rst`. The datasheet (`doc/datasheet.rst`) collects them with the electrical characteristics, and its plots are drawn by `make plots` (Datasheet plots, `doc/plots.rst`). `make robustness` reruns the transient benches with the step limit halved and with abstol a decade either way and writes the comparison (Robustness of the transient figures, `doc/robustness.rst`), and `make mismatch` runs the cold start with 100 samples at slow (Cold-start peak with mismatch, `doc/record_mismatch.rst`). `make mismatch` was made on commit af43b73 (100 of 100 samples ran, peaks 1.1895 to 1.2257 V), whose cells are those of this release, with KLU for the vout bench, which now takes Sparse. `make robustness` has not been made for the present practice: the record in `doc/robustness.rst` is of the earlier design and solver options, and `signoff/pending` says why.
 
 ## Tools
 
