@@ -142,7 +142,7 @@ The second review read the complete regulator for faults that would stop a tape-
      - Start-up wind-up: at slow the fold node stalls near 0.47 V because the pass gate's pull-ups match the fold sink, the saturation detector never trips, and VOUT rises to VIN in one sample.
      - serious
      - The fold sink MF2 has 16 units instead of 11, so the fold node falls to about 0.03 V whenever the pass gate is bottomed and the EA output is held at the follower's level. A damping amplifier from a follower replica keeps the follower loop's margin.
-     - rows vout_high and startup_peak (10 samples a corner), ``make mismatch`` (100 samples at slow on commit af43b73: peaks 1.1895 to 1.2257 V, no stop; Cold-start peak with mismatch)
+     - rows vout_high and startup_peak (10 samples a corner), startup_peak_cold (30 samples at slow), ``make mismatch`` (100 samples at slow on commit af43b73: peaks 1.1895 to 1.2257 V, no stop; Cold-start peak with mismatch)
    * - 22
      - A 1.6 to 3.3 V VIN edge after the hand-off fires the bias-missing detector nob, resets the EA and the flag and hands the reference back.
      - serious

@@ -589,7 +589,7 @@ The zero-current detector's pull-up on the start-up node is a string of long PMO
 Sign-off over CI's time limit
 -----------------------------
 
-With the solver practice of the section Stops from the step control's floors, the new rows and the sign-off's mismatch samples, the CI run of the sign-off did not finish within CI's two hours (its spec check was cut off at 7182 s), and a local run on 8 cores had not finished after 83 minutes. A cold start at tt on its own took 211 s: 13,791 accepted time points, 36,512 Newton iterations, and of the time, 109 s loading the devices and 100 s factoring the matrix with ngspice's default Sparse solver (``rusage all``). The same deck with KLU took 103 s (7.5 s factoring), with the step limit at a two-thousandth of the stop time 164 s, and with both 64 s, each with the same figures (VOUT 1.2004 V, vsw offset 0.5 mV). KLU had stopped a 1 s ramp in the trial that led to the practice, before chgtol was lowered; with chgtol 1e-18 C, KLU and the two-thousandth step limit, the 1 s ramps at tt, slow and fast run through with the same figures as before (1.2005, 1.2057 and 1.1997 V; 0.5, 0.398 and 0.743 mV), as do the ten OVP samples at slow. The practice is now KLU with a step limit of a two-thousandth of the stop time. KLU does not serve every steered operating point, though: in the first pass of ``make robustness`` under it, the benches overload, release_step and short (which start from the handed-off state by .ic, at 200 uA or through the short's switch) failed dynamic gmin stepping, true gmin stepping and source stepping at slow or tt, warned of singular matrices at internal nodes of the PSP devices, fell back to a transient operating point, and two release_step runs at slow stopped. The same operating point of the overload bench converged by dynamic gmin stepping with Sparse, with either bias string, and a ``.option sparse`` after the configuration's options restored it. Those three benches were moved to Sparse, but the CI run of that commit (feed279, 2026-12-24) showed more: under KLU nine of the ten slow samples of the iq bench started unsettled (the state check voided them: 0.44 uA delivered into VOUT against 0.21 uA drawn), two slow OVP samples fell back to a transient operating point, and the line bench's DC sweep fell back at most points at slow and tt and failed its state check, so the locked line row had no value there. In the same run the vout bench's slow mismatch sample 1 had not finished after the sign-off's 30 minutes (the cold start alone of the same sample ran through under KLU in ``make mismatch``). Every bench that starts from the steered state by .ic now takes Sparse (the option sits in the include that sets that state), and so do the line and vout benches; the loop bench, whose operating point and state checks held at every corner and load under KLU, keeps KLU, as do the benches that start from zero. To shorten the longest single run, the overload bench's two cases (load ramp and VIN sag) are now two places of the one_handoff row instead of two transients in one run. The row startup_peak_cold (30 cold starts at slow) is out of the sign-off: the row startup_peak judges the same peak on the vout bench's ten samples a corner at no extra run, and ``make mismatch`` runs that cold start with 100 samples at slow.
+With the solver practice of the section Stops from the step control's floors, the new rows and the sign-off's mismatch samples, the CI run of the sign-off did not finish within CI's two hours (its spec check was cut off at 7182 s), and a local run on 8 cores had not finished after 83 minutes. A cold start at tt on its own took 211 s: 13,791 accepted time points, 36,512 Newton iterations, and of the time, 109 s loading the devices and 100 s factoring the matrix with ngspice's default Sparse solver (``rusage all``). The same deck with KLU took 103 s (7.5 s factoring), with the step limit at a two-thousandth of the stop time 164 s, and with both 64 s, each with the same figures (VOUT 1.2004 V, vsw offset 0.5 mV). KLU had stopped a 1 s ramp in the trial that led to the practice, before chgtol was lowered; with chgtol 1e-18 C, KLU and the two-thousandth step limit, the 1 s ramps at tt, slow and fast run through with the same figures as before (1.2005, 1.2057 and 1.1997 V; 0.5, 0.398 and 0.743 mV), as do the ten OVP samples at slow. The practice is now KLU with a step limit of a two-thousandth of the stop time. KLU does not serve every steered operating point, though: in the first pass of ``make robustness`` under it, the benches overload, release_step and short (which start from the handed-off state by .ic, at 200 uA or through the short's switch) failed dynamic gmin stepping, true gmin stepping and source stepping at slow or tt, warned of singular matrices at internal nodes of the PSP devices, fell back to a transient operating point, and two release_step runs at slow stopped. The same operating point of the overload bench converged by dynamic gmin stepping with Sparse, with either bias string, and a ``.option sparse`` after the configuration's options restored it. Those three benches were moved to Sparse, but the CI run of that commit (feed279, 2026-12-24) showed more: under KLU nine of the ten slow samples of the iq bench started unsettled (the state check voided them: 0.44 uA delivered into VOUT against 0.21 uA drawn), two slow OVP samples fell back to a transient operating point, and the line bench's DC sweep fell back at most points at slow and tt and failed its state check, so the locked line row had no value there. In the same run the vout bench's slow mismatch sample 1 had not finished after the sign-off's 30 minutes (the cold start alone of the same sample ran through under KLU in ``make mismatch``). Every bench that starts from the steered state by .ic now takes Sparse (the option sits in the include that sets that state), and so do the line and vout benches; the loop bench, whose operating point and state checks held at every corner and load under KLU, keeps KLU, as do the benches that start from zero. To shorten the longest single run, the overload bench's two cases (load ramp and VIN sag) are now two places of the one_handoff row instead of two transients in one run. The row startup_peak_cold (30 cold starts at slow) was taken out of the sign-off for its run time and then put back, because taking out a gate eases it; ``make mismatch`` runs the same cold start with 100 samples at slow outside CI.
 
 Model-fit sweeps through a flip
 -------------------------------
