@@ -9,3 +9,7 @@
 .nodeset v(xdut.xldo.ea_out)=0.43 v(xdut.xldo.pg)={vin_dc - 0.62} v(xdut.xldo.fold)=0.44
 .nodeset v(xdut.xldo.fb)=0.6 v(xdut.xuvlo.gd)=0.05
 .nodeset v(xdut.xldo.rep)=0.40 v(xdut.xldo.zs)=0.81 v(xdut.xldo.zd)=0.33
+
+* md_light sits a few mV below VIN at light load and about 0.2 V below at 200 uA. A nodeset of
+* exactly VIN sent the OVP bench at slow to the unbiased state, so the hint lies between the two.
+.nodeset v(xdut.xldo.md_light)={vin_dc - 0.1}

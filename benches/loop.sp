@@ -31,6 +31,10 @@ iload vout 0 {iload}
 .include benches/analog_nodeset.inc
 .include benches/logic_hold.inc
 
+* Take ngspice's Sparse solver, because KLU's DC methods leave the steered point for the unbiased
+* state at slow, 1.6 V and 1 uA
+.option sparse
+
 .param step_scale = 1
 .csparam step_scale = {step_scale}
 .control

@@ -158,7 +158,7 @@ C {lab_pin.sym} 2020 -170 0 1 {name=l79 lab=fold}
 C {lab_pin.sym} 1980 -140 0 0 {name=l80 lab=nbias}
 C {lab_pin.sym} 2020 -110 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 2020 -140 0 1 {name=l82 lab=VSS}
-T {W/L 16u/4u: 160 nA sink, twice the 80 nA of MF4 and MF7, which gain about a third on their drain voltage at slow, 1.6 V, so fold collapses whenever the follower is cut off} 2060 -150 0 0 0.2 0.2 {}
+T {W/L 16u/4u: 160 nA sink, about twice the 85 nA of MF4, MF7 and MF9, which gain about a third on their drain voltage at slow, 1.6 V, so fold collapses whenever the follower is cut off} 2060 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 20 0 0 {name=MF3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -10 0 1 {name=l83 lab=pg}
 C {lab_pin.sym} 1980 20 0 0 {name=l84 lab=vcas}
@@ -407,3 +407,22 @@ C {lab_pin.sym} 780 980 0 0 {name=l9214 lab=bon}
 C {lab_pin.sym} 820 1010 0 1 {name=l9215 lab=VSS}
 C {lab_pin.sym} 820 980 0 1 {name=l9216 lab=VSS}
 T {W/L 0.5u/2u: inverter pull-down} 860 970 0 0 0.2 0.2 {}
+T {Light-load diode: at 1 uA MF5 carries only tens of pA, so the output conductance of MF4 and MF3 would set
+the pass gate's pole, which falls to the crossover with fast transistors at 0 C. MF8 more than doubles the
+conductance there. MF9 caps it at about 5 nA, so that at heavy load and during inrush MF5 sets the pass gate.} 4000 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 820 0 0 {name=MF8 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 850 0 1 {name=l9301 lab=pg}
+C {lab_pin.sym} 3980 820 0 0 {name=l9302 lab=pg}
+C {lab_pin.sym} 4020 790 0 1 {name=l9303 lab=md_light}
+C {lab_pin.sym} 4020 820 0 1 {name=l9304 lab=md_light}
+T {W/L 0.5u/10u: diode, about 0.2 nA at 1 uA, twice the conductance of MF5 there} 4060 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 980 0 0 {name=MF9 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 1010 0 1 {name=l9305 lab=md_light}
+C {lab_pin.sym} 3980 980 0 0 {name=l9306 lab=ib_ldo}
+C {lab_pin.sym} 4020 950 0 1 {name=l9307 lab=VIN}
+C {lab_pin.sym} 4020 980 0 1 {name=l9308 lab=VIN}
+T {W/L 0.5u/2u: caps MF8 at about 5 nA} 4060 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 1140 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3800 1110 0 0 {name=l9309 lab=md_light}
+C {lab_pin.sym} 3800 1170 0 0 {name=l9310 lab=VSS}
+T {5 fF} 3860 1130 0 0 0.2 0.2 {}

@@ -88,6 +88,10 @@ Each bench is judged by the project's rows that it feeds, with the same limits a
      - coldstart
      - function, handoff
      - 1.14 to 1.26 V, at most 10 mV
+   * - ldo and the whole regulator
+     - loop
+     - phase_margin and follower_margin, at 1 and 200 uA with ESR 10 mOhm and 0.5 Ohm
+     - at least 45 and 30 deg
 
 Note that ref_tc sweeps the temperature from 0 to 70 C itself and line sweeps VIN from 1.6 to 3.3 V itself, so for these benches a corner sets the process, the passives and the other of the two.
 
@@ -101,7 +105,7 @@ From a clean build, run:
    make netlists layout
    make crossings
 
-The target depends on both, so ``make crossings`` alone works too. It runs every bench at every crossing corner on six cores in about 160 s, prints each run's figures and then each row's verdict, and leaves ``table.md``, ``values.csv`` and every run's deck and log in ``build/signoff/crossings/spec``. It fails when a simulation gives no value. A missed row is reported in the summary at the end.
+The target depends on both, so ``make crossings`` alone works too. It runs every bench at every crossing corner on six cores, prints each run's figures and then each row's verdict, and leaves ``table.md``, ``values.csv`` and every run's deck and log in ``build/signoff/crossings/spec``. It fails when a simulation gives no value. A missed row is reported in the summary at the end. The other benches took about 160 s together, and the loop bench's 20 runs alone took 24 minutes on five cores (2026-12-25); the whole target has not been timed since the loop bench joined it.
 
 First run (before the matched reference)
 ----------------------------------------
@@ -355,6 +359,46 @@ The figures below are from ``signoff sim signoff/crossings/orasis.toml`` runs of
      - not run
 
 Every row that got a value is met, and ovp_ripple stays open (537 to 904 mV). The line bench gives no value at fast_cold. Its DC sweep fails Newton's method, gmin stepping and source stepping at most points, and ngspice falls back to a transient operating point each time. Two of these stop with "timestep too small" (at VIN 2.4 and 3.3 V, naming an npn13G2 of the reference), which voids the sweep. The previous reference stops in the same way at 3.05 and 3.3 V. The fallback writes no waveform, so the node that flips was not found. The same sweep gives no value at tt in the sign-off (Design failures, Denser cells under the present solver practice), so it was not run at the two corners that start from 2.5 V.
+
+Loop at the crossing corners
+----------------------------
+
+The loop bench joined the crossing runs after its margin at 1 uA was found to fall to 38.8 deg with fast transistors at 0 C (Design failures, Light-load margin lost with fast transistors at 0 C). The figures below are of the cells with the light-load diode, from ``signoff sim signoff/crossings/orasis.toml loop`` (2026-12-25, extracted core, the present solver practice with Sparse for the loop bench). Each is the least over ESR 10 mOhm and 0.5 Ohm, which move the margin by 0.4 deg at most.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - slow_hot
+     - fast_cold
+     - fast_hot_low
+     - ss_bcs_passives
+     - ff_wcs_passives
+   * - phase_margin, 1 uA (deg)
+     - at least 45
+     - 70.2
+     - 65.2
+     - 67.9
+     - 61.5
+     - 72.8
+   * - phase_margin, 200 uA (deg)
+     - at least 45
+     - 81.2
+     - 79.4
+     - 78.2
+     - 73.3
+     - 82.7
+   * - follower_margin, 1 uA (deg)
+     - at least 30
+     - 61.9
+     - 67.8
+     - 66.8
+     - 63.3
+     - 59.7
+
+Every row is met. At 200 uA the follower loop's gain stays below unity at slow_hot and fast_hot_low (the bench prints 180 deg), and elsewhere it keeps 81.6 deg or more.
 
 Failures
 --------

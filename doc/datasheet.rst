@@ -130,10 +130,10 @@ The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C
      - 0.880 uA (fast, 70 C)
      - VIN 3.3 V, no load; the fast figure from ``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23
    * - Phase margin
-     - 56.9 deg (fast, 1 uA, 10 mOhm)
-     - 58.5 to 77.5 deg
-     - 77.5 deg (tt, 200 uA, 0.5 Ohm)
-     - 1 and 200 uA, ESR 10 mOhm and 0.5 Ohm, broken at the pass gate
+     - 68.5 deg (fast, 1 uA, 10 mOhm)
+     - 72.2 to 80.6 deg
+     - 80.6 deg (tt, 200 uA, 0.5 Ohm)
+     - 1 and 200 uA, ESR 10 mOhm and 0.5 Ohm, broken at the pass gate; with fast transistors at 0 C, 65.2 deg at least (1 uA, VIN 3.3 V). Present design, from ``signoff sim signoff/orasis.toml loop``, 2026-12-25
    * - Start-up time to 3.3 V
      - 1.62 ms (fast)
      - 1.98 ms

@@ -178,3 +178,23 @@ The second review read the complete regulator for faults that would stop a tape-
      - serious
      - Left for the clamp's redesign as a linear shunt regulator, with rows on its lowest trip and its current at 3.3 V. The static start shows the shunt gate reaching 0.53 V at fast, 3.3 V while the guard clears.
      - rows ovp_ripple, ovp_margin, ovp_mismatch (open, signoff/pending)
+
+Later findings
+--------------
+
+Faults of the built design found after that review are kept in the same form, numbered on from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 36 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 29
+     - Loop margin at 1 uA with fast transistors at 0 C: 38.8 deg, because weak conductances set the pass gate's pole, which meets the crossover.
+     - serious
+     - Light-load diode MF8, capped at 5 nA by MF9: 65.2 deg.
+     - row phase_margin_cold

@@ -589,7 +589,7 @@ The zero-current detector's pull-up on the start-up node is a string of long PMO
 Sign-off over CI's time limit
 -----------------------------
 
-With the solver practice of the section Stops from the step control's floors, the new rows and the sign-off's mismatch samples, the CI run of the sign-off did not finish within CI's two hours (its spec check was cut off at 7182 s), and a local run on 8 cores had not finished after 83 minutes. A cold start at tt on its own took 211 s: 13,791 accepted time points, 36,512 Newton iterations, and of the time, 109 s loading the devices and 100 s factoring the matrix with ngspice's default Sparse solver (``rusage all``). The same deck with KLU took 103 s (7.5 s factoring), with the step limit at a two-thousandth of the stop time 164 s, and with both 64 s, each with the same figures (VOUT 1.2004 V, vsw offset 0.5 mV). KLU had stopped a 1 s ramp in the trial that led to the practice, before chgtol was lowered; with chgtol 1e-18 C, KLU and the two-thousandth step limit, the 1 s ramps at tt, slow and fast run through with the same figures as before (1.2005, 1.2057 and 1.1997 V; 0.5, 0.398 and 0.743 mV), as do the ten OVP samples at slow. The practice is now KLU with a step limit of a two-thousandth of the stop time. KLU does not serve every steered operating point, though: in the first pass of ``make robustness`` under it, the benches overload, release_step and short (which start from the handed-off state by .ic, at 200 uA or through the short's switch) failed dynamic gmin stepping, true gmin stepping and source stepping at slow or tt, warned of singular matrices at internal nodes of the PSP devices, fell back to a transient operating point, and two release_step runs at slow stopped. The same operating point of the overload bench converged by dynamic gmin stepping with Sparse, with either bias string, and a ``.option sparse`` after the configuration's options restored it. Those three benches were moved to Sparse, but the CI run of that commit (feed279, 2026-12-24) showed more: under KLU nine of the ten slow samples of the iq bench started unsettled (the state check voided them: 0.44 uA delivered into VOUT against 0.21 uA drawn), two slow OVP samples fell back to a transient operating point, and the line bench's DC sweep fell back at most points at slow and tt and failed its state check, so the locked line row had no value there. In the same run the vout bench's slow mismatch sample 1 had not finished after the sign-off's 30 minutes (the cold start alone of the same sample ran through under KLU in ``make mismatch``). Every bench that starts from the steered state by .ic now takes Sparse (the option sits in the include that sets that state), and so do the line and vout benches; the loop bench, whose operating point and state checks held at every corner and load under KLU, keeps KLU, as do the benches that start from zero. To shorten the longest single run, the overload bench's two cases (load ramp and VIN sag) are now two places of the one_handoff row instead of two transients in one run. The row startup_peak_cold (30 cold starts at slow) was taken out of the sign-off for its run time and then put back, because taking out a gate eases it; ``make mismatch`` runs the same cold start with 100 samples at slow outside CI.
+With the solver practice of the section Stops from the step control's floors, the new rows and the sign-off's mismatch samples, the CI run of the sign-off did not finish within CI's two hours (its spec check was cut off at 7182 s), and a local run on 8 cores had not finished after 83 minutes. A cold start at tt on its own took 211 s: 13,791 accepted time points, 36,512 Newton iterations, and of the time, 109 s loading the devices and 100 s factoring the matrix with ngspice's default Sparse solver (``rusage all``). The same deck with KLU took 103 s (7.5 s factoring), with the step limit at a two-thousandth of the stop time 164 s, and with both 64 s, each with the same figures (VOUT 1.2004 V, vsw offset 0.5 mV). KLU had stopped a 1 s ramp in the trial that led to the practice, before chgtol was lowered; with chgtol 1e-18 C, KLU and the two-thousandth step limit, the 1 s ramps at tt, slow and fast run through with the same figures as before (1.2005, 1.2057 and 1.1997 V; 0.5, 0.398 and 0.743 mV), as do the ten OVP samples at slow. The practice is now KLU with a step limit of a two-thousandth of the stop time. KLU does not serve every steered operating point, though: in the first pass of ``make robustness`` under it, the benches overload, release_step and short (which start from the handed-off state by .ic, at 200 uA or through the short's switch) failed dynamic gmin stepping, true gmin stepping and source stepping at slow or tt, warned of singular matrices at internal nodes of the PSP devices, fell back to a transient operating point, and two release_step runs at slow stopped. The same operating point of the overload bench converged by dynamic gmin stepping with Sparse, with either bias string, and a ``.option sparse`` after the configuration's options restored it. Those three benches were moved to Sparse, but the CI run of that commit (feed279, 2026-12-24) showed more: under KLU nine of the ten slow samples of the iq bench started unsettled (the state check voided them: 0.44 uA delivered into VOUT against 0.21 uA drawn), two slow OVP samples fell back to a transient operating point, and the line bench's DC sweep fell back at most points at slow and tt and failed its state check, so the locked line row had no value there. In the same run the vout bench's slow mismatch sample 1 had not finished after the sign-off's 30 minutes (the cold start alone of the same sample ran through under KLU in ``make mismatch``). Every bench that starts from the steered state by .ic now takes Sparse (the option sits in the include that sets that state), and so do the line and vout benches; the loop bench, whose operating point and state checks held at every corner and load under KLU, kept KLU (until the section Light-load margin lost with fast transistors at 0 C), as do the benches that start from zero. To shorten the longest single run, the overload bench's two cases (load ramp and VIN sag) are now two places of the one_handoff row instead of two transients in one run. The row startup_peak_cold (30 cold starts at slow) was taken out of the sign-off for its run time and then put back, because taking out a gate eases it; ``make mismatch`` runs the same cold start with 100 samples at slow outside CI.
 
 Model-fit sweeps through a flip
 -------------------------------
@@ -600,3 +600,14 @@ Bias string of 96 unsettles the steered start at slow (open)
 ------------------------------------------------------------
 
 The CI runs of commits feed279 and 5ce6032 (2026-12-24) showed the 96-device string of the section Start-up string below VSS breaking two benches at slow with mismatch, under KLU and under Sparse alike. Nine of the ten slow samples of the iq bench failed their state check (0.44 uA delivered into VOUT against 0.21 uA drawn at 0.1 to 0.2 ms), and the vout bench's slow sample 1 had not finished after the sign-off's 30 minutes. The same iq deck of slow sample 2 with the 64-device string of 0.3u/150u passes its state check (0.468 uA), and with the 96-device string it fails again (reruns of the CI run's deck, 2026-12-24). So the cause is the string, not the solver, and moving the iq and vout benches to Sparse was not needed for these two failures. The 64-device string, however, stops the model fit's lift bench, which ramps VIN from zero in 0.1 ms. A string that is clean on that ramp and leaves the steered state settled at slow has not yet been found, and the present cells keep the 96-device string.
+
+Light-load margin lost with fast transistors at 0 C
+---------------------------------------------------
+
+The loop broken at the pass gate kept only 38.8 deg at 1 uA with ff transistors, bcs passives and HBT at 0 C (VIN 3.3 V, ESR 10 mOhm, crossover 3.19 kHz), 39.4 deg with 0.5 Ohm of ESR and 41.7 to 42.2 deg at VIN 1.6 V, against 55.3 deg at the fast corner's 70 C. At 200 uA every case kept 78.8 deg or more (``signoff sim signoff/orasis.toml loop --corner fast`` with the row phase_margin_cold, 2026-12-25, on the cells of commit ffa0d75, extracted core). The sign-off had run the loop bench only at the fast corner's 70 C, where the fast process has its largest margin, and the crossing runs had no loop bench.
+
+At 1 uA the pass gate's impedance was set by its weakest conductances. The diode MF5 (0.5u/20u) carried 44 pA, 1.2 nS, and the output conductance of the pull-up MF4 (0.43 nS) and of the cascode MF3 made up the rest, about 1.8 nS against some 80 fF, so the pass gate's pole lay near 3.5 kHz (operating point of the same deck at 3.3 V). Cold, the subthreshold transconductance of the follower and the pass device rises while those conductances fall, so the crossover rose from 2.47 kHz at 70 C to 3.19 kHz at 0 C and met that pole, and the phase at the crossover fell from -125 to -141 deg.
+
+A second diode MF8 (0.5u/10u) from the pass gate, fed through MF9, which caps its current at about 5 nA, more than doubles the pass gate's conductance at light load (MF8 carries 0.09 nA and gives 2.5 nS at ff, 0 C, 1 uA). Above some tens of uA MF9 limits it, so at heavy load and during inrush MF5 sets the pass gate as before, and the fold sink still exceeds the pass gate's pull-ups (85 nA of MF4, MF7 and MF9 against its 160 nA). The crossover at ff, 0 C and 1 uA fell to 1.92 kHz, and the margin rose to 65.2 deg there. With the light-load diode (``signoff sim signoff/orasis.toml loop`` and ``signoff sim signoff/crossings/orasis.toml loop``, 2026-12-25, extracted core) the loop keeps 72.2 to 80.6 deg at tt, 68.7 to 79.0 deg at slow and 68.5 to 79.6 deg at fast, 65.2 to 79.7 deg with fast transistors at 0 C, and at least 61.5 deg at the five crossing corners (ss_bcs_passives, 1 uA). The follower loop keeps at least 55.2 deg (slow, 1 uA). The lower light-load crossover answers a load step a little later: the undershoot from 1 to 200 uA at slow grew from 22.2 to 26.1 mV, and after a release and a 5 ms wait from 44.4 to 49.2 mV. The other benches run at slow hold their rows as before (one_handoff 1 edge each way, short_recovery 1.78 and 1.24 ms, ovp 3.5765 V, line 2.28 mV), as do the start-up to 3.3 V (2.16, 2.02 and 1.73 ms at tt, slow and fast) and the quiescent current at tt (0.611 uA). The model fit follows the change mainly in ``gm`` (9.54 against 11.8 mS at tt) and ``rout`` (5.05 against 4.00 Ohm), and agrees with the transistors within 1.50 to 1.85 mV (``make model_fit``).
+
+The new node md_light needed a nodeset. Without one the load step bench at slow lost its steered operating point (every DC method failed and the transient fallback settled unbiased). A nodeset of exactly VIN restored that bench, but the OVP bench at slow then lost the point, and its fallback settled with VOUT and vsw both near zero, which its state check (vsw within 10 mV of VOUT) accepted, so it read 2.690 V. Holding md_light at VIN with .ic instead sent the benches that start at 200 uA (release_step and overload) to a state with VOUT at 0.14 V, because at 200 uA md_light sits about 0.25 V below VIN. The nodeset is now 0.1 V below VIN, between the light-load and heavy-load levels. In operating points of copies of the sign-off decks (load step, OVP, release, overload and short benches at tt, slow and fast, and the loop and line benches at slow) it converged to the handed-off state every time, as did a nodeset 3 mV below VIN. Under KLU the loop bench lost the same point at slow and 1.6 V (at 1 uA without the nodeset, and at 200 uA with it, in copies of the sign-off deck). Under Sparse it converged in every case tried, so the loop bench now takes Sparse like the other benches that start from the steered state.

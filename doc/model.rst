@@ -65,7 +65,7 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
    * - ishunt, tap
      - the same UVLO and OVP with VIN swept from 3.3 to 3.8 V: the shunt's current at 3.6 V, and the tap that puts the model's 1 mA, on its edge, at the VIN where the transistors' shunt passes 1 mA
 
-``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). Four values are part of the model's form and are not fitted: ``vcharge`` (50 mV, above the load-step undershoot of every corner, so that the fully-on path stays out of the fitted load step), ``windback`` (the integrator's pull-back, which has no counterpart in the transistors), and the edge widths ``vwidth`` (10 mV) and ``vshunt`` (1 mV). The transistors' shunt switches from 10 uA to its full current within about 0.1 mV with VIN held by a source, and an edge that narrow would stop the solver. The fitted values (``make model_fit`` runs of 2026-12-24, extracted core) are:
+``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). Four values are part of the model's form and are not fitted: ``vcharge`` (50 mV, above the load-step undershoot of every corner, so that the fully-on path stays out of the fitted load step), ``windback`` (the integrator's pull-back, which has no counterpart in the transistors), and the edge widths ``vwidth`` (10 mV) and ``vshunt`` (1 mV). The transistors' shunt switches from 10 uA to its full current within about 0.1 mV with VIN held by a source, and an edge that narrow would stop the solver. The fitted values (``make model_fit`` run of 2026-12-25 on the cells of this release, extracted core) are:
 
 .. list-table::
    :header-rows: 1
@@ -75,104 +75,104 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - slow
      - fast
    * - vref0 (V)
-     - 0.60015
-     - 0.60313
-     - 0.60021
+     - 0.59915
+     - 0.60253
+     - 0.59800
    * - vref_tc (uV/K)
-     - 2.3
-     - 25.5
-     - 99.0
+     - -12.3
+     - 10.3
+     - 49.1
    * - vref_head (V)
      - 0.538
-     - 0.642
-     - 0.381
+     - 0.643
+     - 0.374
    * - ratio
-     - 0.499993
-     - 0.499997
+     - 0.499994
+     - 0.499999
      - 0.499986
    * - vos (mV)
-     - 0.706
-     - 0.652
-     - 0.677
+     - 1.101
+     - 0.893
+     - 1.208
    * - line (mV/V)
-     - 1.49
-     - 1.32
-     - 1.61
+     - 1.55
+     - 1.35
+     - 1.67
    * - rout (Ohm)
-     - 0.263
-     - 0.316
-     - 0.211
+     - 5.05
+     - 4.37
+     - 4.16
    * - rdrop (Ohm)
-     - 400
-     - 848
-     - 400
+     - 403
+     - 792
+     - 406
    * - iq_vin (nA)
-     - 183
-     - 125
-     - 304
+     - 188
+     - 130
+     - 309
    * - iq_ref (nA)
      - 124
      - 86
      - 206
    * - vbias_on (V)
-     - 0.638
-     - 0.692
-     - 0.557
+     - 0.679
+     - 0.742
+     - 0.583
    * - tau_ref (us)
-     - 50.4
-     - 64.0
-     - 36.6
+     - 41.8
+     - 53.0
+     - 33.1
    * - tau_bias (us)
-     - 2.20
-     - 2.78
-     - 1.68
+     - 2.27
+     - 2.94
+     - 1.72
    * - gcharge (mA/V)
-     - 4.28
-     - 3.95
-     - 4.46
+     - 4.32
+     - 3.98
+     - 4.51
    * - von (V)
-     - 1.156
-     - 1.193
-     - 1.113
+     - 1.147
+     - 1.185
+     - 1.103
    * - tau_gate (us)
-     - 72.3
-     - 106
-     - 5.3
+     - 70.3
+     - 107
+     - 4.84
    * - vfloor (V)
-     - 0.773
-     - 0.661
-     - 0.740
+     - 0.819
+     - 0.700
+     - 0.803
    * - tau_ea (us)
-     - 420
+     - 540
+     - 436
      - 365
-     - 301
    * - gm (mS)
-     - 8.85
-     - 6.42
-     - 13.4
+     - 9.54
+     - 7.84
+     - 11.9
    * - slew_rate (1/s)
-     - 1417
-     - 1146
-     - 2141
+     - 1733
+     - 1495
+     - 2373
    * - uvlo_rise (V)
-     - 1.467
-     - 1.478
-     - 1.463
+     - 1.464
+     - 1.477
+     - 1.457
    * - uvlo_fall (V)
-     - 1.338
-     - 1.340
-     - 1.342
+     - 1.335
+     - 1.339
+     - 1.337
    * - flag_share
-     - 0.9759
-     - 0.9766
-     - 0.9754
+     - 0.9789
+     - 0.9806
+     - 0.9773
    * - iq_guard (nA)
      - 51.3
      - 36.6
      - 81.9
    * - ishunt (mA)
-     - 25.1
-     - 22.5
+     - 25.0
+     - 21.9
      - 26.8
 
 The fitted card of each corner is ``orasis_model.spice`` in that corner's run folder. A fault that draws the divider's lowest resistor at the wrong length moves ``ratio``, and through it the model's VOUT.
@@ -185,43 +185,43 @@ Agreement
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``make model_fit``, 2026-12-24, extracted core)
+   * - Figure (``make model_fit``, 2026-12-25, extracted core)
      - tt
      - slow
      - fast
    * - vout_err_mv, model against transistors
-     - 1.36
-     - 1.14
-     - 1.32
+     - 1.85
+     - 1.50
+     - 1.74
    * - model_vout_v
-     - 1.2018
-     - 1.2065
-     - 1.2032
+     - 1.2005
+     - 1.2057
+     - 1.1998
    * - model_line_mv
-     - 2.54
-     - 2.29
-     - 2.74
+     - 2.63
+     - 2.32
+     - 2.83
    * - model_uvlo_rise_v
-     - 1.467
-     - 1.478
-     - 1.463
+     - 1.464
+     - 1.477
+     - 1.457
    * - model_ovp_trip_v (the middle of the shunt's edge)
-     - 3.450
-     - 3.466
-     - 3.450
+     - 3.458
+     - 3.481
+     - 3.448
    * - model_startup_ms
-     - 1.96
-     - 2.31
-     - 1.48
+     - 2.36
+     - 2.48
+     - 1.63
    * - transistors_startup_ms
-     - 2.11
-     - 2.66
-     - 1.62
+     - 2.26
+     - 2.75
+     - 1.72
 
 With the planted fault ldo_divider_long (the divider's resistor RD4 drawn at 120.82 um) the block bench carries the new ratio into the model, whose VOUT falls to 1.103 V at tt, 1.107 V at slow and 1.104 V at fast, so model_vout is missed at every corner (``signoff sim`` run of the faulty copy, 2026-12-23). The model still followed the faulty transistors within 1.08 to 1.31 mV.
 
 The model passes 1 mA at 3.448 V (tt and fast) and 3.464 V (slow), where the transistors' shunt does with VIN held by a source, and 22 to 27 mA once tripped. The sign-off's clamp bench forces 1 mA into the 1 uF instead, and the transistor clamp relaxes and overshoots to 3.51 to 3.58 V. The model's shunt is static and does not relax, so it gives the clamp's level but not its ripple or overshoot.
 
-On the 1 ms ramp the model regulates 7% to 13% sooner than the transistors (1.96 against 2.11 ms at tt, 2.31 against 2.66 ms at slow). The fully-on pass current is fitted at DC and delayed by one lag, and the transistors at slow start to charge the output only as VIN reaches 1.58 V, later than the block bench on a reference source shows. On ramps of 100 ms and longer the difference no longer matters. Of the load step, one step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound.
+On the 1 ms ramp the model regulates within 10% of the transistors: 4% later at tt (2.36 against 2.26 ms) and 5% to 10% sooner at fast and slow (1.63 against 1.72 ms, 2.48 against 2.75 ms). The fully-on pass current is fitted at DC and delayed by one lag, and the transistors at slow start to charge the output only as VIN reaches 1.58 V, later than the block bench on a reference source shows. On ramps of 100 ms and longer the difference no longer matters. Of the load step, one step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound.
 
 The model's quiescent current follows the transistors: 0.874 uA at fast, 3.3 V and 70 C (``make quiescent``, 2026-12-24) against 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23, extracted core), and 0.54 uA at tt, 3.3 V and 27 to 30 C against 0.544 uA. The control logic's leakage is left out.

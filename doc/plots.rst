@@ -7,12 +7,12 @@ The datasheet's curves are simulated from the transistors, with the reference an
 
    make plots
 
-The target takes about two minutes on three cores and installs gnuplot from Debian's package gnuplot-nox if it is missing.
+The target took 14 minutes on three cores (2026-12-25) and installs gnuplot from Debian's package gnuplot-nox if it is missing.
 
 How the plots are made
 ----------------------
 
-``scripts/plots.tcl`` runs each curve as one ``signoff sim signoff/orasis.toml BENCH --corner C --samples 0 --at plot_save=1 --at vdd=V`` into ``build/plots/NAME/``, three at a time. VIN is set to the corner's own, so that a row with another supply adds no second run. With ``plot_save=1`` the bench writes its waveform with ``wrdata`` into its run folder; with the default of 0 it runs exactly as in the sign-off. Before any data is written, every run must have ended, printed its summary line without an ngspice error, passed its own state check where the bench has one, and simulated the extracted vref and supply_mux. The script then writes ``build/plots/NAME.dat``.
+``scripts/plots.tcl`` runs each curve as one ``signoff sim signoff/orasis.toml BENCH --corner C --samples 0 --at plot_save=1 --at vdd=V --at temp=T`` into ``build/plots/NAME/``, three at a time. VIN and the temperature are set to the corner's own, so that a row with another supply or temperature adds no second run. With ``plot_save=1`` the bench writes its waveform with ``wrdata`` into its run folder; with the default of 0 it runs exactly as in the sign-off. Before any data is written, every run must have ended, printed its summary line without an ngspice error, passed its own state check where the bench has one, and simulated the extracted vref and supply_mux. The script then writes ``build/plots/NAME.dat``.
 
 ``scripts/plots.gp`` draws ``build/plots/plot_*.png``, and make copies them into ``doc/`` only after gnuplot has drawn every one. A missing or empty data file, a stopped simulation or a gnuplot error stops make with a message.
 

@@ -25,26 +25,26 @@ proc fail {message} {
     exit 1
 }
 
-# Read a corner's VIN from the corner table
-proc corner_vdd {corner} {
+# Read a corner's VIN or temperature from the corner table
+proc corner_value {corner key} {
     set handle [open signoff/corners.toml]
     set text [read $handle]
     close $handle
-    if {![regexp "name = \"$corner\"\[^\\\[\]*\nvdd = (\[0-9.\]+)" $text -> vdd]} {
-        fail "no vdd for corner $corner in signoff/corners.toml"
+    if {![regexp "name = \"$corner\"\[^\\\[\]*\n$key = (-?\[0-9.\]+)" $text -> value]} {
+        fail "no $key for corner $corner in signoff/corners.toml"
     }
-    return $vdd
+    return $value
 }
 
 # Start one signoff sim in the background
-# Every job sets VIN to its corner's own, so that a row's extra supply (the cold start at 3.3 V)
-# adds no second run.
+# Every job sets VIN and the temperature to its corner's own, so that a row's extra supply (the cold
+# start at 3.3 V) or temperature (the loop at 0 C) adds no second run.
 proc start {name} {
     global out jobs running commands outputs channels
     lassign [dict get $jobs $name] bench corner
     set extra [lindex [dict get $jobs $name] 4]
     set command [list signoff sim signoff/orasis.toml $bench --corner $corner --samples 0 \
-        --at plot_save=1 --at vdd=[corner_vdd $corner] {*}$extra --out $out/$name]
+        --at plot_save=1 --at vdd=[corner_value $corner vdd] --at temp=[corner_value $corner temp] {*}$extra --out $out/$name]
     set commands($name) $command
     set outputs($name) ""
     puts "plots: $name started"
