@@ -1,8 +1,5 @@
 ORASIS output voltage over supply and load
 .include cells/orasis.spice
-* ngspice's Sparse solver, not the configuration's KLU: under KLU the sweep of slow mismatch sample 1
-* had not finished after 30 minutes (Design failures, Sign-off over CI's time limit)
-.option sparse
 .param vin_dc = {vdd}
 .param esr = 0.1
 

@@ -589,7 +589,7 @@ The zero-current detector's pull-up on the start-up node is a string of long PMO
 Sign-off over CI's time limit
 -----------------------------
 
-With the solver practice of the section Stops from the step control's floors, the new rows and the sign-off's mismatch samples, the CI run of the sign-off did not finish within CI's two hours (its spec check was cut off at 7182 s), and a local run on 8 cores had not finished after 83 minutes. A cold start at tt on its own took 211 s: 13,791 accepted time points, 36,512 Newton iterations, and of the time, 109 s loading the devices and 100 s factoring the matrix with ngspice's default Sparse solver (``rusage all``). The same deck with KLU took 103 s (7.5 s factoring), with the step limit at a two-thousandth of the stop time 164 s, and with both 64 s, each with the same figures (VOUT 1.2004 V, vsw offset 0.5 mV). KLU had stopped a 1 s ramp in the trial that led to the practice, before chgtol was lowered; with chgtol 1e-18 C, KLU and the two-thousandth step limit, the 1 s ramps at tt, slow and fast run through with the same figures as before (1.2005, 1.2057 and 1.1997 V; 0.5, 0.398 and 0.743 mV), as do the ten OVP samples at slow. The practice is now KLU with a step limit of a two-thousandth of the stop time. KLU does not serve every steered operating point, though: in the first pass of ``make robustness`` under it, the benches overload, release_step and short (which start from the handed-off state by .ic, at 200 uA or through the short's switch) failed dynamic gmin stepping, true gmin stepping and source stepping at slow or tt, warned of singular matrices at internal nodes of the PSP devices, fell back to a transient operating point, and two release_step runs at slow stopped. The same operating point of the overload bench converged by dynamic gmin stepping with Sparse, with either bias string, and a ``.option sparse`` after the configuration's options restored it. Those three benches were moved to Sparse, but the CI run of that commit (feed279, 2026-12-24) showed more: under KLU nine of the ten slow samples of the iq bench started unsettled (the state check voided them: 0.44 uA delivered into VOUT against 0.21 uA drawn), two slow OVP samples fell back to a transient operating point, and the line bench's DC sweep fell back at most points at slow and tt and failed its state check, so the locked line row had no value there. In the same run the vout bench's slow mismatch sample 1 had not finished after the sign-off's 30 minutes (the cold start alone of the same sample ran through under KLU in ``make mismatch``). Every bench that starts from the steered state by .ic now takes Sparse (the option sits in the include that sets that state), and so do the line and vout benches; the loop bench, whose operating point and state checks held at every corner and load under KLU, kept KLU (until the section Light-load margin lost with fast transistors at 0 C), as do the benches that start from zero. To shorten the longest single run, the overload bench's two cases (load ramp and VIN sag) are now two places of the one_handoff row instead of two transients in one run. The row startup_peak_cold (30 cold starts at slow) was taken out of the sign-off for its run time and then put back, because taking out a gate eases it; ``make mismatch`` runs the same cold start with 100 samples at slow outside CI.
+With the solver practice of the section Stops from the step control's floors, the new rows and the sign-off's mismatch samples, the CI run of the sign-off did not finish within CI's two hours (its spec check was cut off at 7182 s), and a local run on 8 cores had not finished after 83 minutes. A cold start at tt on its own took 211 s: 13,791 accepted time points, 36,512 Newton iterations, and of the time, 109 s loading the devices and 100 s factoring the matrix with ngspice's default Sparse solver (``rusage all``). The same deck with KLU took 103 s (7.5 s factoring), with the step limit at a two-thousandth of the stop time 164 s, and with both 64 s, each with the same figures (VOUT 1.2004 V, vsw offset 0.5 mV). KLU had stopped a 1 s ramp in the trial that led to the practice, before chgtol was lowered; with chgtol 1e-18 C, KLU and the two-thousandth step limit, the 1 s ramps at tt, slow and fast run through with the same figures as before (1.2005, 1.2057 and 1.1997 V; 0.5, 0.398 and 0.743 mV), as do the ten OVP samples at slow. The practice is now KLU with a step limit of a two-thousandth of the stop time. KLU does not serve every steered operating point, though: in the first pass of ``make robustness`` under it, the benches overload, release_step and short (which start from the handed-off state by .ic, at 200 uA or through the short's switch) failed dynamic gmin stepping, true gmin stepping and source stepping at slow or tt, warned of singular matrices at internal nodes of the PSP devices, fell back to a transient operating point, and two release_step runs at slow stopped. The same operating point of the overload bench converged by dynamic gmin stepping with Sparse, with either bias string, and a ``.option sparse`` after the configuration's options restored it. Those three benches were moved to Sparse, but the CI run of that commit (feed279, 2026-12-24) showed more: under KLU nine of the ten slow samples of the iq bench started unsettled (the state check voided them: 0.44 uA delivered into VOUT against 0.21 uA drawn), two slow OVP samples fell back to a transient operating point, and the line bench's DC sweep fell back at most points at slow and tt and failed its state check, so the locked line row had no value there. In the same run the vout bench's slow mismatch sample 1 had not finished after the sign-off's 30 minutes (the cold start alone of the same sample ran through under KLU in ``make mismatch``). Every bench that starts from the steered state by .ic now takes Sparse (the option sits in the include that sets that state), and so do the line bench and, until the section Sign-off over CI's time limit with the cold loop rows, the vout bench; the loop bench, whose operating point and state checks held at every corner and load under KLU, kept KLU (until the section Light-load margin lost with fast transistors at 0 C), as do the benches that start from zero. To shorten the longest single run, the overload bench's two cases (load ramp and VIN sag) are now two places of the one_handoff row instead of two transients in one run. The row startup_peak_cold (30 cold starts at slow) was taken out of the sign-off for its run time and then put back, because taking out a gate eases it; ``make mismatch`` runs the same cold start with 100 samples at slow outside CI.
 
 Model-fit sweeps through a flip
 -------------------------------
@@ -611,3 +611,13 @@ At 1 uA the pass gate's impedance was set by its weakest conductances. The diode
 A second diode MF8 (0.5u/10u) from the pass gate, fed through MF9, which caps its current at about 5 nA, more than doubles the pass gate's conductance at light load (MF8 carries 0.09 nA and gives 2.5 nS at ff, 0 C, 1 uA). Above some tens of uA MF9 limits it, so at heavy load and during inrush MF5 sets the pass gate as before, and the fold sink still exceeds the pass gate's pull-ups (85 nA of MF4, MF7 and MF9 against its 160 nA). The crossover at ff, 0 C and 1 uA fell to 1.92 kHz, and the margin rose to 65.2 deg there. With the light-load diode (``signoff sim signoff/orasis.toml loop`` and ``signoff sim signoff/crossings/orasis.toml loop``, 2026-12-25, extracted core) the loop keeps 72.2 to 80.6 deg at tt, 68.7 to 79.0 deg at slow and 68.5 to 79.6 deg at fast, 65.2 to 79.7 deg with fast transistors at 0 C, and at least 61.5 deg at the five crossing corners (ss_bcs_passives, 1 uA). The follower loop keeps at least 55.2 deg (slow, 1 uA). The lower light-load crossover answers a load step a little later: the undershoot from 1 to 200 uA at slow grew from 22.2 to 26.1 mV, and after a release and a 5 ms wait from 44.4 to 49.2 mV. The other benches run at slow hold their rows as before (one_handoff 1 edge each way, short_recovery 1.78 and 1.24 ms, ovp 3.5765 V, line 2.28 mV), as do the start-up to 3.3 V (2.16, 2.02 and 1.73 ms at tt, slow and fast) and the quiescent current at tt (0.611 uA). The model fit follows the change mainly in ``gm`` (9.54 against 11.8 mS at tt) and ``rout`` (5.05 against 4.00 Ohm), and agrees with the transistors within 1.50 to 1.85 mV (``make model_fit``).
 
 The new node md_light needed a nodeset. Without one the load step bench at slow lost its steered operating point (every DC method failed and the transient fallback settled unbiased). A nodeset of exactly VIN restored that bench, but the OVP bench at slow then lost the point, and its fallback settled with VOUT and vsw both near zero, which its state check (vsw within 10 mV of VOUT) accepted, so it read 2.690 V. Holding md_light at VIN with .ic instead sent the benches that start at 200 uA (release_step and overload) to a state with VOUT at 0.14 V, because at 200 uA md_light sits about 0.25 V below VIN. The nodeset is now 0.1 V below VIN, between the light-load and heavy-load levels. In operating points of copies of the sign-off decks (load step, OVP, release, overload and short benches at tt, slow and fast, and the loop and line benches at slow) it converged to the handed-off state every time, as did a nodeset 3 mV below VIN. Under KLU the loop bench lost the same point at slow and 1.6 V (at 1 uA without the nodeset, and at 200 uA with it, in copies of the sign-off deck). Under Sparse it converged in every case tried, so the loop bench now takes Sparse like the other benches that start from the steered state.
+
+Sign-off over CI's time limit with the cold loop rows
+-----------------------------------------------------
+
+The CI run of commit 8163a23 (2026-12-25), which added the eight runs of the row phase_margin_cold, did not finish within CI's two hours. A local run of the same commit on a fresh clone had spent about 36,500 s of simulation in its first 82 minutes on 8 cores, with the cold starts of startup_peak_cold, most iq samples and the cold loop runs still to come. Two benches took most of it: the vout bench (30 samples, 14,100 s; 810 to 1,150 s for each slow sample) and the loop bench (12 runs, 5,200 s; about 670 s for each slow run).
+
+The loop bench's operating point fails plain Newton within its 1000 iterations at every corner and load and is then found by gmin stepping, and ngspice finds it afresh for each of the four AC runs, for the state check and for the release transient, six times in all. In a copy of the CI run's deck at slow, 1 uA, 10 mOhm, one operating point took 84 s (20 s of failed Newton, 64 s of gmin stepping), and 35 s with noopiter, which goes straight to gmin stepping, with the same node voltages. The loop bench now takes noopiter, and it reads its state check from the first point of the release transient, which starts from the same operating point, instead of from an op of its own. Its 20 runs give the same figures as before to the printed digit (phase_margin 68.456 to 80.556 deg, phase_margin_cold 65.152 to 79.69 deg, follower_margin 55.156 deg at least) and took 140 to 186 s each, eight at a time (``signoff sim signoff/orasis.toml loop``, 2026-12-25).
+
+The vout bench starts cold, from zero, and had taken Sparse only because its slow mismatch sample 1 did not finish under KLU, which Sparse did not mend (Bias string of 96 unsettles the steered start at slow). Under KLU its 29 other samples give the same vout_min_v and vout_max_v as under Sparse in the local run of 8163a23, to the printed digit (1.18297 to 1.22554 V), and took 133 to 184 s each, eight at a time, against 810 to 1,150 s for a slow sample under Sparse (``signoff sim signoff/orasis.toml vout --samples 10``, 2026-12-25). The vout bench is back on KLU.
+
