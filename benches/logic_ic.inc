@@ -9,7 +9,7 @@
 .ic v(xdut.xuvlo.gdb)=0 v(xdut.xuvlo.gok)={vin_dc} v(xdut.xuvlo.nor)={vin_dc}
 .ic v(xdut.xmux.sel)={vin_dc} v(xdut.xmux.gate_out)=0 v(xdut.xovp.arm_n)=0 v(xdut.xovp.drive)=0
 
-* Every bench that starts from this steered state takes ngspice's Sparse solver, not the configuration's
-* KLU, whose DC methods miss or leave unsettled the steered operating point (Design failures, Sign-off
-* over CI's time limit)
+* A bench that starts from this steered state takes ngspice's Sparse solver, not the configuration's
+* KLU, whose DC methods miss or leave unsettled the steered operating point of some benches (Design
+* failures, Sign-off over CI's time limit); the iq and ovp benches set KLU again after this include
 .option sparse

@@ -14,6 +14,10 @@ rload vout 0 120k
 .ic v(vin)={vin_dc}
 .include benches/analog_nodeset.inc
 .include benches/logic_ic.inc
+* KLU again after the steered include's Sparse: this operating point holds under KLU at the three
+* corners, and the runs take about half the time with the same figures (Design failures, Sign-off
+* over CI's time limit with the cold loop rows)
+.option klu
 
 .param step_scale = 1
 .tran {4m / 2000 * step_scale} 4m

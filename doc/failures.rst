@@ -621,3 +621,5 @@ The loop bench's operating point fails plain Newton within its 1000 iterations a
 
 The vout bench starts cold, from zero, and had taken Sparse only because its slow mismatch sample 1 did not finish under KLU, which Sparse did not mend (Bias string of 96 unsettles the steered start at slow). Under KLU its 29 other samples give the same vout_min_v and vout_max_v as under Sparse in the local run of 8163a23, to the printed digit (1.18297 to 1.22554 V), and took 133 to 184 s each, eight at a time, against 810 to 1,150 s for a slow sample under Sparse (``signoff sim signoff/orasis.toml vout --samples 10``, 2026-12-25). The vout bench is back on KLU.
 
+``.ci/run`` on a fresh clone of commit 86aaf4b (2026-12-25, with these two changes and with other runs sharing the 8 cores for part of the time) took 6,950 s: 5,472 s for the spec check and 1,412 s for the planted faults. It was not green. The overload bench's load ramp at slow (one_handoff, sag 0) did not finish within the sign-off's 30 minutes; it takes about 27 minutes under Sparse (1,585 s in the local run of 8163a23), which its steered start needs (under KLU every DC method failed and the transient fallback left VOUT and vsw at zero), so the bench is now given 60 minutes. The faults ldo_divider_long and ldo_divider_short were not caught, because the model fit of each faulty copy stops at slow on a negative load-step undershoot (see ``signoff/pending``). The iq and ovp benches took 4,451 s and 8,589 s of that run, with one slow sample of each reaching the 30 minutes. Both start from the steered state but keep their operating points under KLU: with KLU their nominal runs give the same figures (iq 0.611382 against 0.611351 uA at tt; ovp 3.529707, 3.576532 and 3.496750 V against 3.529707, 3.576534 and 3.496751 V at tt, slow and fast), as do iq samples 1 at tt and fast and ovp samples 1 at tt and fast and 2 at slow, in about half the time at tt and slow, and the OVP bench's slow sample 1 ran through in 691 s (VIN 3.5835 V at most; copies of that run's decks). Both now set KLU after the steered include. Under KLU too, the iq bench's slow sample 1 had not finished after 24 minutes.
+

@@ -19,7 +19,8 @@ if {[file exists $missfile]} {
     close $handle
 }
 
-# Inline the bench includes. Stand-ins have no blocks, so steering lines on block nets are dropped.
+# Inline the bench includes. Stand-ins have no blocks, so steering lines on block nets are dropped,
+# and so are nodesets on the stand-ins' nets, which sources fix and KLU cannot steer.
 proc inline_benches {root text} {
     set out {}
     foreach line [split $text \n] {
@@ -27,7 +28,7 @@ proc inline_benches {root text} {
             set handle [open [file join $root $path]]
             lappend out [inline_benches $root [read $handle]]
             close $handle
-        } elseif {[regexp {^\.(nodeset|ic) .*xdut\.x} $line]} {
+        } elseif {[regexp {^\.(nodeset|ic) .*xdut\.x} $line] || [regexp {^\.nodeset .*xdut\.} $line]} {
             continue
         } else {
             lappend out $line
