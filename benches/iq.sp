@@ -12,7 +12,7 @@ rsrc src vin 10
 * start from the handed-off state: logic held for the operating point, analog nets steered
 .include benches/analog_nodeset.inc
 .include benches/logic_ic.inc
-* KLU again after the steered include's Sparse: this operating point holds under KLU at every corner,
+* KLU again after the steered include's Sparse: this operating point holds under KLU at tt and fast,
 * and the runs take a fraction of the time with the same figures (Design failures, Sign-off over CI's
 * time limit with the cold loop rows)
 .option klu
