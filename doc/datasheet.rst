@@ -88,7 +88,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C), slow (ss, 1.6 V, 0 C, worst-case passives) and fast (ff, 3.3 V, 70 C, best-case passives). Typical is the tt figure, and minimum and maximum are the extremes over the three corners, with the corner that gave them. Unless the table says otherwise, a figure comes from the transistor-level schematics with the reference and the multiplexer as their extracted layouts (the extracted core), in the release run of 2026-12-23 (``signoff run signoff/orasis.toml --release`` on commit acf03e1). The load is 10 uA, the capacitor 1 uF, and VIN comes through 10 Ohm. These figures are of the earlier design. The present design (a stronger fold sink against start-up wind-up, a damped follower loop, a static bias start-up and a reference with denser PTAT diodes) has no finished sign-off run yet, so its figures are not in this table. In the runs that its last CI run (fresh clone of commit 5ce6032, 2026-12-24, extracted core) had finished when this page was written, VOUT with mismatch lies within 1.18326 to 1.22556 V over 29 of the 30 samples (slow sample 1 did not finish), the cold start's highest VOUT is 1.2212 V, the quiescent current at tt is 0.612 uA, and with mismatch at fast it reaches 1.1349 uA.
+The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C), slow (ss, 1.6 V, 0 C, worst-case passives) and fast (ff, 3.3 V, 70 C, best-case passives). Typical is the tt figure, and minimum and maximum are the extremes over the three corners, with the corner that gave them. Unless the table says otherwise, a figure comes from the transistor-level schematics with the reference and the multiplexer as their extracted layouts (the extracted core), in the release run of 2026-12-23 (``signoff run signoff/orasis.toml --release`` on commit acf03e1). The load is 10 uA, the capacitor 1 uF, and VIN comes through 10 Ohm. These figures are of the earlier design. The present design (a stronger fold sink against start-up wind-up, a damped follower loop, a static bias start-up and a reference with denser PTAT diodes) has no finished sign-off run yet, so its figures are not in this table. In its last CI run (``.ci/run`` on a fresh clone of commit 1862862, 2026-12-25, extracted core), VOUT with mismatch lies within 1.18297 to 1.22554 V over 29 of the 30 samples, and the cold start's highest VOUT is 1.2214 V. Slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The quiescent current at tt is 0.611 uA, and with mismatch at fast it reaches 1.1385 uA.
 
 .. list-table::
    :header-rows: 1
@@ -306,16 +306,16 @@ Place the 1 uF capacitor close to the macro, with an ESR between 10 mOhm and 0.5
 
 Tie VSENSE to VOUT at the capacitor's pad, so that the drop of the VOUT wire is regulated out. If VSENSE is left open, an internal 75 kOhm tie keeps VOUT regulated at about 1.22 V, which is inside the 5% window but not the intended use.
 
-Connect VIN to the supercapacitor. The clamp holds VIN at 3.51 to 3.58 V with 1 mA forced in, and it is armed only above the UVLO threshold. During a cold start the pass device charges the 1 uF with up to 3.8 mA for well under a millisecond, which a supercapacitor supplies easily, but a source weaker than that lengthens the start-up. Below the UVLO's falling threshold the reference returns to VIN.
+Connect VIN to the supercapacitor. The clamp holds VIN at 3.51 to 3.58 V with 1 mA forced in, and it is armed only above the UVLO threshold. During a cold start to the corner's VIN the pass device charges the 1 uF with up to 3.8 mA for well under a millisecond, which a supercapacitor supplies easily, but a source weaker than that lengthens the start-up. When the hand-off comes with VIN near 3.3 V, as after a fast ramp, the clamp can fire for some tens of microseconds while vref settles on VOUT, and it then draws tens of milliamperes from VIN. On a ramp from zero to 3.3 V in 1 ms through 10 Ohm at 10 uA, vref dips at the hand-off by 37 mV at ss with wcs passives at 0 C and by 36 mV at ff with bcs passives at 0 C, below the clamp's tap (0.574 V at 3.3 V); the shunt's gate stays above 0.5 V for 33 and 27 us, and the input current peaks at 15.9 and 23.1 mA. At tt (27 C) vref dips by 29 mV, the shunt's gate reaches 0.84 V and the input current after the hand-off stays below 0.5 mA; at fast (70 C) vref dips by 25 mV and the clamp stays off. The charge itself peaks at 5.1 mA at tt and 4.1 mA at fast (transistor runs of the cold-start deck on the cells of commit 1862862, extracted core, 2026-12-25). Below the UVLO's falling threshold the reference returns to VIN.
 
 Known limitations
 -----------------
 
 These rows are open for the present design (``signoff/pending``):
 
-- The VIN clamp does not settle. It holds VIN below 3.6 V at 1 mA at the nominal sample, but it does so as a relaxation oscillator, with 537 to 889 mV of ripple against the 20 mV of the own row. The clamp loop therefore has no operating point at which its phase margin can be measured. With mismatch, two of the ten slow samples exceed 3.6 V (3.614 V highest).
+- The VIN clamp does not settle. It holds VIN below 3.6 V at 1 mA at the nominal sample, but it does so as a relaxation oscillator, with 537 to 889 mV of ripple against the 20 mV of the own row. The clamp loop therefore has no operating point at which its phase margin can be measured. With mismatch, two of the ten slow samples exceed 3.6 V (3.613 V highest).
 - At slow, a VIN edge from 1.6 to 3.3 V in 10 us after the hand-off raises ready_n twice, because the UVLO guard's capacitor from VIN trips the guard. VOUT stays within 1.1729 to 1.2377 V, but the reference returns to VIN for a moment.
-- With mismatch, the quiescent current at fast, 70 C and 3.3 V exceeds 1 uA in four of ten samples (1.1349 uA highest).
-- At slow with mismatch, the bias start-up string of the present cells leaves the steered start of the iq bench unsettled, and one sample of the vout bench does not finish in the sign-off's time. It is not yet known whether the circuit or its models cause this, and until it is resolved the slow corner's quiescent current with mismatch and one sample of the output-voltage rows are not judged.
+- With mismatch, the quiescent current at fast, 70 C and 3.3 V exceeds 1 uA in five of ten samples (1.1385 uA highest).
+- At slow with mismatch, the bias start-up string of the present cells leaves the steered start of the iq bench unsettled, so the slow corner's quiescent current with mismatch is not judged. Slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The bias string is not the cause. The output-voltage rows with mismatch are therefore unmet.
 
 With the denser reference, the drift at the crossing corners is 19.8 to 23.3 ppm/C (``signoff sim signoff/crossings/orasis.toml ref_tc``, extracted core, 2026-12-24), within the stretch goal of 50 ppm/C.

@@ -151,7 +151,7 @@ The second review read the complete regulator for faults that would stop a tape-
    * - 23
      - The bias start-up, the UVLO guard and nob start from the supply ramp's dV/dt, which is femtoamperes on a ramp of seconds.
      - serious
-     - A zero-current detector: a string of 96 long PMOS devices (0.3u/50u, gates on VSS) lifts the start-up node while the core carries no current, and a 4x mirror of the core pulls it down once it runs (about 6 nA at 3.3 V). Longer devices let the string's inner nodes dive below VSS in the models on fast ramps from zero (Design failures, Start-up string below VSS). The 96-device string leaves the steered start unsettled at slow with mismatch (nine of ten iq samples voided, one vout sample over its time-out, CI run of commit 5ce6032), which the 64-device string did not; this is open (Design failures, Bias string of 96 unsettles the steered start at slow). The same node feeds the UVLO bias while the core is off, so the guard reads invalid before any consumer is biased. nob keeps its dV/dt lift, so with VIN static it does not report a missing bias (it ends near 0 V in the static start); the regulator still starts, because the bias itself now starts statically, and nob was left as it is.
+     - A zero-current detector: a string of 96 long PMOS devices (0.3u/50u, gates on VSS) lifts the start-up node while the core carries no current, and a 4x mirror of the core pulls it down once it runs (about 6 nA at 3.3 V). Longer devices let the string's inner nodes dive below VSS in the models on fast ramps from zero (Design failures, Start-up string below VSS). The 96-device string leaves the steered start unsettled at slow with mismatch (nine of ten iq samples voided, CI run of commit 5ce6032), which the 64-device string did not; this is open (Design failures, Bias string of 96 unsettles the steered start at slow). The same node feeds the UVLO bias while the core is off, so the guard reads invalid before any consumer is biased. nob keeps its dV/dt lift, so with VIN static it does not report a missing bias (it ends near 0 V in the static start); the regulator still starts, because the bias itself now starts statically, and nob was left as it is.
      - rows bias_static (VIN held at 1.6 and 3.3 V), slow_ramp_1s and slow_ramp_1s_handoff, iref_startup; bench static_start
    * - 24
      - Verdicts that follow the solver: runs stopped or went through as the 1 fF node floor moved by 1%, and fixes were dropped for stops.
@@ -198,3 +198,8 @@ Faults of the built design found after that review are kept in the same form, nu
      - serious
      - Light-load diode MF8, capped at 5 nA by MF9: 65.2 deg.
      - row phase_margin_cold
+   * - 30
+     - Slow mismatch sample 1: with vsw on 1.2 V, the UVLO guard's mirror MG2 lacks headroom; uvlo_ok falls and the reference cycles between VIN and VOUT.
+     - serious
+     - Open (a wider MG3 held it in a trial).
+     - rows vout_low, vout_high, startup_peak

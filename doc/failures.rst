@@ -599,7 +599,7 @@ Under the same practice the fit's block benches stopped at slow where a DC sweep
 Bias string of 96 unsettles the steered start at slow (open)
 ------------------------------------------------------------
 
-The CI runs of commits feed279 and 5ce6032 (2026-12-24) showed the 96-device string of the section Start-up string below VSS breaking two benches at slow with mismatch, under KLU and under Sparse alike. Nine of the ten slow samples of the iq bench failed their state check (0.44 uA delivered into VOUT against 0.21 uA drawn at 0.1 to 0.2 ms), and the vout bench's slow sample 1 had not finished after the sign-off's 30 minutes. The same iq deck of slow sample 2 with the 64-device string of 0.3u/150u passes its state check (0.468 uA), and with the 96-device string it fails again (reruns of the CI run's deck, 2026-12-24). So the cause is the string, not the solver, and moving the iq and vout benches to Sparse was not needed for these two failures. The 64-device string, however, stops the model fit's lift bench, which ramps VIN from zero in 0.1 ms. A string that is clean on that ramp and leaves the steered state settled at slow has not yet been found, and the present cells keep the 96-device string.
+The CI runs of commits feed279 and 5ce6032 (2026-12-24) showed two benches failing at slow with mismatch, under KLU and under Sparse alike, with the 96-device string of the section Start-up string below VSS in the cells. Nine of the ten slow samples of the iq bench failed their state check (0.44 uA delivered into VOUT against 0.21 uA drawn at 0.1 to 0.2 ms), and the vout bench's slow sample 1 had not finished after the sign-off's 30 minutes. The same iq deck of slow sample 2 with the 64-device string of 0.3u/150u passes its state check (0.468 uA), and with the 96-device string it fails again (reruns of the CI run's deck, 2026-12-24). So the cause of the iq failures is the string, not the solver, and moving the iq bench to Sparse was not needed for them. The vout sample has another cause, in the UVLO guard (Hand-off lost in slow mismatch sample 1). The 64-device string, however, stops the model fit's lift bench, which ramps VIN from zero in 0.1 ms. A string that is clean on that ramp and leaves the steered state settled at slow has not yet been found, and the present cells keep the 96-device string.
 
 Light-load margin lost with fast transistors at 0 C
 ---------------------------------------------------
@@ -619,7 +619,13 @@ The CI run of commit 8163a23 (2026-12-25), which added the eight runs of the row
 
 The loop bench's operating point fails plain Newton within its 1000 iterations at every corner and load and is then found by gmin stepping, and ngspice finds it afresh for each of the four AC runs, for the state check and for the release transient, six times in all. In a copy of the CI run's deck at slow, 1 uA, 10 mOhm, one operating point took 84 s (20 s of failed Newton, 64 s of gmin stepping), and 35 s with noopiter, which goes straight to gmin stepping, with the same node voltages. The loop bench now takes noopiter, and it reads its state check from the first point of the release transient, which starts from the same operating point, instead of from an op of its own. Its 20 runs give the same figures as before to the printed digit (phase_margin 68.456 to 80.556 deg, phase_margin_cold 65.152 to 79.69 deg, follower_margin 55.156 deg at least) and took 140 to 186 s each, eight at a time (``signoff sim signoff/orasis.toml loop``, 2026-12-25).
 
-The vout bench starts cold, from zero, and had taken Sparse only because its slow mismatch sample 1 did not finish under KLU, which Sparse did not mend (Bias string of 96 unsettles the steered start at slow). Under KLU its 29 other samples give the same vout_min_v and vout_max_v as under Sparse in the local run of 8163a23, to the printed digit (1.18297 to 1.22554 V), and took 133 to 184 s each, eight at a time, against 810 to 1,150 s for a slow sample under Sparse (``signoff sim signoff/orasis.toml vout --samples 10``, 2026-12-25). The vout bench is back on KLU.
+The vout bench starts cold, from zero, and had taken Sparse only because its slow mismatch sample 1 did not finish under KLU, which Sparse did not mend, because the sample fails in the circuit (Hand-off lost in slow mismatch sample 1). Under KLU its 29 other samples give the same vout_min_v and vout_max_v as under Sparse in the local run of 8163a23, to the printed digit (1.18297 to 1.22554 V), and took 133 to 184 s each, eight at a time, against 810 to 1,150 s for a slow sample under Sparse (``signoff sim signoff/orasis.toml vout --samples 10``, 2026-12-25). The vout bench is back on KLU.
 
 ``.ci/run`` on a fresh clone of commit 86aaf4b (2026-12-25, with these two changes and with other runs sharing the 8 cores for part of the time) took 6,950 s: 5,472 s for the spec check and 1,412 s for the planted faults. It was not green. The overload bench's load ramp at slow (one_handoff, sag 0) did not finish within the sign-off's 30 minutes; it takes about 27 minutes under Sparse (1,585 s in the local run of 8163a23), which its steered start needs (under KLU every DC method failed and the transient fallback left VOUT and vsw at zero), so the bench is now given 60 minutes. The faults ldo_divider_long and ldo_divider_short were not caught, because the model fit of each faulty copy stops at slow on a negative load-step undershoot (see ``signoff/pending``). The iq and ovp benches took 4,451 s and 8,589 s of that run, with one slow sample of each reaching the 30 minutes. Both start from the steered state but keep their operating points under KLU: with KLU their nominal runs give the same figures (iq 0.611382 against 0.611351 uA at tt; ovp 3.529707, 3.576532 and 3.496750 V against 3.529707, 3.576534 and 3.496751 V at tt, slow and fast), as do iq samples 1 at tt and fast and ovp samples 1 at tt and fast and 2 at slow, in about half the time at tt and slow, and the OVP bench's slow sample 1 ran through in 691 s (VIN 3.5835 V at most; copies of that run's decks). Both now set KLU after the steered include. Under KLU too, the iq bench's slow sample 1 had not finished after 24 minutes.
 
+Hand-off lost in slow mismatch sample 1 (open)
+----------------------------------------------
+
+The vout bench's slow mismatch sample 1 was written down as a run that did not finish, and put down to the 96-device bias string. It fails in the circuit. The UVLO guard's chain (MG1 and MG2 from vsw into the diode stack MG3 and MG4) needs about 1.35 V for its full current in this sample (ra is 1.345 V while vsw is still on VIN). Once vsw is on the 1.2 V rail, MG2 runs out of headroom, MG5 can no longer pull the guard node gd below MG6, uvlo_ok falls, ready_n rises and vsw returns to VIN; the guard then clears and the reference is handed to VOUT again. Runs on commit ffa0d75 (extracted core, ss with wcs passives and HBT, 0 C, VIN ramped from zero to 3.3 V in 1 ms through 10 Ohm, 10 uA): the hand-off comes at 2.04 ms, gd has risen to 1.32 V about 0.16 ms later, and the hand-off repeats about every 50 us (ten by 2.6 ms). With vsw held on VOUT at VIN 3.3 V the operating point leaves 13 mV across MG2 (vsw 1.2026 V, ra 1.1895 V), with gd at 3.26 V and uvlo_ok low, so the handed-off state is not an equilibrium; the nominal slow corner leaves 81 mV, and slow samples 2 to 5 leave 45 to 131 mV. In the vout bench of the present cells the sample hands off at 1.6 V, and once VIN has risen to 3.3 V ready_n rises (1.65 V above VIN/2 at 11.26 ms) and vsw leaves VOUT by up to 1.98 V, before KLU stops the run at 11.28 ms (``.ci/run`` on a fresh clone of commit 1862862, 2026-12-25).
+
+The bias string is not the cause: with MG3 ten times wider and the 96-device string kept, the same sample on ffa0d75 hands off once, uvlo_ok stays high, the run completes through the load step, and VOUT reads 1.205 V. Sample 1 with the 64-device string, which ran through, was a different draw of the UVLO's devices, because a cell that gains devices moves the mismatch draws of the other blocks. The benches missed it because every check of the hand-off runs at the nominal corners, and the vout bench with mismatch reports only VOUT. The wider MG3 is not in the cells, so vout_low, vout_high and startup_peak stay open with this sample failing.

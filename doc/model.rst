@@ -174,8 +174,44 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - 25.0
      - 21.9
      - 26.8
+   * - tap
+     - 0.17325
+     - 0.17308
+     - 0.17345
+   * - vref_supply (uV/V)
+     - 60
+     - 130
+     - -10
+   * - iq_ref_tc (1/K)
+     - 0.00467
+     - 0.00470
+     - 0.00470
+   * - iq_vin_tc (1/K)
+     - 0.00489
+     - 0.00503
+     - 0.00488
+   * - iq_line (nA/V)
+     - 18.0
+     - 14.2
+     - 25.9
+   * - rdivider (MOhm)
+     - 5.31
+     - 7.56
+     - 3.29
+   * - t_ref (C), the corner's temperature
+     - 27
+     - 0
+     - 70
+   * - vsupply0 (V), the corner's vreg
+     - 1.2
+     - 1.14
+     - 1.26
+   * - vin0 (V)
+     - 2.5
+     - 2.5
+     - 2.5
 
-The fitted card of each corner is ``orasis_model.spice`` in that corner's run folder. A fault that draws the divider's lowest resistor at the wrong length moves ``ratio``, and through it the model's VOUT.
+The fitted card of each corner is ``orasis_model.spice`` in that corner's run folder, and it is the model's parameter set: the table gives every value that the card sets except the fixed ``ilimit`` and ``vshunt`` (the cards written in the ``.ci/run`` of commit 1862862, 2026-12-25, hold the same values). The model file's defaults of t_ref (27 C), vsupply0 (1.2 V) and vin0 (2.5 V) are those of tt only; with another corner's values they shift the reference by vref_tc (T - t_ref) and vref_supply (vsw - vsupply0), so take the whole card of a corner. A fault that draws the divider's lowest resistor at the wrong length moves ``ratio``, and through it the model's VOUT.
 
 Agreement
 ---------

@@ -29,7 +29,7 @@ The leaves are xschem schematics in `cells/` (ibias, vref, supply_mux, ldo, uvlo
 
 ## Results
 
-The table below is of the earlier design (sign-off run of 2026-12-23 on commit acf03e1), before the fold sink, the follower damping, the qualified nob reset, the static bias start-up and the denser reference went in, and before the present solver practice. The present design has no green sign-off run yet. `.ci/run` on a fresh clone of commit 86aaf4b (2026-12-25, extracted core, an empty HOME) took 6,950 s on 8 cores and was not green: one_handoff had no value at slow, because the overload bench reached the sign-off's 30 minutes there (its limit has since been raised to 60 minutes), the faults ldo_divider_long and ldo_divider_short were not caught, because the model fit of each faulty copy stops at slow, and the vout bench's slow mismatch sample 1 stopped, so vout_low, vout_high and startup_peak lack one of their 30 values (see `signoff/pending`). In that run the other 29 vout samples read 1.18297 to 1.22554 V with start-up peaks of at most 1.2214 V, quiescent current reads 0.611 uA at tt, line 2.28 to 2.69 mV, load_step at most 26.1 mV, the line-edge rows hold VOUT within 1.1674 to 1.2378 V, and the model fit agrees with the transistors within 1.50 to 1.85 mV. The loop's margin at light load has since been mended for fast transistors at 0 C, where it had fallen to 38.8 deg at 1 uA (Design failures, Light-load margin lost with fast transistors at 0 C). Broken at the pass gate, the present design keeps at least 68.5 deg at tt, slow and fast, at least 65.2 deg with fast transistors at 0 C (VIN 1.6 and 3.3 V), and at least 61.5 deg at the five crossing corners, and its model fit agrees with the transistors within 1.50 to 1.85 mV (`signoff sim` runs of the loop bench and `make model_fit`, 2026-12-25, extracted core).
+The table below is of the earlier design (sign-off run of 2026-12-23 on commit acf03e1), before the fold sink, the follower damping, the qualified nob reset, the static bias start-up and the denser reference went in, and before the present solver practice. The present design has no sign-off run that passes. `.ci/run` on a fresh clone of commit 1862862 (2026-12-25, extracted core, an empty HOME) was green in 6,059 s on 8 cores, with SIGNOFF OPEN for orasis (spec 30 of 38 items, faults 3 of 5, every open item under `signoff/pending`) and SIGNOFF PASS for vref and supply_mux. vout_low, vout_high and startup_peak have no value in that run, because slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The bias string is not the cause (Design failures, Hand-off lost in slow mismatch sample 1). The faults ldo_divider_long and ldo_divider_short were not caught, because the model fit of each faulty copy stops at slow. In the same run the other 29 vout samples read 1.18297 to 1.22554 V with start-up peaks of at most 1.2214 V, quiescent current reads 0.611 uA at tt, line 2.28 to 2.69 mV, load_step at most 26.1 mV, one_handoff 1 edge, the line-edge rows hold VOUT within 1.1674 to 1.2378 V, the loop broken at the pass gate keeps at least 68.456 deg at tt, slow and fast and at least 65.152 deg with fast transistors at 0 C (VIN 1.6 and 3.3 V), and the model fit agrees with the transistors within 1.50 to 1.85 mV. At the five crossing corners the loop keeps at least 61.5 deg (`signoff sim signoff/crossings/orasis.toml loop`, 2026-12-25, extracted core).
 
 Every figure below, except in the rows phase_margin and phase_margin_cold, is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml --release -j 6` on commit acf03e1, fixed seeds). Those two rows are of the present design, from `signoff sim signoff/orasis.toml loop` (2026-12-25, fixed seeds). In both, the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the rows model_agreement and model_vout, whose figures come from the model fitted in the same run (bench model_fit). Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). In the run of 2026-12-23, 25 of its 29 rows are met (two of them stretch rows), the lock passes, and four of the five planted faults are caught. The fifth, ldo_divider_short, is a listed miss: the faulty transistor sweep stops in the reference's npn13G2 at slow, so the model row gives no value there (see `signoff/pending`). `.ci/run` on a fresh clone of commit e9a60b9 (2026-12-24), with an empty HOME, printed the same figures, with the model refitted for its start-up (model_agreement 1.36, 1.14 and 1.32 mV; on the 1 ms ramp the model regulates at 1.96, 2.31 and 1.48 ms against the transistors' 2.11, 2.66 and 1.62 ms at tt, slow and fast), and passed: SIGNOFF OPEN for orasis (spec and faults open only under `signoff/pending`), SIGNOFF PASS for vref and supply_mux, make test 54 passed, 597 s of wall time on 8 cores.
 
