@@ -114,6 +114,9 @@ set vref0 [dict get $reference vref_corner]
 
 # Regulator block on a reference source: divider ratio, offset, line and load slopes, the input
 # current, and the pass device's resistance at 1.6 V and 1 mA, where it can no longer regulate
+# The regulator also has an unbiased DC state (its own bias stack without current), so VIN 1.6 and
+# 3.3 V are reached by DC sweeps from the regulated point at 2.5 V, and every VOUT at 10 or 200 uA
+# must lie within 2% of the one at 2.5 V.
 set regulator_block "$common
 vref vref 0 $vref0
 xbias vin 0 ib_vref ib_ldo ib_uvlo ib_ovp ibias
@@ -136,16 +139,16 @@ echo \"vout_mid = \$&vout_mid\"
 echo \"fb_mid = \$&fb_mid\"
 echo \"iin_mid = \$&iin_mid\"
 echo \"idivider = \$&idivider\"
-alter vin dc = 1.6
-op
-let vout_low = v(vout)
-let iin_low = -i(vin)
+dc vin 2.5 1.6 -0.05
+let last = length(v(vout)) - 1
+let vout_low = v(vout)\[last\]
+let iin_low = -i(vin)\[last\]
 echo \"vout_low = \$&vout_low\"
 echo \"iin_low = \$&iin_low\"
-alter vin dc = 3.3
-op
-let vout_high = v(vout)
-let iin_high = -i(vin)
+dc vin 2.5 3.3 0.05
+let last = length(v(vout)) - 1
+let vout_high = v(vout)\[last\]
+let iin_high = -i(vin)\[last\]
 echo \"vout_high = \$&vout_high\"
 echo \"iin_high = \$&iin_high\"
 alter vin dc = 2.5
@@ -174,6 +177,13 @@ echo \"vout_dropout = \$&vout_dropout\"
 .endc
 .end"]
 set regulator_figures [figures regulator $log {vout_mid fb_mid iin_mid idivider vout_low iin_low vout_high iin_high iin_0 idivider_0 iin_70 idivider_70 vout_loaded vout_dropout}]
+foreach name {vout_low vout_high vout_loaded} {
+    set vout_mid [dict get $regulator_figures vout_mid]
+    if {$vout_mid < 1.0 || abs([dict get $regulator_figures $name] - $vout_mid) > 0.02 * $vout_mid} {
+        puts "model_fit: the regulator bench left the regulated state (vout_mid $vout_mid, $name [dict get $regulator_figures $name])"
+        exit 1
+    }
+}
 set regulator [fit_regulator $regulator_figures $vref0]
 
 # Start-up of the bias on a 1 ms VIN ramp, then of the reference on a step of its supply, and
@@ -323,26 +333,37 @@ set flag [fit_flag [dict create vout_flag [dict get [figures flag $log vout_flag
     vout_target $vout_mid]]
 
 # Load step from 10 to 200 uA with a 1 us edge at the corner's VIN, 1 uF with 0.1 Ohm
+# The step comes at 8 ms: where no DC method finds the regulated point (slow, 1.6 V), ngspice's
+# transient operating point leaves VOUT near zero and the regulator starts up first. VOUT must move by
+# less than 0.5 mV over the millisecond before the step.
 set log [simulate load_step "ORASIS model fit: load step
 $regulator_block
 vin vin 0 {vdd}
 cout vout cesr 1u
 resr cesr 0 0.1
-iload vout 0 pwl(0 10u 1m 10u 1.001m 200u)
-.tran {3m / 2000} 3m
+iload vout 0 pwl(0 10u 8m 10u 8.001m 200u)
+.tran 1.5u 10m
 .control
 run
 let slope = deriv(v(vout))
-meas tran t_turn when slope=0 rise=1 from=1.002m to=3m
-meas tran vout_before find v(vout) at=0.999m
-meas tran vout_lowest min v(vout) from=1m to=3m
-let t_low = t_turn - 1e-3
+meas tran t_turn when slope=0 rise=1 from=8.002m to=10m
+meas tran vout_before find v(vout) at=7.999m
+meas tran vout_earlier find v(vout) at=6.999m
+meas tran vout_lowest min v(vout) from=8m to=10m
+let t_low = t_turn - 8e-3
 let undershoot = vout_before - vout_lowest
+let drift = abs(vout_before - vout_earlier)
 echo \"t_low = \$&t_low\"
 echo \"undershoot = \$&undershoot\"
+echo \"drift = \$&drift\"
 .endc
 .end"]
-set start [dict merge $start [figures load_step $log {t_low undershoot}]]
+set step_figures [figures load_step $log {t_low undershoot drift}]
+if {[dict get $step_figures drift] >= 0.5e-3} {
+    puts "model_fit: VOUT moved by [dict get $step_figures drift] V over the millisecond before the load step"
+    exit 1
+}
+set start [dict merge $start [dict remove $step_figures drift]]
 # The EA's full scale stays at twice the largest load of the specification
 set startup [dict merge [fit_startup $start 400e-6] [dict create ilimit 400e-6]]
 

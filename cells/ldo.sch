@@ -104,10 +104,10 @@ C {lab_pin.sym} 1380 660 0 0 {name=l58 lab=ea_m}
 C {lab_pin.sym} 1420 630 0 1 {name=l59 lab=VIN}
 C {lab_pin.sym} 1420 660 0 1 {name=l60 lab=VIN}
 T {W/L 1u/100u: mirror output, matches MA5} 1460 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 820 0 0 {name=CA1 model=cap_cmim w=71e-6 l=71e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 820 0 0 {name=CA1 model=cap_cmim w=71e-6 l=71e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 1400 790 0 0 {name=l61 lab=ea_out}
 C {lab_pin.sym} 1400 850 0 0 {name=l62 lab=VSS}
-T {4 x 71u x 71u: 30 pF, slow integrator} 1460 810 0 0 0.2 0.2 {}
+T {3 x 71u x 71u: 23 pF, integrator fast enough to settle the start-up by 3 ms with ff transistors and wcs passives} 1460 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 980 0 0 {name=MA7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 950 0 1 {name=l63 lab=ea_out}
 C {lab_pin.sym} 1380 980 0 0 {name=l64 lab=nobq}

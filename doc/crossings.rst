@@ -92,6 +92,10 @@ Each bench is judged by the project's rows that it feeds, with the same limits a
      - loop
      - phase_margin and follower_margin, at 1 and 200 uA with ESR 10 mOhm and 0.5 Ohm
      - at least 45 and 30 deg
+   * - ldo and the whole regulator
+     - startup
+     - startup, VIN ramped from zero to 3.3 V in 1 ms, at ss_bcs_passives and ff_wcs_passives only
+     - at most 3 ms
 
 Note that ref_tc sweeps the temperature from 0 to 70 C itself and line sweeps VIN from 1.6 to 3.3 V itself, so for these benches a corner sets the process, the passives and the other of the two.
 
@@ -105,7 +109,7 @@ From a clean build, run:
    make netlists layout
    make crossings
 
-The target depends on both, so ``make crossings`` alone works too. It runs every bench at every crossing corner on six cores, prints each run's figures and then each row's verdict, and leaves ``table.md``, ``values.csv`` and every run's deck and log in ``build/signoff/crossings/spec``. It fails when a simulation gives no value. A missed row is reported in the summary at the end. The other benches took about 160 s together, and the loop bench's 20 runs alone took 24 minutes on five cores (2026-12-25); the whole target has not been timed since the loop bench joined it.
+The target depends on both, so ``make crossings`` alone works too. It runs every bench at every crossing corner on six cores, prints each run's figures and then each row's verdict, and leaves ``table.md``, ``values.csv`` and every run's deck and log in ``build/signoff/crossings/spec``. It fails when a simulation gives no value. A missed row is reported in the summary at the end. The other benches took about 160 s together, the loop bench's 20 runs took 4 min 44 s on six cores and the start-up bench's two runs about 70 s on two (2026-12-26). The whole target has not been timed since the loop bench joined it.
 
 First run (before the matched reference)
 ----------------------------------------
@@ -363,7 +367,7 @@ Every row that got a value is met, and ovp_ripple stays open (537 to 904 mV). Th
 Loop at the crossing corners
 ----------------------------
 
-The loop bench joined the crossing runs after its margin at 1 uA was found to fall to 38.8 deg with fast transistors at 0 C (Design failures, Light-load margin lost with fast transistors at 0 C). The figures below are of the cells with the light-load diode, from ``signoff sim signoff/crossings/orasis.toml loop`` (2026-12-25, extracted core, the present solver practice with Sparse for the loop bench). Each is the least over ESR 10 mOhm and 0.5 Ohm, which move the margin by 0.4 deg at most.
+The loop bench joined the crossing runs after its margin at 1 uA was found to fall to 38.8 deg with fast transistors at 0 C (Design failures, Light-load margin lost with fast transistors at 0 C). The figures below are of the cells with the 23 pF integrator, from ``signoff sim signoff/crossings/orasis.toml loop`` (2026-12-26, extracted core, the present solver practice with Sparse for the loop bench). Each is the least over ESR 10 mOhm and 0.5 Ohm, which move the margin by 0.4 deg at most.
 
 .. list-table::
    :header-rows: 1
@@ -378,27 +382,51 @@ The loop bench joined the crossing runs after its margin at 1 uA was found to fa
      - ff_wcs_passives
    * - phase_margin, 1 uA (deg)
      - at least 45
-     - 70.2
-     - 65.2
-     - 67.9
-     - 61.5
-     - 72.8
+     - 65.5
+     - 62.4
+     - 63.4
+     - 55.9
+     - 70.5
    * - phase_margin, 200 uA (deg)
      - at least 45
-     - 81.2
-     - 79.4
-     - 78.2
-     - 73.3
-     - 82.7
+     - 78.6
+     - 76.5
+     - 74.9
+     - 69.0
+     - 80.7
    * - follower_margin, 1 uA (deg)
      - at least 30
-     - 61.9
-     - 67.8
-     - 66.8
-     - 63.3
-     - 59.7
+     - 67.3
+     - 72.7
+     - 71.9
+     - 68.7
+     - 65.2
 
-Every row is met. At 200 uA the follower loop's gain stays below unity at slow_hot and fast_hot_low (the bench prints 180 deg), and elsewhere it keeps 81.6 deg or more.
+Every row is met. At 200 uA the follower loop's gain stays below unity at slow_hot and fast_hot_low (the bench prints 180 deg), and elsewhere it keeps 85.9 deg or more.
+
+Start-up where the passives cross the transistors
+-------------------------------------------------
+
+After the supply ramp, VOUT approaches its final value as fast as the error amplifier's integrator lets the follower's gate rise, and that integrator's unity-gain frequency is set by the rhigh degeneration and the MIM capacitor against the pair's transconductance. The start-up row therefore runs at the two corners that swap the passives against the transistors, with VIN ramped from zero to 3.3 V as in the sign-off row. The figures are from ``signoff sim signoff/crossings/orasis.toml startup --corner ss_bcs_passives,ff_wcs_passives --at vdd=3.3`` (2026-12-26, extracted core), on the cells of this release with the 23 pF integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - ss_bcs_passives
+     - ff_wcs_passives
+   * - startup (ms)
+     - at most 3
+     - 1.18
+     - 2.65
+   * - VOUT at 6 ms (V)
+     -
+     - 1.2132
+     - 1.1934
+
+The row is met at both corners. ff_wcs_passives is the slower of the two, because the worst-case rhigh (a quarter more sheet resistance) and MIM (a tenth more capacitance) both slow the integrator there (Design failures, Start-up too slow with fast transistors and worst-case passives).
 
 Failures
 --------

@@ -88,7 +88,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C), slow (ss, 1.6 V, 0 C, worst-case passives) and fast (ff, 3.3 V, 70 C, best-case passives). Typical is the tt figure, and minimum and maximum are the extremes over the three corners, with the corner that gave them. Unless the table says otherwise, a figure comes from the transistor-level schematics with the reference and the multiplexer as their extracted layouts (the extracted core), in the release run of 2026-12-23 (``signoff run signoff/orasis.toml --release`` on commit acf03e1). The load is 10 uA, the capacitor 1 uF, and VIN comes through 10 Ohm. These figures are of the earlier design. The present design (a stronger fold sink against start-up wind-up, a damped follower loop, a static bias start-up and a reference with denser PTAT diodes) has no finished sign-off run yet, so its figures are not in this table. In its last CI run (``.ci/run`` on a fresh clone of commit 1862862, 2026-12-25, extracted core), VOUT with mismatch lies within 1.18297 to 1.22554 V over 29 of the 30 samples, and the cold start's highest VOUT is 1.2214 V. Slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The quiescent current at tt is 0.611 uA, and with mismatch at fast it reaches 1.1385 uA.
+The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C), slow (ss, 1.6 V, 0 C, worst-case passives) and fast (ff, 3.3 V, 70 C, best-case passives). Typical is the tt figure, and minimum and maximum are the extremes over the three corners, with the corner that gave them. Unless the table says otherwise, a figure comes from the transistor-level schematics with the reference and the multiplexer as their extracted layouts (the extracted core), in the release run of 2026-12-23 (``signoff run signoff/orasis.toml --release`` on commit acf03e1). The load is 10 uA, the capacitor 1 uF, and VIN comes through 10 Ohm. These figures are of the earlier design, except in the rows that name a run of the present design. The present design (a stronger fold sink against start-up wind-up, a damped follower loop, a static bias start-up, a reference with denser PTAT diodes and a 23 pF integrator in the error amplifier) has no finished sign-off run yet. In the last CI run before the integrator went from 30 to 23 pF (``.ci/run`` on a fresh clone of commit 1862862, 2026-12-25, extracted core), VOUT with mismatch lies within 1.18297 to 1.22554 V over 29 of the 30 samples, and the cold start's highest VOUT is 1.2214 V. Slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The quiescent current at tt is 0.611 uA, and with mismatch at fast it reaches 1.1385 uA.
 
 .. list-table::
    :header-rows: 1
@@ -115,10 +115,10 @@ The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C
      - 2.41 mV (tt)
      - VOUT change over VIN 1.6 to 3.3 V
    * - Load transient undershoot
-     - 14.7 mV (fast)
-     - 22.1 mV
-     - 30.5 mV (slow)
-     - 1 to 200 uA in 1 us
+     - 16.2 mV (fast)
+     - 20.4 mV
+     - 25.0 mV (slow)
+     - 1 to 200 uA in 1 us. Present design, from ``signoff sim signoff/orasis.toml load_step``, 2026-12-26
    * - Undershoot after a light-load wait
      - 14.7 mV (fast, 100 ms)
      - 22.1 to 54.0 mV
@@ -126,24 +126,24 @@ The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C
      - 200 uA released, wait of 5, 30 or 100 ms, then 1 to 200 uA
    * - Quiescent current from VIN
      -
-     - 0.544 uA
-     - 0.880 uA (fast, 70 C)
-     - VIN 3.3 V, no load; the fast figure from ``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23
+     - 0.611 uA
+     - 0.990 uA (fast, 70 C)
+     - VIN 3.3 V, no load. Present design, from ``signoff sim signoff/orasis.toml iq --corner tt,fast``, 2026-12-26; with mismatch up to 1.1385 uA at fast, see Known limitations
    * - Phase margin
-     - 68.5 deg (fast, 1 uA, 10 mOhm)
-     - 72.2 to 80.6 deg
-     - 80.6 deg (tt, 200 uA, 0.5 Ohm)
-     - 1 and 200 uA, ESR 10 mOhm and 0.5 Ohm, broken at the pass gate; with fast transistors at 0 C, 65.2 deg at least (1 uA, VIN 3.3 V). Present design, from ``signoff sim signoff/orasis.toml loop``, 2026-12-25
+     - 63.9 deg (slow, 1 uA, 10 mOhm)
+     - 68.4 to 77.9 deg
+     - 77.9 deg (tt, 200 uA, 0.5 Ohm)
+     - 1 and 200 uA, ESR 10 mOhm and 0.5 Ohm, broken at the pass gate; with fast transistors at 0 C, 62.4 deg at least (1 uA, VIN 3.3 V). Present design, from ``signoff sim signoff/orasis.toml loop``, 2026-12-26
    * - Start-up time to 3.3 V
-     - 1.62 ms (fast)
-     - 1.98 ms
-     - 1.98 ms (tt)
-     - VIN ramp from zero to 3.3 V in 1 ms, to VOUT within 2% of final
+     - 1.41 ms (fast)
+     - 1.73 ms
+     - 1.73 ms (tt)
+     - VIN ramp from zero to 3.3 V in 1 ms, to VOUT within 2% of final; 2.65 ms with ff transistors and wcs passives at 27 C. Present design, from ``signoff sim signoff/orasis.toml startup`` and ``signoff sim signoff/crossings/orasis.toml startup``, 2026-12-26
    * - Start-up time to the corner's VIN
-     - 1.62 ms (fast)
-     - 2.11 ms
-     - 2.71 ms (slow)
-     - ramp from zero to the corner's VIN in 1 ms
+     - 1.41 ms (fast)
+     - 1.88 ms
+     - 2.84 ms (slow)
+     - ramp from zero to the corner's VIN in 1 ms. Present design, same run
    * - Recovery from a 1 Ohm short on VOUT
      - 1.06 ms (fast, 3.3 V)
      - 1.32 to 1.73 ms
@@ -226,7 +226,7 @@ The sequence of a cold start is as follows (tt, extracted core, ``make plots``, 
 .. image:: plot_slow_ramp.png
    :alt: Time to regulation against the VIN ramp time from the model
 
-A supercapacitor charged by a harvester ramps far slower than 1 ms. The fitted model gives the time to regulation for ramps of 1 ms to 100 s (``make slow_ramp``, Slow-ramp start-up, ``doc/record_slow_ramp.rst``). In the model, on ramps of 1 s and longer VOUT reaches its 2% band while VIN passes about 1.18 to 1.21 V (1.22 to 1.25 V on 100 ms ramps), with the reference still on VIN, and the hand-off follows when VIN crosses the UVLO threshold (1.442 to 1.458 V on ramps of 100 ms and longer). On 10 ms and faster ramps the error amplifier's settling sets the time, and the hand-off comes after VIN has passed the threshold. On a 1 ms ramp the model regulates 7% to 13% sooner than the transistors (1.96 against 2.11 ms at tt, ``make model_fit``, 2026-12-24), so its times for the shortest ramps are bounds. The transistors' own 100 ms ramp is a row of the sign-off: VOUT reads 1.2018 to 1.2064 V 30 ms after the ramp, with vsw within 0.74 mV of VOUT.
+A supercapacitor charged by a harvester ramps far slower than 1 ms. The fitted model gives the time to regulation for ramps of 1 ms to 100 s (``make slow_ramp``, Slow-ramp start-up, ``doc/record_slow_ramp.rst``). In the model, on ramps of 1 s and longer VOUT reaches its 2% band while VIN passes about 1.18 to 1.21 V (1.21 to 1.25 V on 100 ms ramps), with the reference still on VIN, and the hand-off follows when VIN crosses the UVLO threshold (1.436 to 1.456 V on ramps of 100 ms and longer). On 10 ms and faster ramps the error amplifier's settling sets the time, and the hand-off comes after VIN has passed the threshold. On a 1 ms ramp the model regulates 4% to 22% sooner than the transistors (1.79 against 1.87 ms at tt and 2.22 against 2.84 ms at slow, ``make model_fit``, 2026-12-26), so its times for the shortest ramps are bounds. The transistors' own 100 ms ramp is a row of the sign-off: VOUT reads 1.2018 to 1.2064 V 30 ms after the ramp, with vsw within 0.74 mV of VOUT.
 
 Typical curves
 --------------
@@ -254,7 +254,7 @@ Efficiency against load at tt from the fitted model (``make efficiency``, Effici
 Records
 -------
 
-Quiescent current over temperature and VIN comes from the model (``make quiescent``, Quiescent current over temperature and VIN, ``doc/record_quiescent.rst``). It rises with temperature and slightly with VIN, and it is closest to the specification's 1 uA at fast, 70 C and 3.3 V. There the model gives 0.874 uA (``make quiescent``, 2026-12-24) and the transistors 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23). At tt, 27 C and 3.3 V the transistors draw 0.544 uA (release run), and at slow, 0 C the model gives 0.376 uA.
+Quiescent current over temperature and VIN comes from the model (``make quiescent``, Quiescent current over temperature and VIN, ``doc/record_quiescent.rst``). It rises with temperature and slightly with VIN, and it is closest to the specification's 1 uA at fast, 70 C and 3.3 V. There the model gives 0.982 uA (``make quiescent``, 2026-12-26) and the transistors 0.990 uA (``signoff sim signoff/orasis.toml iq --corner tt,fast``, 2026-12-26, extracted core). At tt, 27 C and 3.3 V the transistors draw 0.611 uA (same run), and at slow, 0 C the model gives 0.424 uA.
 
 PSRR at the corner's VIN with 1 uF and 0.1 Ohm, from ``.ac`` (``make records``, extracted core, Records from the transistors, ``doc/records.rst``):
 

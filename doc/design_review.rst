@@ -17,7 +17,7 @@ This table keeps the faults found in the plan before design work, in the first c
      - rows function_typical, function, vout_high
    * - A plain subthreshold pair at 1 uA needs 100 to 160 pF and slews too slowly for the 3 ms start-up; an EA resting high lets VOUT follow VIN.
      - serious
-     - The EA output rests at VSS, and the pair is degenerated with 16.6 MOhm of rhigh so 30 pF suffices. Start-up takes 1.6 to 2.7 ms without a separate slew boost.
+     - The EA output rests at VSS, and the pair is degenerated with 16.6 MOhm of rhigh so 23 pF suffices. Start-up takes 1.2 to 2.8 ms without a separate slew boost, the crossing corners included.
      - rows startup, startup_3v3, phase_margin at 1 uA
    * - The VOUT switch of the multiplexer at ss, 0 C, VIN 3.3 V, VOUT 1.14 V: with its n-well on VIN the body bias leaves it nearly off.
      - serious
@@ -203,3 +203,8 @@ Faults of the built design found after that review are kept in the same form, nu
      - serious
      - Open (a wider MG3 held it in a trial).
      - rows vout_low, vout_high, startup_peak
+   * - 31
+     - Start-up with ff transistors and wcs passives: 3.30 ms against 3 ms; worst-case rhigh and MIM slow the EA's integrator.
+     - moderate
+     - CA1 three units, not four: 2.65 ms; crossing margins at least 55.9 deg.
+     - crossing row startup

@@ -629,3 +629,18 @@ Hand-off lost in slow mismatch sample 1 (open)
 The vout bench's slow mismatch sample 1 was written down as a run that did not finish, and put down to the 96-device bias string. It fails in the circuit. The UVLO guard's chain (MG1 and MG2 from vsw into the diode stack MG3 and MG4) needs about 1.35 V for its full current in this sample (ra is 1.345 V while vsw is still on VIN). Once vsw is on the 1.2 V rail, MG2 runs out of headroom, MG5 can no longer pull the guard node gd below MG6, uvlo_ok falls, ready_n rises and vsw returns to VIN; the guard then clears and the reference is handed to VOUT again. Runs on commit ffa0d75 (extracted core, ss with wcs passives and HBT, 0 C, VIN ramped from zero to 3.3 V in 1 ms through 10 Ohm, 10 uA): the hand-off comes at 2.04 ms, gd has risen to 1.32 V about 0.16 ms later, and the hand-off repeats about every 50 us (ten by 2.6 ms). With vsw held on VOUT at VIN 3.3 V the operating point leaves 13 mV across MG2 (vsw 1.2026 V, ra 1.1895 V), with gd at 3.26 V and uvlo_ok low, so the handed-off state is not an equilibrium; the nominal slow corner leaves 81 mV, and slow samples 2 to 5 leave 45 to 131 mV. In the vout bench of the present cells the sample hands off at 1.6 V, and once VIN has risen to 3.3 V ready_n rises (1.65 V above VIN/2 at 11.26 ms) and vsw leaves VOUT by up to 1.98 V, before KLU stops the run at 11.28 ms (``.ci/run`` on a fresh clone of commit 1862862, 2026-12-25).
 
 The bias string is not the cause: with MG3 ten times wider and the 96-device string kept, the same sample on ffa0d75 hands off once, uvlo_ok stays high, the run completes through the load step, and VOUT reads 1.205 V. Sample 1 with the 64-device string, which ran through, was a different draw of the UVLO's devices, because a cell that gains devices moves the mismatch draws of the other blocks. The cause went unseen because the hand-off rows without mismatch leave MG2 81 mV or more, the cold starts with mismatch at slow (startup_peak_cold) end at 1.6 V, and the vout bench, whose state check does fail on this sample, saves VOUT, vsw, ready_n and the bias node but none of the guard's nodes. The wider MG3 is not in the cells, so vout_low, vout_high and startup_peak stay open with this sample failing.
+
+Start-up too slow with fast transistors and worst-case passives
+---------------------------------------------------------------
+
+With ff transistors against wcs resistors, capacitors and HBT at 27 C, VIN ramped from zero to 3.3 V in 1 ms, the start-up took 3.30 ms against the 3 ms of the start-up row (``signoff sim signoff/crossings/orasis.toml startup --corner ss_bcs_passives,ff_wcs_passives --at vdd=3.3`` on commit d219403, 2026-12-26, extracted core: 3.2967 ms at ff_wcs_passives, 1.3011 ms at ss_bcs_passives). The sign-off runs the row at tt, slow and fast only (2.02 ms at slow on the same cells and day), and the crossing runs' cold-start bench judged VOUT and the hand-off but not the time, so the row was not held to 3 ms at the crossings until it joined the crossing configuration.
+
+After the ramp VOUT approaches its final value only as fast as the error amplifier's integrator lets its output rise. The integrator's unity-gain frequency is the degenerated pair's transconductance, about the inverse of the 16.6 MOhm rhigh resistor RA1, over the MIM capacitor CA1. The worst-case passives raise rhigh's sheet resistance by a quarter and the MIM capacitance by a tenth, so both move the same way and the approach slows by about a third against tt.
+
+CA1 is now three units of 71 um by 71 um (23 pF) in place of four (30 pF). The same runs on the mended cells read 2.6494 ms at ff_wcs_passives and 1.1762 ms at ss_bcs_passives, and at the sign-off corners 1.41 to 1.73 ms with VIN ramped to 3.3 V (``signoff sim signoff/orasis.toml startup --corner tt,slow,fast``, 2026-12-26). The faster integrator costs phase margin where the passives are best-case: the least margin at the crossing corners fell from 61.5 to 55.9 deg (ss_bcs_passives, 1 uA), and the follower loop keeps at least 65.2 deg there. Two units were not tried: they would double the crossover, and from 61.5 deg that would leave little above the 45 deg of the row.
+
+At slow with VIN ramped only to 1.6 V the faster integrator outruns what the pass device can charge into 1 uF with 0.75 V of headroom. While VOUT is between 0.84 and 0.96 V, the EA output rises until the fold node falls below the saturation detector's threshold, MA9 pulls the EA output back by about 50 mV and the pass gate shuts: it rose above 0.8 V four times between 1.68 and 2.02 ms, for 15 to 31 us each (a copy of the slow start-up deck with the EA output, fold, sat and pass gate saved). VOUT pauses without falling, and the start-up to the corner's VIN at slow takes 2.84 ms against 2.76 ms with four units (same runs), inside the 3 ms of the own row startup_corner_vin.
+
+The model fit at slow then stopped on its own start-up check with a negative load-step undershoot (-0.65 mV). Its load step came 1 ms into a transient that starts from an operating point. With four units, dynamic gmin stepping finds the regulated point at slow, 1.6 V (VOUT 1.2056 V); with three, it fails, as do true gmin stepping and source stepping, and ngspice's transient operating point left VOUT at -0.06 V, so the step fell into a start-up (VOUT 0.820 V at 1 ms; copies of the fit's deck, 2026-12-26). The capacitor does not change the DC solution, so the two differ only in the path the solver took. The fit's load step now comes at 8 ms, after the regulator has settled from such a start, and the fit stops unless VOUT moved by less than 0.5 mV over the millisecond before the step.
+
+With that mended, the fit's regulator bench at slow found the regulator's unbiased DC state at VIN 1.6 V (VOUT -0.77 V, the bias stack of the regulator without current, nob high), by dynamic gmin stepping from a fresh operating point. The fit took it for a line of 1.16 V/V and wrote a card whose model never started, so the model's own run stopped on a missing measure. The bench now reaches 1.6 and 3.3 V by DC sweeps from the regulated point at 2.5 V (VOUT 1.2056 V at 1.6 V at slow), and the fit stops unless VOUT at 1.6 and 3.3 V and at 200 uA lies within 2% of the figure at 2.5 V.

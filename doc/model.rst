@@ -65,7 +65,7 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
    * - ishunt, tap
      - the same UVLO and OVP with VIN swept from 3.3 to 3.8 V: the shunt's current at 3.6 V, and the tap that puts the model's 1 mA, on its edge, at the VIN where the transistors' shunt passes 1 mA
 
-``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). Four values are part of the model's form and are not fitted: ``vcharge`` (50 mV, above the load-step undershoot of every corner, so that the fully-on path stays out of the fitted load step), ``windback`` (the integrator's pull-back, which has no counterpart in the transistors), and the edge widths ``vwidth`` (10 mV) and ``vshunt`` (1 mV). The transistors' shunt switches from 10 uA to its full current within about 0.1 mV with VIN held by a source, and an edge that narrow would stop the solver. The fitted values (``make model_fit`` run of 2026-12-25 on the cells of this release, extracted core) are:
+``ilimit`` is the EA's full scale, fixed at 400 uA (twice the largest load). Four values are part of the model's form and are not fitted: ``vcharge`` (50 mV, above the load-step undershoot of every corner, so that the fully-on path stays out of the fitted load step), ``windback`` (the integrator's pull-back, which has no counterpart in the transistors), and the edge widths ``vwidth`` (10 mV) and ``vshunt`` (1 mV). The transistors' shunt switches from 10 uA to its full current within about 0.1 mV with VIN held by a source, and an edge that narrow would stop the solver. The fitted values (``make model_fit`` run of 2026-12-26 on the cells of this release, extracted core) are:
 
 .. list-table::
    :header-rows: 1
@@ -87,12 +87,12 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - 0.643
      - 0.374
    * - ratio
-     - 0.499994
-     - 0.499999
+     - 0.499993
+     - 0.499998
      - 0.499986
    * - vos (mV)
-     - 1.101
-     - 0.893
+     - 1.100
+     - 0.892
      - 1.208
    * - line (mV/V)
      - 1.55
@@ -143,17 +143,17 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - 0.700
      - 0.803
    * - tau_ea (us)
-     - 540
-     - 436
-     - 365
+     - 362
+     - 328
+     - 243
    * - gm (mS)
-     - 9.54
-     - 7.84
-     - 11.9
+     - 9.93
+     - 8.20
+     - 12.4
    * - slew_rate (1/s)
-     - 1733
-     - 1495
-     - 2373
+     - 1893
+     - 1635
+     - 2590
    * - uvlo_rise (V)
      - 1.464
      - 1.477
@@ -211,7 +211,7 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - 2.5
      - 2.5
 
-The fitted card of each corner is ``orasis_model.spice`` in that corner's run folder, and it is the model's parameter set: the table gives every value that the card sets except the fixed ``ilimit`` and ``vshunt`` (the cards written in the ``.ci/run`` of commit 1862862, 2026-12-25, hold the same values). The model file's defaults of t_ref (27 C), vsupply0 (1.2 V) and vin0 (2.5 V) are those of tt only; with another corner's values they shift the reference by vref_tc (T - t_ref) and vref_supply (vsw - vsupply0), so take the whole card of a corner. A fault that draws the divider's lowest resistor at the wrong length moves ``ratio``, and through it the model's VOUT.
+The fitted card of each corner is ``orasis_model.spice`` in that corner's run folder, and it is the model's parameter set: the table gives every value that the card sets except the fixed ``ilimit`` and ``vshunt`` (the values are those of the cards that ``make model_fit`` wrote on 2026-12-26 for the cells with the 23 pF integrator). The model file's defaults of t_ref (27 C), vsupply0 (1.2 V) and vin0 (2.5 V) are those of tt only; with another corner's values they shift the reference by vref_tc (T - t_ref) and vref_supply (vsw - vsupply0), so take the whole card of a corner. A fault that draws the divider's lowest resistor at the wrong length moves ``ratio``, and through it the model's VOUT.
 
 Agreement
 ---------
@@ -221,20 +221,20 @@ Agreement
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``make model_fit``, 2026-12-25, extracted core)
+   * - Figure (``make model_fit``, 2026-12-26, extracted core)
      - tt
      - slow
      - fast
    * - vout_err_mv, model against transistors
-     - 1.85
-     - 1.50
-     - 1.74
+     - 1.33
+     - 1.32
+     - 1.24
    * - model_vout_v
      - 1.2005
      - 1.2057
      - 1.1998
    * - model_line_mv
-     - 2.63
+     - 2.62
      - 2.32
      - 2.83
    * - model_uvlo_rise_v
@@ -246,18 +246,18 @@ Agreement
      - 3.481
      - 3.448
    * - model_startup_ms
-     - 2.36
-     - 2.48
-     - 1.63
+     - 1.79
+     - 2.22
+     - 1.31
    * - transistors_startup_ms
-     - 2.26
-     - 2.75
-     - 1.72
+     - 1.87
+     - 2.84
+     - 1.41
 
-With the planted fault ldo_divider_long (the divider's resistor RD4 drawn at 120.82 um) the block bench carries the new ratio into the model, whose VOUT falls to 1.103 V at tt, 1.107 V at slow and 1.104 V at fast, so model_vout is missed at every corner (``signoff sim`` run of the faulty copy, 2026-12-23). The model still followed the faulty transistors within 1.08 to 1.31 mV.
+With the planted fault ldo_divider_long (the divider's resistor RD4 drawn at 120.82 um) the block bench carries the new ratio into the model, whose VOUT falls to 1.1019 V at tt and 1.1065 V at slow, so model_vout is missed there (``signoff sim signoff/orasis.toml model_fit --corner slow,tt`` on the faulty copy, 2026-12-26); the model still followed the faulty transistors within 1.25 to 1.36 mV. With ldo_divider_short it rises to 1.3476 and 1.3534 V (same run on that copy). The fast corner was not run on the faulty copies that day.
 
 The model passes 1 mA at 3.448 V (tt and fast) and 3.464 V (slow), where the transistors' shunt does with VIN held by a source, and 22 to 27 mA once tripped. The sign-off's clamp bench forces 1 mA into the 1 uF instead, and the transistor clamp relaxes and overshoots to 3.51 to 3.58 V. The model's shunt is static and does not relax, so it gives the clamp's level but not its ripple or overshoot.
 
-On the 1 ms ramp the model regulates within 10% of the transistors: 4% later at tt (2.36 against 2.26 ms) and 5% to 10% sooner at fast and slow (1.63 against 1.72 ms, 2.48 against 2.75 ms). The fully-on pass current is fitted at DC and delayed by one lag, and the transistors at slow start to charge the output only as VIN reaches 1.58 V, later than the block bench on a reference source shows. On ramps of 100 ms and longer the difference no longer matters. Of the load step, one step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound.
+On the 1 ms ramp the model regulates sooner than the transistors: by 4% at tt (1.79 against 1.87 ms), 7% at fast (1.31 against 1.41 ms) and 22% at slow (2.22 against 2.84 ms). The fully-on pass current is fitted at DC and delayed by one lag, and the transistors at slow start to charge the output only as VIN reaches 1.58 V, later than the block bench on a reference source shows. At slow, 1.6 V, the transistors' EA also outruns the pass device after the ramp and the saturation detector pulls it back five times (Design failures, Start-up too slow with fast transistors and worst-case passives); the model's integrator has no such reset. On ramps of 100 ms and longer the difference no longer matters. Of the load step, one step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound.
 
-The model's quiescent current follows the transistors: 0.874 uA at fast, 3.3 V and 70 C (``make quiescent``, 2026-12-24) against 0.880 uA (``signoff sim signoff/orasis.toml iq --corner fast``, 2026-12-23, extracted core), and 0.54 uA at tt, 3.3 V and 27 to 30 C against 0.544 uA. The control logic's leakage is left out.
+The model's quiescent current follows the transistors: 0.982 uA at fast, 3.3 V and 70 C (``make quiescent``, 2026-12-26) against 0.990 uA (``signoff sim signoff/orasis.toml iq --corner tt,fast``, 2026-12-26, extracted core), and 0.592 to 0.609 uA at tt, 3.3 V and 20 to 30 C against 0.611 uA at 27 C. The control logic's leakage is left out.

@@ -7,7 +7,7 @@ The datasheet's curves are simulated from the transistors, with the reference an
 
    make plots
 
-The target took 14 minutes on three cores (2026-12-25) and installs gnuplot from Debian's package gnuplot-nox if it is missing.
+The target took 5 min 24 s on three cores, gnuplot's installation included (2026-12-26), and installs gnuplot from Debian's package gnuplot-nox if it is missing.
 
 How the plots are made
 ----------------------

@@ -29,9 +29,9 @@ The leaves are xschem schematics in `cells/` (ibias, vref, supply_mux, ldo, uvlo
 
 ## Results
 
-The table below is of the earlier design (sign-off run of 2026-12-23 on commit acf03e1), before the fold sink, the follower damping, the qualified nob reset, the static bias start-up and the denser reference went in, and before the present solver practice. The present design has no sign-off run that passes. `.ci/run` on a fresh clone of commit 1862862 (2026-12-25, extracted core, an empty HOME) was green in 6,059 s on 8 cores, with SIGNOFF OPEN for orasis (spec 30 of 38 items, faults 3 of 5, every open item under `signoff/pending`) and SIGNOFF PASS for vref and supply_mux. vout_low, vout_high and startup_peak have no value in that run, because slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The bias string is not the cause (Design failures, Hand-off lost in slow mismatch sample 1). The faults ldo_divider_long and ldo_divider_short were not caught, because the model fit of each faulty copy stops at slow. In the same run the other 29 vout samples read 1.18297 to 1.22554 V with start-up peaks of at most 1.2214 V, quiescent current reads 0.611 uA at tt, line 2.28 to 2.69 mV, load_step at most 26.1 mV, one_handoff 1 edge, the line-edge rows hold VOUT within 1.1674 to 1.2378 V, the loop broken at the pass gate keeps at least 68.456 deg at tt, slow and fast and at least 65.152 deg with fast transistors at 0 C (VIN 1.6 and 3.3 V), and the model fit agrees with the transistors within 1.50 to 1.85 mV. At the five crossing corners the loop keeps at least 61.5 deg (`signoff sim signoff/crossings/orasis.toml loop`, 2026-12-25, extracted core).
+The table below is of the earlier design (sign-off run of 2026-12-23 on commit acf03e1), before the fold sink, the follower damping, the qualified nob reset, the static bias start-up and the denser reference went in, and before the present solver practice. The present design has no sign-off run that passes. `.ci/run` on a fresh clone of commit 1862862 (2026-12-25, extracted core, an empty HOME) was green in 6,059 s on 8 cores, with SIGNOFF OPEN for orasis (spec 30 of 38 items, faults 3 of 5, every open item under `signoff/pending`) and SIGNOFF PASS for vref and supply_mux. vout_low, vout_high and startup_peak have no value in that run, because slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The bias string is not the cause (Design failures, Hand-off lost in slow mismatch sample 1). The faults ldo_divider_long and ldo_divider_short were not caught there, because the model fit of each faulty copy stopped at slow on a load step that fell into a start-up; with the fit's load step and regulator benches mended, the faulty copies' model VOUT at slow reads 1.1065 V (long) and 1.3534 V (short), against 1.1019 and 1.3476 V at tt (`signoff sim signoff/orasis.toml model_fit --corner slow,tt` on each faulty copy, 2026-12-26), so model_vout is missed at both corners. In the same run the other 29 vout samples read 1.18297 to 1.22554 V with start-up peaks of at most 1.2214 V, quiescent current reads 0.611 uA at tt, line 2.28 to 2.69 mV, one_handoff 1 edge, and the line-edge rows hold VOUT within 1.1674 to 1.2378 V. Since that run the EA's integrating capacitor CA1 has gone from 30 to 23 pF, so that the start-up meets 3 ms with fast transistors against worst-case passives (Design failures, Start-up too slow with fast transistors and worst-case passives), and the model fit's regulator and load-step benches now keep to the regulated state. A capacitor leaves the DC figures above as they were. These rows were rerun on the present cells with `signoff sim` (2026-12-26, extracted core): startup 1.41 to 1.73 ms at tt, slow and fast, and 1.18 and 2.65 ms at ss_bcs_passives and ff_wcs_passives (`signoff/crossings/orasis.toml`); startup_corner_vin at most 2.84 ms (slow); load_step at most 24.98 mV (slow); the loop broken at the pass gate keeps at least 63.85 deg at tt, slow and fast, 62.37 deg with fast transistors at 0 C (VIN 1.6 and 3.3 V) and 55.9 deg at the five crossing corners, and the follower loop at least 60.78 deg; the 30 cold starts of startup_peak_cold at slow peak at 1.2222 V at most; and the model fit (`make model_fit`) agrees with the transistors within 1.24 to 1.33 mV.
 
-Every figure below, except in the rows phase_margin and phase_margin_cold, is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml --release -j 6` on commit acf03e1, fixed seeds). Those two rows are of the present design, from `signoff sim signoff/orasis.toml loop` (2026-12-25, fixed seeds). In both, the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the rows model_agreement and model_vout, whose figures come from the model fitted in the same run (bench model_fit). Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). In the run of 2026-12-23, 25 of its 29 rows are met (two of them stretch rows), the lock passes, and four of the five planted faults are caught. The fifth, ldo_divider_short, is a listed miss: the faulty transistor sweep stops in the reference's npn13G2 at slow, so the model row gives no value there (see `signoff/pending`). `.ci/run` on a fresh clone of commit e9a60b9 (2026-12-24), with an empty HOME, printed the same figures, with the model refitted for its start-up (model_agreement 1.36, 1.14 and 1.32 mV; on the 1 ms ramp the model regulates at 1.96, 2.31 and 1.48 ms against the transistors' 2.11, 2.66 and 1.62 ms at tt, slow and fast), and passed: SIGNOFF OPEN for orasis (spec and faults open only under `signoff/pending`), SIGNOFF PASS for vref and supply_mux, make test 54 passed, 597 s of wall time on 8 cores.
+Every figure below, except in the rows startup, load_step, phase_margin, phase_margin_cold and startup_corner_vin, is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml --release -j 6` on commit acf03e1, fixed seeds). Those five rows are of the present design, from `signoff sim signoff/orasis.toml` with the benches startup, load_step and loop (2026-12-26, fixed seeds). In both, the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the rows model_agreement and model_vout, whose figures come from the model fitted in the same run (bench model_fit). Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). In the run of 2026-12-23, 25 of its 29 rows are met (two of them stretch rows), the lock passes, and four of the five planted faults are caught. The fifth, ldo_divider_short, is a listed miss: the faulty transistor sweep stops in the reference's npn13G2 at slow, so the model row gives no value there (see `signoff/pending`). `.ci/run` on a fresh clone of commit e9a60b9 (2026-12-24), with an empty HOME, printed the same figures, with the model refitted for its start-up (model_agreement 1.36, 1.14 and 1.32 mV; on the 1 ms ramp the model regulates at 1.96, 2.31 and 1.48 ms against the transistors' 2.11, 2.66 and 1.62 ms at tt, slow and fast), and passed: SIGNOFF OPEN for orasis (spec and faults open only under `signoff/pending`), SIGNOFF PASS for vref and supply_mux, make test 54 passed, 597 s of wall time on 8 cores.
 
 The release bars were tried once, with `signoff run signoff/orasis.toml --release` on commit acf03e1 (2026-12-23, 12 min 45 s of wall time on 6 jobs). It ended in `SIGNOFF FAIL`: the four rows vout_high, ovp_ripple, ovp_margin and ovp_mismatch are open, and under the release bars an open row fails. This release is therefore not signed off.
 
@@ -45,17 +45,17 @@ The release bars were tried once, with `signoff run signoff/orasis.toml --releas
 | vout_low, with mismatch (10 samples a corner) | at least 1.14 V | 1.186 V | tt, sample 10 | met |
 | vout_high, with mismatch | at most 1.26 V | 1.596 V | slow, sample 4 | open: start-up wind-up, three recorded attempts broke other benches; the other 29 samples at most 1.219 V |
 | line: 1.6 to 3.3 V at 10 uA | at most 12 mV | 2.41 mV | tt | met |
-| startup: ramp from zero to 3.3 V in 1 ms | at most 3 ms | 1.98 ms | tt | met |
-| load_step: 1 to 200 uA in 1 us | at most 80 mV | 30.5 mV | slow | met |
-| phase_margin: 1 and 200 uA, ESR 10 mOhm and 0.5 Ohm, broken at the pass gate | at least 45 deg | 68.5 deg | fast, 1 uA, 10 mOhm | met |
-| phase_margin_cold (own): the same with fast transistors at 0 C, VIN 1.6 and 3.3 V | at least 45 deg | 65.2 deg | ff, bcs, 0 C, 3.3 V, 1 uA, 10 mOhm | met |
+| startup: ramp from zero to 3.3 V in 1 ms | at most 3 ms | 1.73 ms | tt | met |
+| load_step: 1 to 200 uA in 1 us | at most 80 mV | 25.0 mV | slow | met |
+| phase_margin: 1 and 200 uA, ESR 10 mOhm and 0.5 Ohm, broken at the pass gate | at least 45 deg | 63.9 deg | slow, 1 uA, 10 mOhm | met |
+| phase_margin_cold (own): the same with fast transistors at 0 C, VIN 1.6 and 3.3 V | at least 45 deg | 62.4 deg | ff, bcs, 0 C, 3.3 V, 1 uA, 10 mOhm | met |
 | ovp: 1 mA forced into VIN | at most 3.6 V | 3.581 V | slow | met |
 | ref_drift (stretch): 0 to 70 C | at most 50 ppm/C | 11.0 ppm/C | tt | met |
 | uvlo_rise (stretch) | 1.35 to 1.55 V | 1.470 V | slow | met |
 | iref_startup: bias after a 10 ms ramp to vreg | at least 1 nA | 6.24 nA | slow | met |
 | model_agreement: model against transistors, Vin 1.6 to 3.3 V at 10 uA | at most 10 mV | 1.36 mV (model against extracted core) | tt | met |
 | model_vout (own): the model's Vout at the corner's VIN and 10 uA | 1.14 to 1.26 V | 1.2065 V (model) | slow | met |
-| startup_corner_vin (own): ramp to the corner's VIN in 1 ms | at most 3 ms | 2.71 ms | slow | met |
+| startup_corner_vin (own): ramp to the corner's VIN in 1 ms | at most 3 ms | 2.84 ms | slow | met |
 | handoff_slow_3v3 (own) | at most 10 mV | 0.407 mV | slow, 3.3 V | met |
 | one_handoff (own): ready_n edges each way | at most 1 | 1 | slow | met |
 | short_recovery (own): after a 1 Ohm short | at most 3 ms | 1.73 ms | slow, 1.6 V | met |
