@@ -88,7 +88,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C), slow (ss, 1.6 V, 0 C, worst-case passives) and fast (ff, 3.3 V, 70 C, best-case passives). Typical is the tt figure, and minimum and maximum are the extremes over the three corners, with the corner that gave them. Unless the table says otherwise, a figure comes from the transistor-level schematics with the reference and the multiplexer as their extracted layouts (the extracted core), in the release run of 2026-12-23 (``signoff run signoff/orasis.toml --release`` on commit acf03e1). The load is 10 uA, the capacitor 1 uF, and VIN comes through 10 Ohm. These figures are of the earlier design, except in the rows that name a run of the present design. The present design (a stronger fold sink against start-up wind-up, a damped follower loop, a static bias start-up, a reference with denser PTAT diodes and a 23 pF integrator in the error amplifier) has no finished sign-off run yet. In the last CI run before the integrator went from 30 to 23 pF (``.ci/run`` on a fresh clone of commit 1862862, 2026-12-25, extracted core), VOUT with mismatch lies within 1.18297 to 1.22554 V over 29 of the 30 samples, and the cold start's highest VOUT is 1.2214 V. Slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The quiescent current at tt is 0.611 uA, and with mismatch at fast it reaches 1.1385 uA.
+The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C), slow (ss, 1.6 V, 0 C, worst-case passives) and fast (ff, 3.3 V, 70 C, best-case passives). Typical is the tt figure, and minimum and maximum are the extremes over the three corners, with the corner that gave them. Unless the table says otherwise, a figure comes from the transistor-level schematics with the reference and the multiplexer as their extracted layouts (the extracted core), in the release run of 2026-12-23 (``signoff run signoff/orasis.toml --release`` on commit acf03e1). The load is 10 uA, the capacitor 1 uF, and VIN comes through 10 Ohm. These figures are of the earlier design, except in the rows that name a run of the present design. The present design (a stronger fold sink against start-up wind-up, a damped follower loop, a static bias start-up, a reference with denser PTAT diodes and a 23 pF integrator in the error amplifier) has no finished sign-off run yet. In the last CI run before the integrator went from 30 to 23 pF (``.ci/run`` on a fresh clone of commit 1862862, 2026-12-25, extracted core), VOUT with mismatch lies within 1.18297 to 1.22554 V over 29 of the 30 samples, and the cold start's highest VOUT is 1.2214 V. Slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The quiescent current at tt is 0.611 uA, and with mismatch at fast it reaches 1.1385 uA. With the 23 pF integrator (``.ci/run`` on a fresh clone of commit 39a3f8c, 2026-12-26, extracted core) the 29 samples that finish read 1.18338 to 1.22518 V with start-up peaks of at most 1.2222 V, slow sample 1 reaches the sign-off's 30 minutes, and the quiescent figures are unchanged (0.611 uA at tt, 1.1385 uA at fast with mismatch).
 
 .. list-table::
    :header-rows: 1

@@ -628,7 +628,7 @@ Hand-off lost in slow mismatch sample 1 (open)
 
 The vout bench's slow mismatch sample 1 was written down as a run that did not finish, and put down to the 96-device bias string. It fails in the circuit. The UVLO guard's chain (MG1 and MG2 from vsw into the diode stack MG3 and MG4) needs about 1.35 V for its full current in this sample (ra is 1.345 V while vsw is still on VIN). Once vsw is on the 1.2 V rail, MG2 runs out of headroom, MG5 can no longer pull the guard node gd below MG6, uvlo_ok falls, ready_n rises and vsw returns to VIN; the guard then clears and the reference is handed to VOUT again. Runs on commit ffa0d75 (extracted core, ss with wcs passives and HBT, 0 C, VIN ramped from zero to 3.3 V in 1 ms through 10 Ohm, 10 uA): the hand-off comes at 2.04 ms, gd has risen to 1.32 V about 0.16 ms later, and the hand-off repeats about every 50 us (ten by 2.6 ms). With vsw held on VOUT at VIN 3.3 V the operating point leaves 13 mV across MG2 (vsw 1.2026 V, ra 1.1895 V), with gd at 3.26 V and uvlo_ok low, so the handed-off state is not an equilibrium; the nominal slow corner leaves 81 mV, and slow samples 2 to 5 leave 45 to 131 mV. In the vout bench of the present cells the sample hands off at 1.6 V, and once VIN has risen to 3.3 V ready_n rises (1.65 V above VIN/2 at 11.26 ms) and vsw leaves VOUT by up to 1.98 V, before KLU stops the run at 11.28 ms (``.ci/run`` on a fresh clone of commit 1862862, 2026-12-25).
 
-The bias string is not the cause: with MG3 ten times wider and the 96-device string kept, the same sample on ffa0d75 hands off once, uvlo_ok stays high, the run completes through the load step, and VOUT reads 1.205 V. Sample 1 with the 64-device string, which ran through, was a different draw of the UVLO's devices, because a cell that gains devices moves the mismatch draws of the other blocks. The cause went unseen because the hand-off rows without mismatch leave MG2 81 mV or more, the cold starts with mismatch at slow (startup_peak_cold) end at 1.6 V, and the vout bench, whose state check does fail on this sample, saves VOUT, vsw, ready_n and the bias node but none of the guard's nodes. The wider MG3 is not in the cells, so vout_low, vout_high and startup_peak stay open with this sample failing.
+The bias string is not the cause: with MG3 ten times wider and the 96-device string kept, the same sample on ffa0d75 hands off once, uvlo_ok stays high, the run completes through the load step, and VOUT reads 1.205 V. Sample 1 with the 64-device string, which ran through, was a different draw of the UVLO's devices, because a cell that gains devices moves the mismatch draws of the other blocks. The cause went unseen because the hand-off rows without mismatch leave MG2 81 mV or more, the cold starts with mismatch at slow (startup_peak_cold) end at 1.6 V, and the vout bench, whose state check does fail on this sample, saves VOUT, vsw, ready_n and the bias node but none of the guard's nodes. The wider MG3 is not in the cells, so vout_low, vout_high and startup_peak stay open with this sample failing. With the 23 pF integrator the sample reached the sign-off's 30 minutes in the vout bench instead (``.ci/run`` on a fresh clone of commit 39a3f8c, 2026-12-26); the guard's headroom was not measured again on those cells.
 
 Start-up too slow with fast transistors and worst-case passives
 ---------------------------------------------------------------
