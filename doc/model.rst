@@ -254,7 +254,7 @@ Agreement
      - 2.84
      - 1.41
 
-With the planted fault ldo_divider_long (the divider's resistor RD4 drawn at 120.82 um) the block bench carries the new ratio into the model, whose VOUT falls to 1.1019 V at tt and 1.1065 V at slow, so model_vout is missed there (``signoff sim signoff/orasis.toml model_fit --corner slow,tt`` on the faulty copy, 2026-12-26); the model still followed the faulty transistors within 1.25 to 1.36 mV. With ldo_divider_short it rises to 1.3476 and 1.3534 V (same run on that copy). The faulty copies were not run at fast with signoff sim; the sign-off's fault check, which simulates the row model_vout on each faulty copy, caught both (``.ci/run`` on a fresh clone of commit 39a3f8c, 2026-12-26).
+With the planted fault ldo_divider_long (the divider's resistor RD4 drawn at 120.82 um) the block bench carries the new ratio into the model, whose VOUT falls to 1.1019 V at tt and 1.1065 V at slow, so model_vout is missed there (``signoff sim signoff/orasis.toml model_fit --corner slow,tt`` on the faulty copy, 2026-12-26); the model still followed the faulty transistors within 1.25 to 1.36 mV. With ldo_divider_short it rises to 1.3476 and 1.3534 V (same run on that copy). The sign-off's fault check, which runs the row model_vout on each faulty copy at tt, slow and fast, caught both (``.ci/run`` on a fresh clone of commit 39a3f8c, 2026-12-26); in its run on a fresh clone of commit 8877a72 (2026-12-26) the model VOUT at fast reads 1.1021 V (long) and 1.3467 V (short), with the tt and slow figures above.
 
 The model passes 1 mA at 3.448 V (tt and fast) and 3.464 V (slow), where the transistors' shunt does with VIN held by a source, and 22 to 27 mA once tripped. The sign-off's clamp bench forces 1 mA into the 1 uF instead, and the transistor clamp relaxes and overshoots to 3.51 to 3.58 V. The model's shunt is static and does not relax, so it gives the clamp's level but not its ripple or overshoot.
 
