@@ -111,7 +111,7 @@ signoff: netlists
 	signoff run signoff/orasis.toml
 
 # Shortest bench of each block at the crossing corners, outside CI (about half an hour)
-CROSSING_BENCHES := iref_start ref_tc mux_drop line uvlo ovp coldstart loop startup
+CROSSING_BENCHES := iref_start ref_tc mux_drop line uvlo ovp coldstart loop startup startup_load
 CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,ss_bcs_passives,ff_wcs_passives
 crossings: netlists layout
 	signoff sim signoff/crossings/orasis.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 6 --out build/signoff/crossings

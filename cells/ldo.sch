@@ -120,15 +120,15 @@ C {lab_pin.sym} 1380 1140 0 0 {name=l68 lab=fold}
 C {lab_pin.sym} 1420 1170 0 1 {name=l69 lab=ea_out}
 C {lab_pin.sym} 1420 1140 0 1 {name=l70 lab=VSS}
 T {W/L 1u/20u: clamp, on only when the follower is cut off} 1460 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1300 0 0 {name=MA9 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1300 0 0 {name=MA9 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1270 0 1 {name=l71 lab=ea_out}
 C {lab_pin.sym} 1380 1300 0 0 {name=l72 lab=sat}
 C {lab_pin.sym} 1420 1330 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1420 1300 0 1 {name=l74 lab=VSS}
-T {W/L 1u/1u: resets ea_out while sat is high, far above the EA's 40 nA} 1460 1290 0 0 0.2 0.2 {}
+T {W/L 0.5u/20u: weak reset of ea_out while sat is high, at most about 0.25 uA at ss, 0 C, 1.6 V against 4 uA at 1u/1u, so a trip stops the EA's climb without shutting the pass device} 1460 1290 0 0 0.2 0.2 {}
 T {Saturation detector: sat rises when fold falls below about 0.2 V, that is when the pass gate is bottomed
-and the follower cut off (a short, an overload or the start of a ramp). The EA output is then held at VSS, so
-it cannot wind up and VOUT comes back from below.} 2000 1900 0 0 0.25 0.25 {}
+and the follower cut off (a short, an overload or the start of a ramp). The EA output is then pulled toward VSS by
+a weak reset, so it cannot wind up, and VOUT comes back from below.} 2000 1900 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2000 0 0 {name=MD1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2030 0 1 {name=l200 lab=sat}
 C {lab_pin.sym} 1980 2000 0 0 {name=l201 lab=ib_ldo}

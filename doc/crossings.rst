@@ -96,6 +96,10 @@ Each bench is judged by the project's rows that it feeds, with the same limits a
      - startup
      - startup, VIN ramped from zero to 3.3 V in 1 ms, at ss_bcs_passives and ff_wcs_passives only
      - at most 3 ms
+   * - ldo and the whole regulator
+     - startup_load
+     - startup_full_load, VOUT 7 ms after a ramp from zero to the corner's VIN in 1 ms with 200 uA drawn from the start
+     - 1.14 to 1.26 V
 
 Note that ref_tc sweeps the temperature from 0 to 70 C itself and line sweeps VIN from 1.6 to 3.3 V itself, so for these benches a corner sets the process, the passives and the other of the two.
 
@@ -367,7 +371,7 @@ Every row that got a value is met, and ovp_ripple stays open (537 to 904 mV). Th
 Loop at the crossing corners
 ----------------------------
 
-The loop bench joined the crossing runs after its margin at 1 uA was found to fall to 38.8 deg with fast transistors at 0 C (Design failures, Light-load margin lost with fast transistors at 0 C). The figures below are of the cells with the 23 pF integrator, from ``signoff sim signoff/crossings/orasis.toml loop`` (2026-12-26, extracted core, the present solver practice with Sparse for the loop bench). Each is the least over ESR 10 mOhm and 0.5 Ohm, which move the margin by 0.4 deg at most.
+The loop bench joined the crossing runs after its margin at 1 uA was found to fall to 38.8 deg with fast transistors at 0 C (Design failures, Light-load margin lost with fast transistors at 0 C). The figures below are of the cells of this release, with the 23 pF integrator and the weak reset of the saturation detector, from ``signoff sim signoff/crossings/orasis.toml loop`` (2026-12-26, extracted core, the present solver practice with Sparse for the loop bench). Each is the least over ESR 10 mOhm and 0.5 Ohm, which move the margin by 0.4 deg at most.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +411,7 @@ Every row is met. At 200 uA the follower loop's gain stays below unity at slow_h
 Start-up where the passives cross the transistors
 -------------------------------------------------
 
-After the supply ramp, VOUT approaches its final value as fast as the error amplifier's integrator lets the follower's gate rise, and that integrator's unity-gain frequency is set by the rhigh degeneration and the MIM capacitor against the pair's transconductance. The start-up row therefore runs at the two corners that swap the passives against the transistors, with VIN ramped from zero to 3.3 V as in the sign-off row. The figures are from ``signoff sim signoff/crossings/orasis.toml startup --corner ss_bcs_passives,ff_wcs_passives --at vdd=3.3`` (2026-12-26, extracted core), on the cells of this release with the 23 pF integrator.
+After the supply ramp, VOUT approaches its final value as fast as the error amplifier's integrator lets the follower's gate rise, and that integrator's unity-gain frequency is set by the rhigh degeneration and the MIM capacitor against the pair's transconductance. The start-up row therefore runs at the two corners that swap the passives against the transistors, with VIN ramped from zero to 3.3 V as in the sign-off row. The figures are from ``signoff sim signoff/crossings/orasis.toml startup --corner ss_bcs_passives,ff_wcs_passives --at vdd=3.3`` (2026-12-26, extracted core), on the cells of this release with the 23 pF integrator and the weak reset of the saturation detector.
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +431,39 @@ After the supply ramp, VOUT approaches its final value as fast as the error ampl
      - 1.1934
 
 The row is met at both corners. ff_wcs_passives is the slower of the two, because the worst-case rhigh (a quarter more sheet resistance) and MIM (a tenth more capacitance) both slow the integrator there (Design failures, Start-up too slow with fast transistors and worst-case passives).
+
+Start-up into the full load
+---------------------------
+
+A cold start with the full 200 uA drawn from the start is the hardest case for the saturation detector, because the pass gate then sits close to where the detector trips (Design failures, Cold start into the full load stalled at slow, 1.6 V). The bench startup_load ramps VIN from zero to the corner's VIN in 1 ms and reads VOUT at 8 ms. The figures are from ``signoff sim signoff/crossings/orasis.toml startup_load`` at the five corners (2026-12-26, extracted core, same cells as above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - slow_hot
+     - fast_cold
+     - fast_hot_low
+     - ss_bcs_passives
+     - ff_wcs_passives
+   * - startup_full_load (V)
+     - 1.14 to 1.26
+     - 1.2030
+     - 1.1970
+     - 1.1962
+     - 1.2113
+     - 1.1913
+   * - Time to within 2% of that VOUT (ms)
+     -
+     - 3.09
+     - 1.49
+     - 2.01
+     - 1.42
+     - 2.82
+
+The row is met at every corner.
 
 Failures
 --------

@@ -142,8 +142,13 @@ The figures are simulated at three corners: tt (typical process, VIN 2.5 V, 27 C
    * - Start-up time to the corner's VIN
      - 1.41 ms (fast)
      - 1.88 ms
-     - 2.84 ms (slow)
+     - 2.58 ms (slow)
      - ramp from zero to the corner's VIN in 1 ms. Present design, same run
+   * - Output voltage after a cold start into the full load
+     - 1.1989 V (fast)
+     - 1.1995 V
+     - 1.2048 V (slow)
+     - ramp from zero to the corner's VIN in 1 ms with 200 uA drawn from the start, read 7 ms after the ramp; 1.1913 to 1.2113 V at the five crossing corners. Present design, from ``signoff sim signoff/orasis.toml startup_load`` and ``signoff sim signoff/crossings/orasis.toml startup_load``, 2026-12-26
    * - Recovery from a 1 Ohm short on VOUT
      - 1.06 ms (fast, 3.3 V)
      - 1.32 to 1.73 ms

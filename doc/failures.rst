@@ -644,3 +644,14 @@ At slow with VIN ramped only to 1.6 V the faster integrator outruns what the pas
 The model fit at slow then stopped on its own start-up check with a negative load-step undershoot (-0.65 mV). Its load step came 1 ms into a transient that starts from an operating point. With four units, dynamic gmin stepping finds the regulated point at slow, 1.6 V (VOUT 1.2056 V); with three, it fails, as do true gmin stepping and source stepping, and ngspice's transient operating point left VOUT at -0.06 V, so the step fell into a start-up (VOUT 0.820 V at 1 ms; copies of the fit's deck, 2026-12-26). The capacitor does not change the DC solution, so the two differ only in the path the solver took. The fit's load step now comes at 8 ms, after the regulator has settled from such a start, and the fit stops unless VOUT moved by less than 0.5 mV over the millisecond before the step.
 
 With that mended, the fit's regulator bench at slow found the regulator's unbiased DC state at VIN 1.6 V (VOUT -0.77 V, the bias stack of the regulator without current, nob high), by dynamic gmin stepping from a fresh operating point. The fit took it for a line of 1.16 V/V and wrote a card whose model never started, so the model's own run stopped on a missing measure. The bench now reaches 1.6 and 3.3 V by DC sweeps from the regulated point at 2.5 V (VOUT 1.2056 V at 1.6 V at slow), and the fit stops unless VOUT at 1.6 and 3.3 V and at 200 uA lies within 2% of the figure at 2.5 V.
+
+Cold start into the full load stalled at slow, 1.6 V
+----------------------------------------------------
+
+At slow, with VIN ramped from zero to 1.6 V in 1 ms and 200 uA drawn from the start, VOUT stayed near 0.92 V and the reference was never handed to it (``signoff sim signoff/orasis.toml startup_load --corner slow`` on commit bb5b5a0, 2026-12-26, extracted core: 0.92022 V at 8 ms, against 1.14 to 1.26 V). Every cold start in the benches began with no load or 10 uA, and 200 uA was drawn only after the hand-off, so no row saw it until the bench startup_load and its row startup_full_load were written.
+
+The saturation detector held the regulator in a relaxation cycle. To carry 200 uA from 1.6 V the pass gate must sit near 0.3 V, so the fold node runs close to the detector's trip at about 0.2 V whenever the EA output climbs faster than VOUT can follow. Each trip turned MA9 fully on. It sank up to 4.0 uA, a hundred times what the EA sources, pulled the EA output down by about 80 mV on the 23 pF of CA1, and the pass gate went to VIN for about 20 us while the load discharged the 1 uF. The detector tripped 73 times between 1.6 and 8 ms, and the EA output never rose above 0.122 V, against about 0.38 V in regulation (a copy of the bench's deck with the EA output, fold, sat, the pass gate and MA9's current saved). With four units of CA1 each pull-back was smaller, the pass gate stayed below about 1.15 V and the regulator crept out of the cycle, so the change to 23 pF turned a slow start into a stall.
+
+MA9 is now 0.5 um wide and 20 um long in place of 1 um by 1 um. In the same copy of the deck it sinks at most 0.24 uA, the pass gate stays below 0.67 V after 1.6 ms, and VOUT reads 1.2048 V at 8 ms. A trip then only stops the EA's climb until VOUT catches up, and while the pass gate stays bottomed (a short, an overload, the ramp) the EA output is still pulled to VSS. At fast, with VIN ramped to 3.3 V, the detector does not trip after the ramp. The planted fault ldo_reset_strong draws MA9 at 1 um by 1 um again, so the fault check runs the stalling circuit above. The row reads 1.1995, 1.2048 and 1.1989 V at tt, slow and fast (``signoff sim signoff/orasis.toml startup_load startup``, 2026-12-26, extracted core) and 1.1913 to 1.2113 V at the five crossing corners (``signoff sim signoff/crossings/orasis.toml``, same day). Because the pass device no longer shuts during the start-up, the start-up to the corner's VIN at slow takes 2.58 ms instead of 2.84 ms. The start-up with ff transistors and wcs passives takes 2.65 ms, and the crossing margins stay at 55.9 deg at least.
+
+A first cut put an eight-unit sink from nbias (MA10) in series with MA9, which capped the reset at 80 nA at every corner and regulated as well (1.2048 V at slow, up to 50.5 nA in MA9). It was not kept, because the node between the two devices moved the steered operating points at slow. The load step and the loop at 1 uA failed every DC method and ngspice's transient operating point settled in the unbiased state (VOUT near zero, vsw on VIN), which the benches' state checks voided. Nodesets at VSS on that node and on sat carried those two but then sent the loop at 200 uA the same way (``signoff sim signoff/orasis.toml load_step loop`` on working copies, 2026-12-26). The longer MA9 adds no node, and those benches converge from the same nodesets as before.

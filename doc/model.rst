@@ -104,7 +104,7 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - 4.16
    * - rdrop (Ohm)
      - 403
-     - 792
+     - 784
      - 406
    * - iq_vin (nA)
      - 188
@@ -211,7 +211,7 @@ The bench ``model_fit`` (``benches/model_fit.tcl``, a command bench of the sign-
      - 2.5
      - 2.5
 
-The fitted card of each corner is ``orasis_model.spice`` in that corner's run folder, and it is the model's parameter set: the table gives every value that the card sets except the fixed ``ilimit`` and ``vshunt`` (the values are those of the cards that ``make model_fit`` wrote on 2026-12-26 for the cells with the 23 pF integrator). The model file's defaults of t_ref (27 C), vsupply0 (1.2 V) and vin0 (2.5 V) are those of tt only; with another corner's values they shift the reference by vref_tc (T - t_ref) and vref_supply (vsw - vsupply0), so take the whole card of a corner. A fault that draws the divider's lowest resistor at the wrong length moves ``ratio``, and through it the model's VOUT.
+The fitted card of each corner is ``orasis_model.spice`` in that corner's run folder, and it is the model's parameter set: the table gives every value that the card sets except the fixed ``ilimit`` and ``vshunt`` (the values are those of the cards that ``make model_fit`` wrote on 2026-12-26 for the cells with the 23 pF integrator and the saturation detector's weak reset). The model file's defaults of t_ref (27 C), vsupply0 (1.2 V) and vin0 (2.5 V) are those of tt only; with another corner's values they shift the reference by vref_tc (T - t_ref) and vref_supply (vsw - vsupply0), so take the whole card of a corner. A fault that draws the divider's lowest resistor at the wrong length moves ``ratio``, and through it the model's VOUT.
 
 Agreement
 ---------
@@ -227,7 +227,7 @@ Agreement
      - fast
    * - vout_err_mv, model against transistors
      - 1.33
-     - 1.32
+     - 1.33
      - 1.24
    * - model_vout_v
      - 1.2005
@@ -251,13 +251,13 @@ Agreement
      - 1.31
    * - transistors_startup_ms
      - 1.87
-     - 2.84
+     - 2.56
      - 1.41
 
 With the planted fault ldo_divider_long (the divider's resistor RD4 drawn at 120.82 um) the block bench carries the new ratio into the model, whose VOUT falls to 1.1019 V at tt and 1.1065 V at slow, so model_vout is missed there (``signoff sim signoff/orasis.toml model_fit --corner slow,tt`` on the faulty copy, 2026-12-26); the model still followed the faulty transistors within 1.25 to 1.36 mV. With ldo_divider_short it rises to 1.3476 and 1.3534 V (same run on that copy). The sign-off's fault check, which runs the row model_vout on each faulty copy at tt, slow and fast, caught both (``.ci/run`` on a fresh clone of commit 39a3f8c, 2026-12-26); in its run on a fresh clone of commit 8877a72 (2026-12-26) the model VOUT at fast reads 1.1021 V (long) and 1.3467 V (short), with the tt and slow figures above.
 
 The model passes 1 mA at 3.448 V (tt and fast) and 3.464 V (slow), where the transistors' shunt does with VIN held by a source, and 22 to 27 mA once tripped. The sign-off's clamp bench forces 1 mA into the 1 uF instead, and the transistor clamp relaxes and overshoots to 3.51 to 3.58 V. The model's shunt is static and does not relax, so it gives the clamp's level but not its ripple or overshoot.
 
-On the 1 ms ramp the model regulates sooner than the transistors: by 4% at tt (1.79 against 1.87 ms), 7% at fast (1.31 against 1.41 ms) and 22% at slow (2.22 against 2.84 ms). The fully-on pass current is fitted at DC and delayed by one lag, and the transistors at slow start to charge the output only as VIN reaches 1.58 V, later than the block bench on a reference source shows. At slow, 1.6 V, the transistors' EA also outruns the pass device after the ramp and the saturation detector pulls it back four times (Design failures, Start-up too slow with fast transistors and worst-case passives); the model's integrator has no such reset. On ramps of 100 ms and longer the difference no longer matters. Of the load step, one step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound.
+On the 1 ms ramp the model regulates sooner than the transistors: by 4% at tt (1.79 against 1.87 ms), 7% at fast (1.31 against 1.41 ms) and 13% at slow (2.22 against 2.56 ms). The fully-on pass current is fitted at DC and delayed by one lag, and the transistors at slow start to charge the output only as VIN reaches 1.58 V, later than the block bench on a reference source shows. On ramps of 100 ms and longer the difference no longer matters. Of the load step, one step cannot separate the EA's proportional path from its slew, and the fitted slew is the faster bound.
 
 The model's quiescent current follows the transistors: 0.982 uA at fast, 3.3 V and 70 C (``make quiescent``, 2026-12-26) against 0.990 uA (``signoff sim signoff/orasis.toml iq --corner tt,fast``, 2026-12-26, extracted core), and 0.592 to 0.609 uA at tt, 3.3 V and 20 to 30 C against 0.611 uA at 27 C. The control logic's leakage is left out.

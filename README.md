@@ -29,9 +29,9 @@ The leaves are xschem schematics in `cells/` (ibias, vref, supply_mux, ldo, uvlo
 
 ## Results
 
-The table below is of the earlier design (sign-off run of 2026-12-23 on commit acf03e1), before the fold sink, the follower damping, the qualified nob reset, the static bias start-up and the denser reference went in, and before the present solver practice. The present design has no sign-off run that passes. `.ci/run` on a fresh clone of commit 1862862 (2026-12-25, extracted core, an empty HOME) was green in 6,059 s on 8 cores, with SIGNOFF OPEN for orasis (spec 30 of 38 items, faults 3 of 5, every open item under `signoff/pending`) and SIGNOFF PASS for vref and supply_mux. vout_low, vout_high and startup_peak have no value in that run, because slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The bias string is not the cause (Design failures, Hand-off lost in slow mismatch sample 1). The faults ldo_divider_long and ldo_divider_short were not caught there, because the model fit of each faulty copy stopped at slow on a load step that fell into a start-up; with the fit's load step and regulator benches mended, the faulty copies' model VOUT at slow reads 1.1065 V (long) and 1.3534 V (short), against 1.1019 and 1.3476 V at tt (`signoff sim signoff/orasis.toml model_fit --corner slow,tt` on each faulty copy, 2026-12-26), so model_vout is missed at both corners. In the same run the other 29 vout samples read 1.18297 to 1.22554 V with start-up peaks of at most 1.2214 V, quiescent current reads 0.611 uA at tt, line 2.28 to 2.69 mV, one_handoff 1 edge, and the line-edge rows hold VOUT within 1.1674 to 1.2378 V. Since that run the EA's integrating capacitor CA1 has gone from 30 to 23 pF (commit 39a3f8c), so that the start-up meets 3 ms with fast transistors against worst-case passives (Design failures, Start-up too slow with fast transistors and worst-case passives), and the model fit's regulator and load-step benches now keep to the regulated state. A capacitor leaves the DC figures above as they were. These rows were rerun on the present cells with `signoff sim` (2026-12-26, extracted core): startup 1.41 to 1.73 ms at tt, slow and fast, and 1.18 and 2.65 ms at ss_bcs_passives and ff_wcs_passives (`signoff/crossings/orasis.toml`); startup_corner_vin at most 2.84 ms (slow); load_step at most 24.98 mV (slow); the loop broken at the pass gate keeps at least 63.85 deg at tt, slow and fast, 62.37 deg with fast transistors at 0 C (VIN 1.6 and 3.3 V) and 55.9 deg at the five crossing corners, and the follower loop at least 60.78 deg; the 30 cold starts of startup_peak_cold at slow peak at 1.2222 V at most; and the model fit (`make model_fit`) agrees with the transistors within 1.24 to 1.33 mV. `.ci/run` on a fresh clone of commit 39a3f8c (2026-12-26, extracted core, an empty HOME) was green in 4,734 s on 8 cores and printed the same figures for the rows above that it runs (the crossing corners are outside CI): SIGNOFF OPEN for orasis (spec 30 of 38 items, the same eight open rows, each under `signoff/pending`; faults 5 of 5, the two divider faults now caught) and SIGNOFF PASS for vref and supply_mux. There the 29 vout samples that finish read 1.18338 to 1.22518 V with start-up peaks of at most 1.2222 V; slow sample 1 reached the sign-off's 30 minutes.
+The table below is of the earlier design (sign-off run of 2026-12-23 on commit acf03e1), before the fold sink, the follower damping, the qualified nob reset, the static bias start-up and the denser reference went in, and before the present solver practice. The present design has no sign-off run that passes. `.ci/run` on a fresh clone of commit 1862862 (2026-12-25, extracted core, an empty HOME) was green in 6,059 s on 8 cores, with SIGNOFF OPEN for orasis (spec 30 of 38 items, faults 3 of 5, every open item under `signoff/pending`) and SIGNOFF PASS for vref and supply_mux. vout_low, vout_high and startup_peak have no value in that run, because slow mismatch sample 1 fails: once vsw is on the 1.2 V rail with VIN near 3.3 V, the UVLO guard's mirror MG2 lacks headroom, so uvlo_ok falls and the reference is handed back and forth between VIN and VOUT. The bias string is not the cause (Design failures, Hand-off lost in slow mismatch sample 1). The faults ldo_divider_long and ldo_divider_short were not caught there, because the model fit of each faulty copy stopped at slow on a load step that fell into a start-up; with the fit's load step and regulator benches mended, the faulty copies' model VOUT at slow reads 1.1065 V (long) and 1.3534 V (short), against 1.1019 and 1.3476 V at tt (`signoff sim signoff/orasis.toml model_fit --corner slow,tt` on each faulty copy, 2026-12-26), so model_vout is missed at both corners. In the same run the other 29 vout samples read 1.18297 to 1.22554 V with start-up peaks of at most 1.2214 V, quiescent current reads 0.611 uA at tt, line 2.28 to 2.69 mV, one_handoff 1 edge, and the line-edge rows hold VOUT within 1.1674 to 1.2378 V. Since that run the EA's integrating capacitor CA1 has gone from 30 to 23 pF (commit 39a3f8c), so that the start-up meets 3 ms with fast transistors against worst-case passives (Design failures, Start-up too slow with fast transistors and worst-case passives), and the model fit's regulator and load-step benches now keep to the regulated state. With 23 pF a cold start at slow to 1.6 V with 200 uA drawn from the start stalled at 0.92 V, so the saturation detector's reset MA9 is now 0.5 um by 20 um in place of 1 um by 1 um and sinks at most 0.24 uA there instead of 4 uA (Design failures, Cold start into the full load stalled at slow, 1.6 V), and the own row startup_full_load holds VOUT 7 ms after such a start within 1.14 to 1.26 V. Neither change moves the DC figures above. These rows were rerun on the present cells with `signoff sim` (2026-12-26, extracted core): startup 1.41 to 1.73 ms at tt, slow and fast, and 1.18 and 2.65 ms at ss_bcs_passives and ff_wcs_passives (`signoff/crossings/orasis.toml`); startup_corner_vin at most 2.58 ms (slow); startup_full_load 1.1989 to 1.2048 V at tt, slow and fast and 1.1913 to 1.2113 V at the five crossing corners; and at slow short_recovery 1.60 ms (1.6 V), open_sense 1.2225 V, release_step at most 47.86 mV and line 2.28 mV; load_step 24.98 mV at slow; the loop broken at the pass gate keeps at least 63.85 deg at slow and 55.9 deg at the five crossing corners, and the follower loop at least 60.78 deg at slow; and the model fit (`make model_fit`) agrees with the transistors within 1.24 to 1.33 mV. At tt and fast the loop (at least 63.85 deg, and 62.37 deg with fast transistors at 0 C) and the 30 cold starts of startup_peak_cold at slow (peaks of at most 1.2222 V) were last run on the cells before the weaker MA9, in the CI run of 39a3f8c below. `.ci/run` on a fresh clone of commit 39a3f8c (2026-12-26, extracted core, an empty HOME) was green in 4,734 s on 8 cores and printed the same figures for the rows above that it runs (the crossing corners are outside CI): SIGNOFF OPEN for orasis (spec 30 of 38 items, the same eight open rows, each under `signoff/pending`; faults 5 of 5, the two divider faults now caught) and SIGNOFF PASS for vref and supply_mux. There the 29 vout samples that finish read 1.18338 to 1.22518 V with start-up peaks of at most 1.2222 V; slow sample 1 reached the sign-off's 30 minutes.
 
-Every figure below, except in the rows startup, load_step, phase_margin, phase_margin_cold and startup_corner_vin, is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml --release -j 6` on commit acf03e1, fixed seeds). Those five rows are of the present design, from `signoff sim signoff/orasis.toml` with the benches startup, load_step and loop (2026-12-26, fixed seeds). In both, the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the rows model_agreement and model_vout, whose figures come from the model fitted in the same run (bench model_fit). Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). In the run of 2026-12-23, 25 of its 29 rows are met (two of them stretch rows), the lock passes, and four of the five planted faults are caught. The fifth, ldo_divider_short, is a listed miss: the faulty transistor sweep stops in the reference's npn13G2 at slow, so the model row gives no value there (see `signoff/pending`). `.ci/run` on a fresh clone of commit e9a60b9 (2026-12-24), with an empty HOME, printed the same figures, with the model refitted for its start-up (model_agreement 1.36, 1.14 and 1.32 mV; on the 1 ms ramp the model regulates at 1.96, 2.31 and 1.48 ms against the transistors' 2.11, 2.66 and 1.62 ms at tt, slow and fast), and passed: SIGNOFF OPEN for orasis (spec and faults open only under `signoff/pending`), SIGNOFF PASS for vref and supply_mux, make test 54 passed, 597 s of wall time on 8 cores.
+Every figure below, except in the rows startup, load_step, phase_margin, phase_margin_cold, startup_corner_vin and startup_full_load, is from the sign-off run of 2026-12-23 (`signoff run signoff/orasis.toml --release -j 6` on commit acf03e1, fixed seeds). Those six rows are of the present design, from `signoff sim signoff/orasis.toml` with the benches startup, startup_load, load_step and loop (2026-12-26, fixed seeds). In both, the leaves are transistor-level schematics with estimated wire loads, and the reference (vref) and the supply multiplexer are their extracted layouts with parasitic capacitance (the extracted core). No figure in the table comes from a model, except the rows model_agreement and model_vout, whose figures come from the model fitted in the same run (bench model_fit). Worst is the worst value over the corners the row runs at: tt (2.5 V, 27 C), slow (ss, 1.6 V, 0 C, wcs passives) and fast (ff, 3.3 V, 70 C, bcs passives). In the run of 2026-12-23, 25 of its 29 rows are met (two of them stretch rows), the lock passes, and four of the five planted faults are caught. The fifth, ldo_divider_short, is a listed miss: the faulty transistor sweep stops in the reference's npn13G2 at slow, so the model row gives no value there (see `signoff/pending`). `.ci/run` on a fresh clone of commit e9a60b9 (2026-12-24), with an empty HOME, printed the same figures, with the model refitted for its start-up (model_agreement 1.36, 1.14 and 1.32 mV; on the 1 ms ramp the model regulates at 1.96, 2.31 and 1.48 ms against the transistors' 2.11, 2.66 and 1.62 ms at tt, slow and fast), and passed: SIGNOFF OPEN for orasis (spec and faults open only under `signoff/pending`), SIGNOFF PASS for vref and supply_mux, make test 54 passed, 597 s of wall time on 8 cores.
 
 The release bars were tried once, with `signoff run signoff/orasis.toml --release` on commit acf03e1 (2026-12-23, 12 min 45 s of wall time on 6 jobs). It ended in `SIGNOFF FAIL`: the four rows vout_high, ovp_ripple, ovp_margin and ovp_mismatch are open, and under the release bars an open row fails. This release is therefore not signed off.
 
@@ -55,7 +55,8 @@ The release bars were tried once, with `signoff run signoff/orasis.toml --releas
 | iref_startup: bias after a 10 ms ramp to vreg | at least 1 nA | 6.24 nA | slow | met |
 | model_agreement: model against transistors, Vin 1.6 to 3.3 V at 10 uA | at most 10 mV | 1.36 mV (model against extracted core) | tt | met |
 | model_vout (own): the model's Vout at the corner's VIN and 10 uA | 1.14 to 1.26 V | 1.2065 V (model) | slow | met |
-| startup_corner_vin (own): ramp to the corner's VIN in 1 ms | at most 3 ms | 2.84 ms | slow | met |
+| startup_corner_vin (own): ramp to the corner's VIN in 1 ms | at most 3 ms | 2.58 ms | slow | met |
+| startup_full_load (own): Vout 7 ms after a ramp to the corner's VIN in 1 ms, 200 uA from the start | 1.14 to 1.26 V | 1.2048 V | slow | met |
 | handoff_slow_3v3 (own) | at most 10 mV | 0.407 mV | slow, 3.3 V | met |
 | one_handoff (own): ready_n edges each way | at most 1 | 1 | slow | met |
 | short_recovery (own): after a 1 Ohm short | at most 3 ms | 1.73 ms | slow, 1.6 V | met |
