@@ -14,10 +14,6 @@ rload vout 0 120k
 .ic v(vin)={vin_dc}
 .include benches/analog_nodeset.inc
 .include benches/logic_ic.inc
-* KLU again after the steered include's Sparse: this operating point holds under KLU at the three
-* corners, and the runs take about half the time with the same figures (Design failures, Sign-off
-* over CI's time limit with the cold loop rows)
-.option klu
 
 .param step_scale = 1
 .tran {4m / 2000 * step_scale} 4m
@@ -26,7 +22,7 @@ save v(vin) v(vout) v(xdut.vsw) v(xdut.ovp_tap) v(xdut.vref)
 run
 meas tran chk_vout avg v(vout) from=50u to=0.1m
 meas tran chk_vsw avg v(xdut.vsw) from=50u to=0.1m
-let state_ok = abs(chk_vsw - chk_vout) lt 0.01
+let state_ok = abs(chk_vsw - chk_vout) lt 0.01 and chk_vout gt 1.1
 echo "state_ok = $&state_ok"
 if state_ok
   meas tran vin_max_v max v(vin)
