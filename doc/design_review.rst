@@ -209,7 +209,7 @@ Faults of the built design found after that review are kept in the same form, nu
      - CA1 three units, not four: 2.65 ms; crossing margins at least 55.9 deg.
      - crossing row startup
    * - 32
-     - Cold start at slow to 1.6 V into 200 uA: VOUT stalls at 0.92 V, because each saturation trip lets MA9 sink 4 uA and shut the pass device.
+     - Cold start at slow, 1.6 V, 200 uA: VOUT stalls at 0.92 V; each saturation trip lets MA9 sink 4 uA, shutting the pass device.
      - serious
-     - MA9 0.5 um by 20 um, at most 0.24 uA: 1.2048 V.
+     - MA9 0.5 by 20 um (at most 0.24 uA): 1.2048 V.
      - row startup_full_load

@@ -656,4 +656,4 @@ MA9 is now 0.5 um wide and 20 um long in place of 1 um by 1 um. In the same copy
 
 A first cut put an eight-unit sink from nbias (MA10) in series with MA9, which capped the reset at 80 nA at every corner and regulated as well (1.2048 V at slow, up to 50.5 nA in MA9). It was not kept, because the node between the two devices moved the steered operating points at slow. The load step and the loop at 1 uA failed every DC method and ngspice's transient operating point settled in the unbiased state (VOUT near zero, vsw on VIN), which the benches' state checks voided. Nodesets at VSS on that node and on sat carried those two but then sent the loop at 200 uA the same way (``signoff sim signoff/orasis.toml load_step loop`` on working copies, 2026-12-26). The longer MA9 adds no node, and those benches converge from the same nodesets as before.
 
-With the long MA9 the clamp bench's operating point at slow, which it solved under KLU, fell into the unbiased state (VOUT and vsw near zero) in the nominal run and in mismatch samples 2, 3, 6 and 8. The bench's state check compared vsw with VOUT only, so it passed these runs, and the clamp read 2.68 V because the regulator never started (``.ci/run`` on a fresh clone of commit f2fc456, 2026-12-26). Samples 2 and 3 had read the same in earlier runs. The clamp bench now runs under Sparse like the other benches that start from the steered state, and its state check also requires VOUT above 1.1 V. Under Sparse the nominal slow run starts handed off (VOUT 1.2056 V, clamp 3.5766 V, a copy of the bench's deck).
+With the long MA9 the clamp bench's operating point at slow, which it solved under KLU, fell into the unbiased state (VOUT and vsw near zero) in the nominal run and in mismatch samples 2, 3, 6 and 8. The bench's state check compared vsw with VOUT only, so it passed these runs, and the clamp read 2.68 V because the regulator never started (``.ci/run`` on a fresh clone of commit f2fc456, 2026-12-26). Samples 2 and 3 had read the same in earlier runs. The clamp bench now runs under Sparse like the other benches that start from the steered state, and its state check also requires VOUT above 1.1 V. Under Sparse the nominal slow run starts handed off (VOUT 1.2056 V, clamp 3.5766 V, a copy of the bench's deck). In the CI run of commit 7172b53 the nominal slow run reads the same, samples 6 and 8 read 3.6026 and 3.6132 V as before the long MA9, and samples 2, 3 and 10 still start unbiased and are now voided, so ovp_mismatch stays open.
