@@ -125,7 +125,7 @@ C {lab_pin.sym} 1420 1270 0 1 {name=l71 lab=ea_out}
 C {lab_pin.sym} 1380 1300 0 0 {name=l72 lab=sat}
 C {lab_pin.sym} 1420 1330 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1420 1300 0 1 {name=l74 lab=VSS}
-T {W/L 0.5u/20u: weak reset of ea_out while sat is high, at most about 0.25 uA at ss, 0 C, 1.6 V against 4 uA at 1u/1u, so a trip stops the EA's climb without shutting the pass device} 1460 1290 0 0 0.2 0.2 {}
+T {W/L 0.5u/20u: weak reset of ea_out while sat is high, at most about 0.25 uA at ss, 0 C, 1.6 V, so a trip stops the EA's climb without shutting the pass device} 1460 1290 0 0 0.2 0.2 {}
 T {Saturation detector: sat rises when fold falls below about 0.2 V, that is when the pass gate is bottomed
 and the follower cut off (a short, an overload or the start of a ramp). The EA output is then pulled toward VSS by
 a weak reset, so it cannot wind up, and VOUT comes back from below.} 2000 1900 0 0 0.25 0.25 {}
